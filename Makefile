@@ -1,0 +1,57 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/reuband.toml
+CORNER ?= tt
+
+export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+
+.PHONY: setup rtl sim check test signoff pending review clean
+
+# SET-UP
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+setup: build/.setup
+
+# LOGIC
+build/rtl/reuband_seq.vvp: rtl/reuband_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s reuband_seq -o $@ $<
+
+rtl: build/rtl/reuband_seq.vvp
+
+# MAIN JOB
+# The whole macro with its sequencer, and the S-parameters, at one corner.
+sim: setup rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner $(CORNER) | tee build/sim_whole.txt
+	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER) | tee build/sim_sparam.txt
+	$(PYTHON) python/summary.py build/sim_whole.txt build/sim_sparam.txt
+
+# TESTS
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -q -v 'SIGNOFF FAIL\|SIGNOFF ERROR'
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
+
+# DESIGN-REVIEW RUNS
+# Each prints its figures; the results are copied into doc/design_review.rst.
+review: setup rtl
+	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt
+	$(SIGNOFF) sim $(CONFIG) noise_share --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+reuband whole macro in test mode, sequencer in Icarus at 50 MHz, a tone at each band centre
+.include spice/reuband.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref ref 0 {vdd}
+Iref ref iref 20u
+
+* TESTER PINS
+* Test mode is entered at 15 ns, so B0 starts at the clock edge at 50 ns and B2 ends at 1010 ns.
+Vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+Vten test_en 0 pwl(0 0 15n 0 15.1n {vdd})
+Vpd pd 0 0
+Vband1 band1 0 0
+Vband0 band0 0 0
+
+* SEQUENCER
+* d_cosim ports follow the module's port order, vectors MSB first.
+.model pin_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+Apins [clk rst_n test_en pd band1 band0] [d_clk d_rst_n d_test_en d_pd d_band1 d_band0] pin_adc
+.model seq_icarus d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/reuband_seq.vvp"] delay=10p)
+Aseq [d_clk d_rst_n d_test_en d_pd d_band1 d_band0]
++    [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0] seq_icarus
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+Aout [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0]
++    [pd_int sw_mid sw_lo det_en tsel step1 step0] seq_dac
+* wire loads from the sequencer to the analog pins
+Cpd pd_int 0 10f
+Cmid sw_mid 0 10f
+Clo sw_lo 0 10f
+Cdet det_en 0 10f
+Ctsel tsel 0 10f
+Cstep1 step1 0 10f
+Cstep0 step0 0 10f
+
+* THREE TONES
+* 20 mV peak each behind 50 ohm is -30 dBm available per tone.
+Vtone0 s0 0 sin(0 20m 3.432e9)
+Vtone1 s1 s0 sin(0 20m 3.96e9)
+Vtone2 s2 s1 sin(0 20m 4.488e9)
+Rsrc s2 src 50
+Cblk1 src rfin 100p
+Rload rfout 0 50
+Cmeter atest 0 10p
+Rmeter atest 0 1meg
+
+Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(step1) v(step0)
+tran 10p 1020n 0 10p
+wrdata whole.txt v(rfout) v(step0) v(step1)
+.endc
+.end

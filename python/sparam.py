@@ -1,0 +1,140 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
+
+SWEEP = (0.1e9, 10e9)
+BANDS = [  # file stem, centre, low edge, high edge (Hz)
+    ("sp_band0", 3.432e9, 3.168e9, 3.696e9),
+    ("sp_band1", 3.960e9, 3.696e9, 4.224e9),
+    ("sp_band2", 4.488e9, 4.224e9, 4.752e9),
+]
+POWER_DOWN = "sp_pd"
+COLUMNS = {name: wrdata.COMPLEX for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")}
+ENTRIES = {"s21": (1, 0), "s22": (1, 1), "s11": (0, 0)}
+GRID_STEP = 1e6
+FLOOR_DB = -300.0
+
+
+def db(values):
+    # An ideal match has |S| = 0, so the magnitude is floored to keep the figure finite.
+    return 20 * np.log10(np.maximum(np.abs(values), 10 ** (FLOOR_DB / 20)))
+
+
+def mhz(frequency):
+    return round(frequency / 1e6)
+
+
+def load(folder, stem):
+    table = wrdata.read(folder / f"{stem}.txt", "frequency", COLUMNS)
+    table.require_span(*SWEEP, "0.1 to 10 GHz")
+
+    s = np.empty((len(table.scale), 2, 2), dtype=complex)
+    s[:, 0, 0] = table["s_1_1"]
+    s[:, 1, 0] = table["s_2_1"]
+    s[:, 0, 1] = table["s_1_2"]
+    s[:, 1, 1] = table["s_2_2"]
+    frequency = skrf.Frequency.from_f(table.scale, unit="hz")
+    return table, skrf.Network(frequency=frequency, s=s, z0=50, name=stem)
+
+
+def resample(table, network, frequencies):
+    grid = skrf.Frequency.from_f(table.clip(np.atleast_1d(frequencies)), unit="hz")
+    return network.interpolate(grid, kind="linear", coords="cart")
+
+
+def band_grid(table, low, high):
+    # Sweep points inside the band are added because a peak of the interpolated data lies on one.
+    dense = np.linspace(low, high, int(round((high - low) / GRID_STEP)) + 1)
+    inside = table.scale[(table.scale > low) & (table.scale < high)]
+    return np.union1d(dense, inside)
+
+
+def plot(path, networks):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=80)
+    for (stem, centre, low, high), network in zip(BANDS, networks):
+        label = f"{stem} ({centre / 1e9:.3f} GHz)"
+        top.plot(network.f / 1e9, db(network.s[:, 1, 0]), label=label)
+        bottom.plot(network.f / 1e9, db(network.s[:, 0, 0]), label=label)
+        bottom.axvspan(low / 1e9, high / 1e9, alpha=0.1, color=top.lines[-1].get_color())
+    top.set_ylabel("|S21| (dB)")
+    bottom.set_ylabel("|S11| (dB)")
+    bottom.set_xlabel("frequency (GHz)")
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.3)
+    top.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def measure(argv=None):
+    parser = argparse.ArgumentParser(description="S-parameter figures of the three band codes and power-down.")
+    wrdata.folder_argument(parser)
+    parser.add_argument("--plot", metavar="FILE.png", help="draw |S21| and |S11| of the three bands")
+    args = parser.parse_args(argv)
+    folder = wrdata.run_folder(args)
+
+    stems = [band[0] for band in BANDS] + [POWER_DOWN]
+    loaded = {stem: load(folder, stem) for stem in stems}
+
+    # BAND FIGURES
+    at_centre = {}
+    s11_worst = []
+    for stem, centre, low, high in BANDS:
+        table, network = loaded[stem]
+        point = resample(table, network, centre).s[0]
+        for prefix, (row, column) in ENTRIES.items():
+            at_centre[prefix, mhz(centre)] = float(db(point[row, column]))
+        dense = resample(table, network, band_grid(table, low, high))
+        s11_worst.append(float(np.max(db(dense.s[:, 0, 0]))))
+
+    names = [mhz(band[1]) for band in BANDS]
+    figures = {f"s21_{name}_db": at_centre["s21", name] for name in names}
+    figures["s21_min_db"] = min(at_centre["s21", name] for name in names)
+    figures.update({f"s11_band{index}_db": value for index, value in enumerate(s11_worst)})
+
+    # STABILITY
+    k_least = []
+    delta_greatest = []
+    low, high = SWEEP
+    for stem in stems:
+        network = loaded[stem][1]
+        inside = (network.f >= low * (1 - 1e-6)) & (network.f <= high * (1 + 1e-6))
+        k_least.append(np.min(network.stability[inside]))
+        delta_greatest.append(np.max(np.abs(np.linalg.det(network.s[inside]))))
+    figures["k_min"] = float(min(k_least))
+    if not np.isfinite(figures["k_min"]):
+        raise wrdata.InputError("Rollett K is infinite at every point (S12*S21 = 0 throughout)")
+    figures["delta_max"] = float(max(delta_greatest))
+
+    for prefix in ("s22", "s11"):
+        figures.update({f"{prefix}_{name}_db": at_centre[prefix, name] for name in names})
+
+    # OUTPUTS
+    try:
+        for stem in stems:
+            loaded[stem][1].write_touchstone(filename=stem, dir=str(folder))
+        if args.plot:
+            plot(args.plot, [loaded[band[0]][1] for band in BANDS])
+    except OSError as error:
+        raise wrdata.InputError(f"cannot write output: {error}")
+
+    return figures
+
+
+def main(argv=None):
+    return wrdata.run(measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

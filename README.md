@@ -1,0 +1,118 @@
+# reuband
+
+reuband is a band-switched 3 to 5 GHz low-noise amplifier macro in SKY130 for the ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, from a 1.62 to 1.98 V supply between -20 and 85 C. The input is a current-reuse gm-boosted common gate: a common-source boost stage is stacked on the common-gate device and shares its bias current, and MOS-switched cap_mim_m3_1 capacitors retune the common-gate tank for each band. An RC-feedback common-source buffer drives 50 ohm. A mirror bias with power-down, a squaring detector with an analog test mux and a SystemVerilog test sequencer complete the macro, so that a tester can apply a CW tone and read only DC voltages.
+
+This first release is the whole circuit as schematic transistors, simulated in ngspice at every corner of the specification. The core is not drawn yet, and the Verilog-A model and the sequencer's own bench and flow are still to come (see Open items).
+
+## Block diagram
+
+```
+            L1        L2 || R2          L3 (tank)           L4
+            |         |                 |   |               |
+ rfin --+---+--C1--[M2 CS boost]--C2--> gate M1             |
+        |            stacked on M1, sink M6 at midpoint     |
+        +--------[M1 CG]--drain--C6--[M5 CS buffer, R1-C7 shunt]--C8--+-- rfout (50 ohm)
+                         |                                            |
+               [C3/M3, C4/M4 band caps]                [squaring detector, RC] --+
+                                                                                 |
+ iref --[mirror bias, pd switches, branch monitor]--> vb1 vb2 vb5 vb6 vbd --> [test mux] --> atest
+ band, pd, test_en, clk, rst_n --[reuband_seq]--> pd_int sw_mid sw_lo det_en tsel
+```
+
+The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core, with a 200 fF pad load on every core pin that reaches one and on rfin and rfout.
+
+| Block | File | Contents |
+|---|---|---|
+| reuband_core | spice/reuband_core.spice | M1 to M6, C1 to C8, R1, R2, band switches and their drivers, estimated wire loads |
+| reuband_bias | spice/reuband_bias.spice | iref diode, replica mirrors for vb1, vb2, vb5, vb6 and vbd, power-down pull-downs, branch monitor |
+| reuband_det | spice/reuband_det.spice | squaring nfet detector, RC filter, transmission-gate test mux |
+| reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
+| reuband | spice/reuband.spice | analog top: the blocks, the four inductors and the pad loads |
+| reuband_seq | rtl/reuband_seq.sv | test sequencer, run in the whole bench under Icarus through d_cosim |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm source |
+| rfout | output | RF output into a 50 ohm load |
+| atest | output | DC test output, read by a meter of 10 pF and 1 Mohm |
+| iref | input | 20 uA fed from an outside reference that stays on in power-down |
+| band[1:0] | input | band code: 0 is 3.432 GHz, 1 is 3.960 GHz, 2 and 3 are 4.488 GHz |
+| pd | input | power-down, active high |
+| test_en | input | production test enable |
+| clk, rst_n | input | test clock (50 MHz at most) and asynchronous reset, active low |
+| test_step[1:0] | output | the sequencer's current test step |
+| vdd, vss | supply | 1.8 V nominal |
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/reuband.toml`, whose table is written to build/signoff/reuband/spec/table.md. The worst corner is the one named. Mismatch rows use fixed seeds at tt.
+
+| Figure | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 18.6 / 19.5 / 20.0 dB | 16.4 dB (ss_hot, 3.432 GHz) |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | 18.1 dB least | |
+| S11 across each band | at most -7 dB | -12.9 dB | -7.66 dB (ff_cold, band 0) |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.15 / 3.86 / 3.77 dB | 4.95 dB (ss_hot, 3.432 GHz) |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.3 | 5.3 (ff_cold) |
+| Determinant magnitude, same span | below 1 | 0.93 | 0.93 (ss_hot) |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 17.9 mW | |
+| Wake-up to 2% of every stage's current | at most 200 ns | 117 ns | 144 ns (ss_cold) |
+| Test output rise, -30 dBm tone | at least 10 mV | 128 mV | 67 mV (ss_hot) |
+| Test output rise, 8 mismatch samples | at least 10 mV | 111 mV least | |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 18.3 dB | 16.1 dB (ss_hot) |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) |
+
+S22 is not a row. It lies between -6.1 dB (ss_hot, 4.488 GHz) and -8.8 dB (3.432 GHz) in the same run. The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from that run.
+
+The NF margin at ss_hot (0.05 dB) and the S11 margin at ff_cold (0.66 dB) are thin, and doc/design_notes.md explains the trade between them.
+
+## Tools
+
+The project needs these on the machine:
+
+- signoff, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with the XSPICE d_cosim shim for Icarus (ivlng.so and libvvp.so in ngspice's lib/ngspice folder).
+- Icarus Verilog 13 (iverilog).
+- Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, scikit-rf, pytest, matplotlib), installed by `make setup`.
+- The sky130A PDK under $PDK_ROOT.
+
+## Testing
+
+The test command is
+
+```
+make check
+```
+
+It installs the Python packages, builds the sequencer for d_cosim, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs), fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints signoff/pending. `.ci/run` calls it. On 8 cores the signoff run took 4 min 40 s of wall time (32 CPU minutes), and pytest about 15 s.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`), with a short table |
+| `make test` | the pytest cases alone |
+| `make review` | the design-review runs (noise by device, headroom, power-down, wake-up, test mode) |
+
+One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
+
+## Benches
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sparam | .sp from 0.1 to 10 GHz for each band code and in power-down | S21 and S11 per band, S22, k_min, delta_max |
+| noise | .noise at each band centre, source at 290 K, noiseless load | nf at each centre |
+| power | transient through normal mode, test mode and power-down | supply_mw, pd_ua |
+| wake | transient through a power-down release | settle_ns and each stage's own settle time |
+| testmode | transient per band, no tone then a -30 dBm tone, meter on atest | rise per band, rise_min_mv, monitor in a band step and in PD |
+| whole | transient of the macro with the sequencer in Icarus at 50 MHz, three tones | gain per band step, gain_min_db |
+| noise_share | .noise summary at 3.432 GHz | each device's share of the output noise |
+| headroom | transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M6 and the vb2 feed |
+
+The measurement scripts are in python/, with pytest cases in tests/ and their written inputs in tests/cases/ (generated by tests/cases/make_cases.py).
+
+## Open items
+
+signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the drawn and extracted core, the datasheet, the four planted faults and the runs at the specification's crossings.
