@@ -47,4 +47,14 @@ XK5 sum vb5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18
 XPM sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XPM2 mon sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XRM mon vss vss sky130_fd_pr__res_high_po_0p69 l=6           $ 3.3 kohm, about 0.3 V when every branch runs
+
+* ESTIMATED WIRE LOADS
+* The gate lines run to the core. Removed once the blocks are drawn and extracted.
+Cw1 vb1 vss 20f
+Cw2 vb2 vss 20f
+Cw5 vb5 vss 20f
+Cw6 vb6 vss 20f
+Cwd vbd vss 10f
+Cwm mon vss 10f
+Cwp vp vss 10f
 .ends reuband_bias

@@ -31,4 +31,10 @@ Xdetp detout tsel atest vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 Xmonn mon tsel atest vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 300 ohm max at 0.5 V
 Xmonp mon tselb atest vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ idle below 0.8 V
 
+* ESTIMATED WIRE LOADS
+* Removed once the block is drawn and extracted.
+Cw1 gate vss 2f
+Cw2 detout vss 5f
+Cw3 atest vss 20f
+
 .ends reuband_det

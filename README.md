@@ -51,22 +51,22 @@ Every figure below comes from the schematic (transistors with junction areas and
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 18.6 / 19.5 / 20.0 dB | 16.4 dB (ss_hot, 3.432 GHz) |
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 18.5 / 19.5 / 19.9 dB | 16.4 dB (ss_hot, 3.432 GHz) |
 | S21, least of the centres, 20 mismatch samples | at least 10 dB | 18.1 dB least | |
-| S11 across each band | at most -7 dB | -12.9 dB | -7.66 dB (ff_cold, band 0) |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.15 / 3.86 / 3.77 dB | 4.95 dB (ss_hot, 3.432 GHz) |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.3 | 5.3 (ff_cold) |
-| Determinant magnitude, same span | below 1 | 0.93 | 0.93 (ss_hot) |
+| S11 across each band | at most -7 dB | -12.8 dB | -7.65 dB (ff_cold, band 0) |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.15 / 3.86 / 3.78 dB | 4.95 dB (ss_hot, 3.432 GHz) |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.4 | 5.4 (ff_cold) |
+| Determinant magnitude, same span | below 1 | 0.92 | 0.93 (ss_hot) |
 | Supply power at 1.8 V, normal and test mode | at most 22 mW | 17.9 mW | |
-| Wake-up to 2% of every stage's current | at most 200 ns | 117 ns | 144 ns (ss_cold) |
-| Test output rise, -30 dBm tone | at least 10 mV | 128 mV | 67 mV (ss_hot) |
-| Test output rise, 8 mismatch samples | at least 10 mV | 111 mV least | |
+| Wake-up to 2% of every stage's current | at most 200 ns | 118 ns | 144 ns (ss_cold) |
+| Test output rise, -30 dBm tone | at least 10 mV | 119 mV | 63 mV (ss_hot) |
+| Test output rise, 8 mismatch samples | at least 10 mV | 103 mV least | |
 | Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 18.3 dB | 16.1 dB (ss_hot) |
 | Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) |
 
-S22 is not a row. It lies between -6.1 dB (ss_hot, 4.488 GHz) and -8.8 dB (3.432 GHz) in the same run. The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from that run.
+S22 is not a row. It lies between -6.0 dB (ss_hot, 4.488 GHz) and -8.8 dB (3.432 GHz) in the same run. The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from that run.
 
-The NF margin at ss_hot (0.05 dB) and the S11 margin at ff_cold (0.66 dB) are thin, and doc/design_notes.md explains the trade between them.
+The NF margin at ss_hot (0.05 dB) and the S11 margin at ff_cold (0.65 dB) are thin, and doc/design_notes.md explains the trade between them.
 
 ## Tools
 
@@ -86,7 +86,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs), fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints signoff/pending. `.ci/run` calls it. On 8 cores the signoff run took 4 min 40 s of wall time (32 CPU minutes), and pytest about 15 s.
+It installs the Python packages, builds the sequencer for d_cosim, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs), fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints signoff/pending. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 15 s.
 
 Other targets:
 

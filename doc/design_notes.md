@@ -12,7 +12,7 @@ Each entry is a failure met while building the first release, with its cause and
 ### Noise figure 5.8 dB at 3.432 GHz in the first cut
 - Seen: NF 5.8, 5.4 and 5.2 dB at the three centres, tt. M1's channel noise was 31% of the output noise and the source only 29%.
 - Cause: the boost gain A was 1.6, not 2. A C1 of 0.97 pF against M2's gate and Miller capacitance passed only 76% of rfin to M2's gate, and R2 of 50 ohm was low.
-- Fix: C1 raised to 3 pF and R2 raised, so A is near 2.5. The noise run now shows the source near 44% of the output noise at tt (noise_share bench).
+- Fix: C1 raised to 3 pF and R2 raised, so A is near 2.5. The noise run now shows the source near 42% of the output noise at tt (noise_share bench).
 
 ### Gate lines too slow for the wake-up row
 - Seen: gate bias resistors drawn as 16 um of res_high_po_0p35 came out at 17 kohm, giving a 48 ns time constant on M2's gate with C1.
@@ -32,7 +32,7 @@ Each entry is a failure met while building the first release, with its cause and
 ### M1 headroom under the -25 dBm swing at ss_cold
 - Seen: 42 mV of VDS - Vdsat on M1 at ss_cold with the -25 dBm tone (headroom bench), against the 100 mV budget.
 - Cause: the tank swing at 4.488 GHz, where the gain is highest, takes M1's drain within 200 mV of its source, and the midpoint replica sat at 0.35 V.
-- Fix: R3 raised so the midpoint sits near 0.41 V, and M1 widened from 20 um to 28 um for a lower Vdsat. M1 now keeps about 97 mV at ss_cold, 3 mV short of the budget, with 120 mV left on the vb2 feed.
+- Fix: R3 raised so the midpoint sits near 0.41 V, and M1 widened from 20 um to 28 um for a lower Vdsat. M1 now keeps 100 mV at ss_cold, exactly the budget, with 122 mV left on the vb2 feed (headroom bench).
 
 ### R2 carried a fifth of M2's current
 - Seen: with R2 directly across L2, L2 carried only about 80% of M2's DC, so M2 and M6 could not be read through the off-core inductors.
@@ -71,3 +71,8 @@ Each entry is a failure met while building the first release, with its cause and
 - ngspice 45 crashed on `meas sp NAME when VEC=VEC2` and has no two-argument min or max in control scripts. Worst cases are picked with `if` statements or `vecmin` on a composed vector.
 - Vectors made by `let` belong to the plot of the analysis that was current. Every figure that must outlive the next analysis is kept in a `set` variable.
 - The whole bench stopped with "timestep too small" at the first falling clock edge when the step was held to 5 ps, with d_cosim's bridges driving the analog pins. A 10 ps limit runs clean and still gives 22 points a period at 4.488 GHz.
+
+## Open against the plan's budgets
+
+- Wake-up at tt is 118 ns against the 100 ns budget (wake bench). M5's gate line is the slowest. A 3 kohm gate resistor brought it to 104 ns but raised NF at ss_hot to 4.99 dB, so the 5 kohm resistor stays.
+- NF at tt is 4.15 dB at 3.432 GHz against the 4.0 dB budget, because R2 and gm1 were set for S11 at ff_cold (see above).
