@@ -41,12 +41,12 @@ XND vbd pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * BRANCH MONITOR
 * Copies of M1, M6 and M5 at their gate lines. M2 carries M1 plus M6, so those two cover the stack.
-XK1 sum vb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about M1 over 50
+XK1 sum vb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about M1 over 70
 XK6 sum vb6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ M6 over 100
 XK5 sum vb5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18    $ M5 over 100
 XPM sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XPM2 mon sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XRM mon vss vss sky130_fd_pr__res_high_po_0p69 l=6           $ 3.3 kohm, about 0.3 V when every branch runs
+XRM mon vss vss sky130_fd_pr__res_high_po_0p69 l=6           $ 3.3 kohm, about 0.18 V at tt when every branch runs
 
 * ESTIMATED WIRE LOADS
 * The gate lines run to the core. Removed once the blocks are drawn and extracted.
