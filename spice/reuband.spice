@@ -6,9 +6,9 @@ Xbias iref pd_int vb1 vb2 vb5 vb6 vbd mon vdd vss reuband_bias
 Xdet rfout vbd det_en tsel mon atest vdd vss reuband_det
 
 * OFF-CORE INDUCTORS
-XL1 rfin vss reuband_ind l=4.5n      $ lower input resonance with the common-gate input
+XL1 rfin vss reuband_ind l=3n        $ input resonance with the common-gate input near 2.3 GHz
 XL2 vdd l2 reuband_ind l=4n          $ boost load, damped by R2
-XL3 tank mid reuband_ind l=3.68n     $ tank, 4.488 GHz with both band switches off
+XL3 tank mid reuband_ind l=3n        $ tank, 4.488 GHz with both band switches off
 XL4 vdd l4 reuband_ind l=4n          $ buffer load
 
 * PAD LOADS

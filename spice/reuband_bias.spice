@@ -3,35 +3,55 @@
 * REFERENCE
 * iref is fed from outside and stays on in power-down, so its diode never opens and draws nothing from vdd
 XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 20 uA
-XNP vp iref ns vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 ad=1.33 as=2.67 pd=0.58 ps=9.78    $ 40 uA into the pfet line, wider for its switch drop
+XNP vp iref ns vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 ad=1.33 as=2.67 pd=0.58 ps=10.36    $ 40 uA into the pfet line, wider for its switch drop
 XNS ns pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPP vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=10.7     $ low density for mirror headroom
+XPP vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74     $ low density for mirror headroom
 XPU vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ turns every mirror off in power-down
 
 * POWER-DOWN COMPLEMENT
 XIN pdb pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP pdb pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VB1: M1 REPLICA, 100 uA
-XP1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-XD1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06    $ M1 over 10, its VDS is higher than M1's
+* CONSTANT-GM REFERENCE
+* XGB is four times XGA, so XGA settles where its gm is about 1/RG. M1, M6 and the midpoint
+* replica are mirrored from it and hold gm rather than current over process and temperature.
+XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 50 uA
+XGB nb na rg vss sky130_fd_pr__nfet_01v8 w=14.9 l=0.25 nf=4 ad=2.16 as=3.24 pd=1.16 ps=9.19
+XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=2.0            $ 1.4 kohm, sets gm_in of the input near 38 mS
+XQA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+XQB nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+XGN na pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGP nb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START-UP
+* While na sits near vss the weak pull-up turns XSK on, which pulls nb down and starts the loop.
+* Once the loop carries current XSN holds su low. XSP is off in power-down, so nothing flows there.
+XSP su pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN su na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK nb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSD su pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VB1: M1 REPLICA, 50 uA
+XP1 vb1 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+XD1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04    $ M1 over 12.5
 XN1 vb1 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB6: M6 REPLICA, 100 uA
-XP6 vb6 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=0.15 ad=0.74 as=0.74 pd=5.68 ps=5.68    $ M6 over 39
+* VB6: M6 REPLICA, 50 uA
+XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
+XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.25 ad=0.84 as=0.84 pd=6.38 ps=6.38    $ M6 over 57
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB5: M5 REPLICA, 100 uA
 XP5 vb5 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.77 as=0.77 pd=5.88 ps=5.88     $ M5 over 30, its VDS is lower than M5's
+XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.25 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, long like M5 against DIBL
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB2: MIDPOINT REPLICA, 150 uA
-* The replica source sits on R3 at the midpoint's voltage, so M2 sees the same gate-source drop.
-XP2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.2 pd=3.48 ps=13.8   $ wide for headroom below vdd at ss_cold
-XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 29
-XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=4.7          $ 2.7 kohm, midpoint near 0.41 V splits the headroom between M1 and the feed
+* VB2: MIDPOINT REPLICA, 150 uA AT TT
+* The replica source sits on R3 near the midpoint's voltage. Its current comes from the constant-gm
+* line, so the midpoint rises where M1 needs more overdrive and falls where the feed is short of vdd.
+XP2 vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54   $ three times XQA
+XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43
+XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=4.5          $ 2.6 kohm, midpoint near 0.44 V splits the headroom between M1 and the feed
 XN2 vb2 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBD: DETECTOR BIAS
@@ -41,9 +61,9 @@ XND vbd pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * BRANCH MONITOR
 * Copies of M1, M6 and M5 at their gate lines. M2 carries M1 plus M6, so those two cover the stack.
-XK1 sum vb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about M1 over 70
-XK6 sum vb6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ M6 over 100
-XK5 sum vb5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18    $ M5 over 100
+XK1 sum vb1 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.25 ad=0.19 as=0.19 pd=1.92 ps=1.92   $ M1 over 70
+XK6 sum vb6 vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.25 ad=0.48 as=0.48 pd=3.9 ps=3.9      $ M6 over 100
+XK5 sum vb5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18    $ M5 over 100
 XPM sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XPM2 mon sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XRM mon vss vss sky130_fd_pr__res_high_po_0p69 l=6           $ 3.3 kohm, about 0.18 V at tt when every branch runs

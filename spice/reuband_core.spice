@@ -1,29 +1,29 @@
 .subckt reuband_core rfin l2 tank mid l4 rfout vb1 vb2 vb5 vb6 sw_mid sw_lo vdd vss
 
 * COMMON-GATE INPUT
-* 1 mA; 28 um lowers Vdsat, so M1 keeps 100 mV under the tank swing at ss_cold
-XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.7
+* L = 0.25 um, so its current tracks the replica despite a VDS of half the replica's
+XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=4 ad=6.77 as=10.16 pd=1.16 ps=25.09   $ 0.6 mA, gm near 7 mS held by the bias
 XRB1 vb1 g1 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm, gate line under 12 ns with C2
-XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, 40 times Cgs1
+XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten times M1's gate
 
 * BOOST STAGE
-* 4.3 mA through M2 gives gm2 near 40 mS at a low Vdsat
-XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=4.64 ps=25.2
-XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=39 l=39             $ 3 pF, keeps 90% of rfin on M2's gate against its Miller load
+* 3.7 mA through 240 um keeps M2 near weak inversion, where its gm per mA is highest
+XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
+XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45             $ 4 pF against M2's gate and Miller load
 XRB2 vb2 g2 vss sky130_fd_pr__res_high_po_0p69 l=3.5         $ 2.1 kohm, gate line near 12 ns with C1
-XR2 l2 r2c sky130_fd_pr__res_generic_po w=10 l=16            $ 77 ohm; A near 2.5 holds S11 at ff_cold and NF at ss_hot
+XR2 l2 r2c sky130_fd_pr__res_generic_po w=10 l=30            $ 140 ohm, sets A near 3 with L2
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
-XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.5   $ 3.3 mA sink, Vdsat 130 mV at 0.43 V
+XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=166 l=0.25 nf=10 ad=24.07 as=28.88 pd=2.9 ps=36.68   $ 3.1 mA sink, long for the same reason as M1
 XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100           $ 20 pF, shunts M6 noise and holds the midpoint at AC ground
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
-XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=7.48 l=7.48          $ 112 fF
+XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1            $ 131 fF
 XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7   $ 10 ohm on, off capacitance within the tank budget
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9                $ 162 fF
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3            $ 173 fF
 XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -38,9 +38,9 @@ XJ4N g4 g4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
-* 4.6 mA; 80 um keeps its input near 100 fF of the tank budget
-XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
-XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, 10 times the buffer input
+* 3.9 mA; L = 0.25 um so the current follows the replica, not the drain voltage
+XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
 XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=45              $ 2.2 kohm, chosen for gain and its noise, S22 near -7 dB

@@ -15,7 +15,7 @@ Xenable mirror det_en sqd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * CURRENT MIRROR
 Xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cell
 Xoff mirror det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-up
-Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=26 ad=15.08 as=15.08 pd=119.1 ps=119.1 $ 26 units, 67 uA
+Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=26 ad=7.54 as=8.12 pd=7.54 ps=12.12 $ 26 units, 67 uA
 
 * OUTPUT FILTER
 Xload detout vss vss sky130_fd_pr__res_high_po_1p41 l=10.5 $ 2.7 kohm, 29 ns with the meter
