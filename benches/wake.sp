@@ -1,4 +1,4 @@
-reuband wake-up from power-down, every stage's bias current
+reuband wake-up from power-down, twice, every stage's bias current
 .include spice/reuband.spice
 
 * SUPPLY AND REFERENCE
@@ -7,12 +7,24 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-* power-down released at 300 ns into band 0
-Vpd pd_int 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
-Vmid sw_mid 0 pwl(0 0 300n 0 300.1n {vdd})
-Vlo sw_lo 0 pwl(0 0 300n 0 300.1n {vdd})
-Vdet det_en 0 0
-Vtsel tsel 0 0
+* Released at 200 ns into band 0, powered down at 800 ns and released again at 1100 ns.
+* The midpoint and tank float in power-down and keep their charge, so the second wake starts
+* from a different state than the first. python/settle.py is given the same three times.
+.param edge=200p
+.param twake1=200n tsleep=800n twake2=1100n
+Vpd pd_drive 0 pwl(0 {vdd} {twake1} {vdd} {twake1+edge} 0 {tsleep} 0 {tsleep+edge} {vdd}
++ {twake2} {vdd} {twake2+edge} 0)
+Vmid mid_drive 0 pwl(0 0 {twake1} 0 {twake1+edge} {vdd} {tsleep} {vdd} {tsleep+edge} 0
++ {twake2} 0 {twake2+edge} {vdd})
+Vlo lo_drive 0 pwl(0 0 {twake1} 0 {twake1+edge} {vdd} {tsleep} {vdd} {tsleep+edge} 0
++ {twake2} 0 {twake2+edge} {vdd})
+Vdet det_drive 0 0
+Vtsel tsel_drive 0 0
+Rpd pd_drive pd_int 1k
+Rmid mid_drive sw_mid 1k
+Rlo lo_drive sw_lo 1k
+Rdet det_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
 * SOURCE, LOAD AND METER
 Rsrc src 0 50
@@ -27,7 +39,7 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1000n
+tran 0.1n 1700n
 
 * stage currents through the off-core inductors
 * L3 carries M1's drain current from the midpoint, so M6 takes the rest of M2's.

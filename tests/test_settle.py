@@ -105,8 +105,8 @@ def test_late_excursion_sets_the_time(tmp_path, height):
     assert figures["settle_m6_ns"] == pytest.approx(326 - RELEASE * 1e9, abs=1e-3)
 
 
-def test_stage_already_settled_gives_zero(tmp_path):
-    columns = {"i(vbias)": lambda time: np.full(len(time), 1e-3), **STAGES}
+def test_stage_on_by_the_first_sample_gives_zero(tmp_path):
+    columns = {"i(vbias)": lambda time: np.where(time > RELEASE, 1e-3, 0.0), **STAGES}
     figures = settle.measure([str(write(tmp_path, columns)), "--release", str(RELEASE)])
     assert figures["settle_vbias_ns"] == 0.0
     assert figures["settle_ns"] == pytest.approx(35 * math.log(50), abs=0.01)
@@ -146,6 +146,121 @@ wrdata wake.txt i_m1 i_m2
     figures = settle.measure([str(tmp_path), "--release", "100.005e-9"])
     assert figures["settle_m1_ns"] == pytest.approx(5 * math.log(50), abs=0.02)
     assert figures["settle_m2_ns"] == pytest.approx(20 * math.log(50), abs=0.02)
+    assert figures["settle_ns"] == figures["settle_m2_ns"]
+
+
+# TWO WAKES
+
+RELEASE2 = 1200.456e-9
+POWER_DOWN = 1000e-9
+TWO_WAKES = ["--release", str(RELEASE), "--power-down", str(POWER_DOWN), "--release", str(RELEASE2)]
+
+
+def two_wakes(first, second, tau_off=5e-9):
+    """Current of a stage woken twice: (final, tau) of each on-period, and its fall in power-down."""
+    def model(time):
+        on_first = wake(time, first[0], first[1])
+        at_power_down = first[0] * -np.expm1(-(POWER_DOWN - RELEASE) / first[1])
+        off = at_power_down * np.exp(-np.clip(time - POWER_DOWN, 0, None) / tau_off)
+        return np.where(time < POWER_DOWN, on_first,
+                        np.where(time < RELEASE2, off, wake(time, second[0], second[1], RELEASE2)))
+    return model
+
+
+TWO_STAGES = {
+    "i_m1": two_wakes((1e-3, 20e-9), (1e-3, 30e-9)),
+    "i_m5": two_wakes((5e-3, 12e-9), (5e-3, 45e-9)),
+}
+
+
+def settled(tau_ns):
+    return pytest.approx(tau_ns * math.log(50), abs=0.01)
+
+
+def test_two_wakes_from_command_line(tmp_path):
+    folder = write(tmp_path, TWO_STAGES)
+    code, figures, _, stderr = finish(launch(folder, *TWO_WAKES))
+    assert code == 0, stderr
+    assert list(figures) == ["settle_ns", "settle_wake1_ns", "settle_wake2_ns",
+                             "settle_m1_ns", "settle_m1_wake1_ns", "settle_m1_wake2_ns",
+                             "settle_m5_ns", "settle_m5_wake1_ns", "settle_m5_wake2_ns"]
+    assert figures["settle_m1_wake1_ns"] == settled(20)
+    assert figures["settle_m1_wake2_ns"] == settled(30)
+    assert figures["settle_m1_ns"] == settled(30)
+    assert figures["settle_m5_wake1_ns"] == settled(12)
+    assert figures["settle_m5_wake2_ns"] == settled(45)
+    assert figures["settle_m5_ns"] == settled(45)
+    assert figures["settle_wake1_ns"] == settled(20)
+    assert figures["settle_wake2_ns"] == settled(45)
+    assert figures["settle_ns"] == settled(45)
+
+
+@pytest.mark.parametrize("first, second", [(40, 10), (10, 40)])
+def test_slow_wake_in_either_position(tmp_path, first, second):
+    columns = {
+        "i_m2": two_wakes((2e-3, first * 1e-9), (2e-3, second * 1e-9)),
+        "i_m6": two_wakes((-3e-3, 8e-9), (-3e-3, 8e-9)),
+    }
+    figures = settle.measure([str(write(tmp_path, columns)), *TWO_WAKES])
+    assert figures["settle_m2_wake1_ns"] == settled(first)
+    assert figures["settle_m2_wake2_ns"] == settled(second)
+    assert figures["settle_m2_ns"] == settled(40)
+    assert figures["settle_m6_ns"] == settled(8)
+    assert figures["settle_ns"] == settled(40)
+
+
+def test_releases_in_any_order(tmp_path):
+    folder = str(write(tmp_path, TWO_STAGES))
+    reversed_order = ["--release", str(RELEASE2), "--power-down", str(POWER_DOWN), "--release", str(RELEASE)]
+    assert settle.measure([folder, *reversed_order]) == settle.measure([folder, *TWO_WAKES])
+
+
+def test_each_wake_settles_to_its_own_final_value(tmp_path):
+    # The second on-period ends 25% higher, so the first judged against the record's end would never settle.
+    columns = {"i_m1": two_wakes((1e-3, 20e-9), (1.25e-3, 30e-9))}
+    figures = settle.measure([str(write(tmp_path, columns)), *TWO_WAKES])
+    assert figures["settle_m1_wake1_ns"] == settled(20)
+    assert figures["settle_m1_wake2_ns"] == settled(30)
+
+
+def test_last_on_period_may_end_in_power_down(tmp_path):
+    # A third power-down after the second release closes the second on-period before the record ends.
+    def model(time):
+        fall = np.exp(-np.clip(time - 1800e-9, 0, None) / 5e-9)
+        return two_wakes((1e-3, 20e-9), (1e-3, 30e-9))(time) * fall
+
+    figures = settle.measure([str(write(tmp_path, {"i_m1": model})), *TWO_WAKES, "--power-down", "1800e-9"])
+    assert figures["settle_m1_wake2_ns"] == settled(30)
+
+
+def test_two_wakes_from_ngspice(tmp_path):
+    # Divider stages as above, powered down for 200 ns (ten time constants of the slower) between the wakes.
+    deck = tmp_path / "wake.sp"
+    deck.write_text("""two wakes of two divider stages
+Vpd pd 0 pwl(0 0 100n 0 100.01n 1.8 400n 1.8 400.01n 0 600n 0 600.01n 1.8)
+R1 pd a 1k
+C1 a 0 10p
+R2 a 0 1k
+R3 pd b 2k
+C3 b 0 20p
+R4 b 0 2k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 1u
+let i_m1 = v(a)/1k
+let i_m2 = -v(b)/2k
+wrdata wake.txt i_m1 i_m2
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    figures = settle.measure([str(tmp_path), "--release", "100.005e-9", "--power-down", "400e-9",
+                              "--release", "600.005e-9"])
+    for wake_number in (1, 2):
+        assert figures[f"settle_m1_wake{wake_number}_ns"] == pytest.approx(5 * math.log(50), abs=0.02)
+        assert figures[f"settle_m2_wake{wake_number}_ns"] == pytest.approx(20 * math.log(50), abs=0.02)
     assert figures["settle_ns"] == figures["settle_m2_ns"]
 
 
@@ -189,6 +304,24 @@ ARGUMENTS = {
     "no release": [],
     "negative tolerance": ["--release", str(RELEASE), "--tol", "-0.02"],
 }
+TWO_WAKES_BROKEN = {
+    "two wakes intact": (TWO_STAGES, TWO_WAKES),
+    "first wake still moving": ({**TWO_STAGES, "i_m6": two_wakes((1e-3, 300e-9), (1e-3, 10e-9))}, TWO_WAKES),
+    "second wake still moving": ({**TWO_STAGES, "i_m6": two_wakes((1e-3, 10e-9), (1e-3, 300e-9))}, TWO_WAKES),
+    "second wake never on": ({**TWO_STAGES, "i_m6": two_wakes((1e-3, 10e-9), (4e-7, 10e-9))}, TWO_WAKES),
+    "still on at second release": ({**TWO_STAGES, "i_m6": two_wakes((1e-3, 10e-9), (1e-3, 10e-9), 100e-9)},
+                                   TWO_WAKES),
+    "power-down given late": (TWO_STAGES, ["--release", str(RELEASE), "--power-down", "1005e-9",
+                                           "--release", str(RELEASE2)]),
+    "no power-down": (TWO_STAGES, ["--release", str(RELEASE), "--release", str(RELEASE2)]),
+    "two power-downs": (TWO_STAGES, [*TWO_WAKES, "--power-down", "1100e-9"]),
+    "power-down before release": (TWO_STAGES, [*TWO_WAKES, "--power-down", "50e-9"]),
+    "power-down after end": (TWO_STAGES, [*TWO_WAKES, "--power-down", "2.5e-6"]),
+    "power-down at release": (TWO_STAGES, [*TWO_WAKES, "--power-down", str(RELEASE2)]),
+    "release twice": (TWO_STAGES, [*TWO_WAKES, "--release", str(RELEASE2)]),
+    "power-down garbled": (TWO_STAGES, ["--release", str(RELEASE), "--power-down", "1e-6x",
+                                        "--release", str(RELEASE2)]),
+}
 
 
 @pytest.fixture(scope="module")
@@ -201,6 +334,8 @@ def broken_runs(tmp_path_factory):
     intact = write(tmp_path_factory.mktemp("arguments"), STAGES)
     for name, arguments in ARGUMENTS.items():
         processes[name] = launch(intact, *arguments)
+    for name, (columns, arguments) in TWO_WAKES_BROKEN.items():
+        processes[name] = launch(write(tmp_path_factory.mktemp("two"), columns), *arguments)
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     processes["no folder"] = launch("--release", RELEASE, env=environment)
     return {name: finish(process) for name, process in processes.items()}
@@ -210,9 +345,12 @@ def test_intact_control_passes(broken_runs):
     code, figures, _, stderr = broken_runs["intact"]
     assert code == 0, stderr
     assert figures["settle_ns"] == pytest.approx(35 * math.log(50), abs=0.01)
+    code, figures, _, stderr = broken_runs["two wakes intact"]
+    assert code == 0, stderr
+    assert figures["settle_ns"] == settled(45)
 
 
-@pytest.mark.parametrize("name", [*BROKEN, *ARGUMENTS, "no folder"])
+@pytest.mark.parametrize("name", [*BROKEN, *ARGUMENTS, *list(TWO_WAKES_BROKEN)[1:], "no folder"])
 def test_broken_input_gives_no_figure(broken_runs, name):
     code, figures, stdout, stderr = broken_runs[name]
     assert code != 0
