@@ -48,7 +48,7 @@ check: test signoff pending
 review: setup rtl
 	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt
 	$(SIGNOFF) sim $(CONFIG) noise_share --corner ss_hot
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt

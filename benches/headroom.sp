@@ -7,11 +7,16 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-Vpd pd_int 0 0
-Vmid sw_mid 0 {vdd}
-Vlo sw_lo 0 {vdd}
-Vdet det_en 0 0
-Vtsel tsel 0 0
+Vpd pd_drive 0 0
+Vmid mid_drive 0 {vdd}
+Vlo lo_drive 0 {vdd}
+Vdet det_drive 0 0
+Vtsel tsel_drive 0 0
+Rpd pd_drive pd_int 1k
+Rmid mid_drive sw_mid 1k
+Rlo lo_drive sw_lo 1k
+Rdet det_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
 * TONE SOURCE
 * 35.6 mV peak behind 50 ohm is -25 dBm available.
@@ -26,70 +31,54 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
 .control
 set num_threads=1
-let vsup = @vdd[dc]
+set wr_singlescale
+set wr_vecnames
 
+* OPERATING POINT
+* The op plot has no scale of its own, so a one-point scale is set before it is written.
 op
-let sat = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-set sat1 = "$&sat"
-let sat = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-set sat2 = "$&sat"
-let sat = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-set sat6 = "$&sat"
-let sat = abs(@m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[vdsat])
-set satp = "$&sat"
+let point = 0
+let vdsat_m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m5 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m6 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_feed = @m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[vdsat]
+let i_l1 = i(l.xdut.xl1.lmain)
+let i_l2 = i(l.xdut.xl2.lmain)
+let i_l3 = i(l.xdut.xl3.lmain)
+let i_l4 = i(l.xdut.xl4.lmain)
+setscale point
+wrdata headroom_op.txt vdsat_m1 vdsat_m2 vdsat_m5 vdsat_m6 vdsat_feed i_l1 i_l2 i_l3 i_l4
 
 * BAND 0
 tran 2p 20n 16n 2p
-let low = vecmin(v(xdut.tank) - v(rfin))
-set m1b0 = "$&low"
-let low = vecmin(v(xdut.l2) - v(xdut.mid))
-set m2b0 = "$&low"
-let low = vecmin(v(xdut.mid))
-set m6b0 = "$&low"
-let low = const.vsup - vecmax(v(xdut.vb2))
-set mpb0 = "$&low"
+let vds_m1 = v(xdut.tank) - v(rfin)
+let vds_m2 = v(xdut.l2) - v(xdut.mid)
+let vds_m5 = v(xdut.l4)
+let vds_m6 = v(xdut.mid)
+let vds_feed = v(vdd) - v(xdut.vb2)
+wrdata headroom_band0.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
 
 * BAND 1
 alter @vlo[dc] = 0
 alter @vsig[sin] = [ 0 35.6m 3.96e9 0 ]
 tran 2p 20n 16n 2p
-let low = vecmin(v(xdut.tank) - v(rfin))
-set m1b1 = "$&low"
-let low = vecmin(v(xdut.l2) - v(xdut.mid))
-set m2b1 = "$&low"
-let low = vecmin(v(xdut.mid))
-set m6b1 = "$&low"
-let low = const.vsup - vecmax(v(xdut.vb2))
-set mpb1 = "$&low"
+let vds_m1 = v(xdut.tank) - v(rfin)
+let vds_m2 = v(xdut.l2) - v(xdut.mid)
+let vds_m5 = v(xdut.l4)
+let vds_m6 = v(xdut.mid)
+let vds_feed = v(vdd) - v(xdut.vb2)
+wrdata headroom_band1.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
 
 * BAND 2
 alter @vmid[dc] = 0
 alter @vsig[sin] = [ 0 35.6m 4.488e9 0 ]
 tran 2p 20n 16n 2p
-let low = vecmin(v(xdut.tank) - v(rfin))
-set m1b2 = "$&low"
-let low = vecmin(v(xdut.l2) - v(xdut.mid))
-set m2b2 = "$&low"
-let low = vecmin(v(xdut.mid))
-set m6b2 = "$&low"
-let low = const.vsup - vecmax(v(xdut.vb2))
-set mpb2 = "$&low"
-
-* HEADROOM, LEAST OVER THE BANDS
-compose least values $m1b0 $m1b1 $m1b2
-let h1 = (vecmin(least) - $sat1)*1e3
-compose least values $m2b0 $m2b1 $m2b2
-let h2 = (vecmin(least) - $sat2)*1e3
-compose least values $m6b0 $m6b1 $m6b2
-let h6 = (vecmin(least) - $sat6)*1e3
-compose least values $mpb0 $mpb1 $mpb2
-let hp = (vecmin(least) - $satp)*1e3
-compose all values $&h1 $&h2 $&h6 $&hp
-let hmin = vecmin(all)
-echo "headroom_m1_mv = $&h1"
-echo "headroom_m2_mv = $&h2"
-echo "headroom_m6_mv = $&h6"
-echo "headroom_vb2_feed_mv = $&hp"
-echo "headroom_min_mv = $&hmin"
+let vds_m1 = v(xdut.tank) - v(rfin)
+let vds_m2 = v(xdut.l2) - v(xdut.mid)
+let vds_m5 = v(xdut.l4)
+let vds_m6 = v(xdut.mid)
+let vds_feed = v(vdd) - v(xdut.vb2)
+wrdata headroom_band2.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
 .endc
 .end
