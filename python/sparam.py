@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
+from scipy.signal import find_peaks
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wrdata  # noqa: E402
@@ -19,6 +20,11 @@ COLUMNS = {name: wrdata.COMPLEX for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 ENTRIES = {"s21": (1, 0), "s22": (1, 1), "s11": (0, 0)}
 GRID_STEP = 1e6
 FLOOR_DB = -300.0
+NULL_SPAN = (1e9, 8e9)
+NULL_DEPTH_DB = -10.0
+NULL_PROMINENCE_DB = 0.1
+PEAK_SPAN = (2e9, 6e9)
+SHOWN = 2  # nulls and reactance zeros printed by frequency
 
 
 def db(values):
@@ -53,6 +59,93 @@ def band_grid(table, low, high):
     dense = np.linspace(low, high, int(round((high - low) / GRID_STEP)) + 1)
     inside = table.scale[(table.scale > low) & (table.scale < high)]
     return np.union1d(dense, inside)
+
+
+def vertex(frequency, values, index):
+    """Frequency and value at the vertex of the parabola through a sweep point and its two neighbours."""
+    (f0, f1, f2), (y0, y1, y2) = frequency[index - 1:index + 2], values[index - 1:index + 2]
+    bend = (f1 - f0) * (y1 - y2) - (f1 - f2) * (y1 - y0)
+    if bend == 0:  # flat bottom
+        return f1, y1
+    top = f1 - 0.5 * ((f1 - f0) ** 2 * (y1 - y2) - (f1 - f2) ** 2 * (y1 - y0)) / bend
+    top = min(max(top, f0), f2)
+    value = (y0 * (top - f1) * (top - f2) / ((f0 - f1) * (f0 - f2))
+             + y1 * (top - f0) * (top - f2) / ((f1 - f0) * (f1 - f2))
+             + y2 * (top - f0) * (top - f1) / ((f2 - f0) * (f2 - f1)))
+    return top, value
+
+
+def inside(frequency, low, high):
+    points = np.flatnonzero((frequency >= low) & (frequency <= high))
+    if not len(points):
+        raise wrdata.InputError(f"no sweep point from {low / 1e9:g} to {high / 1e9:g} GHz")
+    return points
+
+
+def s11_nulls(frequency, s11, low, high):
+    """Local minima of |S11| from low to high: frequencies and depths in dB, lowest frequency first."""
+    points = inside(frequency, low, high)
+
+    # find_peaks never reports an end point. Rounding in the written sweep can split a broad minimum
+    # in two, so a minimum must lie 0.1 dB below the curve on both sides.
+    picks = points[find_peaks(-db(s11[points]), prominence=NULL_PROMINENCE_DB)[0]]
+
+    # |S11| squared is close to a parabola at a null, and its linear interpolation is not.
+    power = np.abs(s11) ** 2
+    nulls = [vertex(frequency, power, pick) for pick in picks]
+    frequencies = np.array([null[0] for null in nulls])
+    depths = np.array([10 * np.log10(max(null[1], 10 ** (FLOOR_DB / 10))) for null in nulls])
+    return frequencies, depths
+
+
+def reactance_zeros(frequency, s11, low, high):
+    """Frequencies from low to high where Im(Zin) changes sign."""
+    points = inside(frequency, low, high)
+
+    # Im(Zin) = 2 Z0 Im(S11) / |1 - S11|^2 has the sign of Im(S11), which is bounded and so
+    # interpolates better. Points that are exactly zero are passed over, so a real Zin gives none.
+    frequency, part = frequency[points], s11[points].imag
+    keep = np.flatnonzero(part != 0)
+    frequency, part = frequency[keep], part[keep]
+    turns = np.flatnonzero(np.signbit(part[:-1]) != np.signbit(part[1:]))
+    share = part[turns] / (part[turns] - part[turns + 1])
+    return frequency[turns] + share * (frequency[turns + 1] - frequency[turns])
+
+
+def peak(frequency, s21, low, high):
+    """Frequency of the greatest |S21| from low to high, the lowest one where several are equal.
+
+    A parabola in dB through the greatest sweep point and its neighbours places the peak between
+    sweep points. At an end of the span the end point itself is taken.
+    """
+    points = inside(frequency, low, high)
+    level = db(s21)
+    top = points[np.argmax(level[points])]
+    if top in (points[0], points[-1]):
+        return frequency[top]
+    return vertex(frequency, level, top)[0]
+
+
+def design_figures(index, centre, table, network):
+    """Printed only: S11 nulls, input reactance zeros and the S21 peak of one band code."""
+    band = f"band{index}"
+    figures = {}
+
+    frequencies, depths = s11_nulls(network.f, network.s[:, 0, 0], *NULL_SPAN)
+    deepest = np.sort(np.argsort(depths, kind="stable")[:SHOWN])
+    for number, pick in enumerate(deepest, start=1):
+        figures[f"s11_null{number}_{band}_ghz"] = float(frequencies[pick] / 1e9)
+        figures[f"s11_null{number}_{band}_db"] = float(depths[pick])
+    figures[f"s11_nulls_{band}"] = int(np.count_nonzero(depths < NULL_DEPTH_DB))
+
+    zeros = reactance_zeros(network.f, network.s[:, 0, 0], *NULL_SPAN)
+    figures[f"x_zeros_{band}"] = len(zeros)
+    figures.update({f"x_zero{number}_{band}_ghz": float(zero / 1e9) for number, zero in enumerate(zeros[:SHOWN], 1)})
+
+    top = peak(network.f, network.s[:, 1, 0], *PEAK_SPAN)
+    figures[f"s21_peak_{band}_ghz"] = float(top / 1e9)
+    figures[f"s21_peak_{band}_offset_pct"] = float((top - centre) / centre * 100)
+    return figures
 
 
 def plot(path, networks):
@@ -119,6 +212,10 @@ def measure(argv=None):
 
     for prefix in ("s22", "s11"):
         figures.update({f"{prefix}_{name}_db": at_centre[prefix, name] for name in names})
+
+    # NULLS, REACTANCE ZEROS AND PEAKS
+    for index, (stem, centre, low, high) in enumerate(BANDS):
+        figures.update(design_figures(index, centre, *loaded[stem]))
 
     # OUTPUTS
     try:

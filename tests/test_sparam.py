@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "python"))
 import sparam  # noqa: E402
 import wrdata  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_cases  # noqa: E402
+
 SCRIPT = ROOT / "python" / "sparam.py"
 CASES = ROOT / "tests" / "cases"
 STEMS = ["sp_band0", "sp_band1", "sp_band2", "sp_pd"]
@@ -64,6 +67,10 @@ SERIES = {
     "k_min": 1.0, "delta_max": 0.6,
     "s22_3432_db": db(1 / 3), "s22_3960_db": db(1 / 2), "s22_4488_db": db(1 / 5),
     "s11_3432_db": db(1 / 3), "s11_3960_db": db(1 / 2), "s11_4488_db": db(1 / 5),
+    # flat, so no null and no reactance zero, and the only sweep point from 2 to 6 GHz is the peak
+    "s11_nulls_band0": 0, "x_zeros_band0": 0, "s21_peak_band0_ghz": 5.0, "s21_peak_band0_offset_pct": 45.687646,
+    "s11_nulls_band1": 0, "x_zeros_band1": 0, "s21_peak_band1_ghz": 5.0, "s21_peak_band1_offset_pct": 26.262626,
+    "s11_nulls_band2": 0, "x_zeros_band2": 0, "s21_peak_band2_ghz": 5.0, "s21_peak_band2_offset_pct": 11.408200,
 }
 
 
@@ -197,6 +204,130 @@ def test_peak_between_grid_points_is_found(tmp_path):
     figures = sparam.measure([str(write_set(tmp_path, models, frequency=frequency))])
     assert figures["s11_band0_db"] == pytest.approx(db(0.5), abs=1e-6)
     assert figures["s11_band1_db"] == pytest.approx(db(0.1), abs=1e-6)
+
+
+# NULLS, REACTANCE ZEROS AND PEAKS
+
+def test_resonant_cases_from_command_line(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "sparam_resonant", folder)
+    code, figures, _, stderr = finish(launch(folder))
+    assert code == 0, stderr
+
+    # band 0: series RLC of 40 ohm, null of 10/90 and reactance zero at 2.1234 GHz; S21 peak at 3.3456 GHz
+    assert figures["s11_null1_band0_ghz"] == pytest.approx(2.1234, abs=1e-3)
+    assert figures["s11_null1_band0_db"] == pytest.approx(db(10 / 90), abs=0.05)
+    assert figures["s11_nulls_band0"] == 1
+    assert figures["x_zeros_band0"] == 1
+    assert figures["x_zero1_band0_ghz"] == pytest.approx(2.1234, abs=1e-3)
+    assert figures["s21_peak_band0_ghz"] == pytest.approx(3.3456, abs=1e-3)
+    assert figures["s21_peak_band0_offset_pct"] == pytest.approx((3.3456 / 3.432 - 1) * 100, abs=0.03)
+
+    # band 1: dips at 1.6 (-12 dB), 3.3 (-25 dB) and 6.7 GHz (-18 dB) inside the span, deeper ones
+    # outside it, the phase through pi every 2.2 GHz from 1.321 GHz, S21 peak at 4.0123 GHz
+    assert figures["s11_null1_band1_ghz"] == pytest.approx(3.3, abs=1e-3)
+    assert figures["s11_null1_band1_db"] == pytest.approx(-25, abs=0.05)
+    assert figures["s11_null2_band1_ghz"] == pytest.approx(6.7, abs=1e-3)
+    assert figures["s11_null2_band1_db"] == pytest.approx(-18, abs=0.05)
+    assert figures["s11_nulls_band1"] == 3
+    assert figures["x_zeros_band1"] == 4
+    assert figures["x_zero1_band1_ghz"] == pytest.approx(1.321, abs=1e-3)
+    assert figures["x_zero2_band1_ghz"] == pytest.approx(3.521, abs=1e-3)
+    assert figures["s21_peak_band1_ghz"] == pytest.approx(4.0123, abs=1e-3)
+    assert figures["s21_peak_band1_offset_pct"] == pytest.approx((4.0123 / 3.96 - 1) * 100, abs=0.03)
+
+    # band 2: dips at 2.4321 (-16 dB), 5.2123 (-30 dB) and 7.4 GHz (-8 dB), one zero at 4.4321 GHz,
+    # S21 peak at 4.5678 GHz below a greater one at 7.5 GHz
+    assert figures["s11_null1_band2_ghz"] == pytest.approx(2.4321, abs=1e-3)
+    assert figures["s11_null1_band2_db"] == pytest.approx(-16, abs=0.05)
+    assert figures["s11_null2_band2_ghz"] == pytest.approx(5.2123, abs=1e-3)
+    assert figures["s11_null2_band2_db"] == pytest.approx(-30, abs=0.05)
+    assert figures["s11_nulls_band2"] == 2
+    assert figures["x_zeros_band2"] == 1
+    assert figures["x_zero1_band2_ghz"] == pytest.approx(4.4321, abs=1e-3)
+    assert figures["s21_peak_band2_ghz"] == pytest.approx(4.5678, abs=1e-3)
+    assert figures["s21_peak_band2_offset_pct"] == pytest.approx((4.5678 / 4.488 - 1) * 100, abs=0.03)
+
+    for missing in ["s11_null2_band0_ghz", "s11_null2_band0_db", "x_zero2_band0_ghz", "x_zero2_band2_ghz"]:
+        assert missing not in figures
+
+
+FINE = np.linspace(0.1e9, 10e9, 397)  # 25 MHz
+
+
+def reflecting(s11, s21=None):
+    def model(frequency):
+        other = np.ones(len(frequency), dtype=complex)
+        gain = 4 * other if s21 is None else s21(frequency)
+        return s11(frequency), gain, 0.01 * other, 0.2 * other
+    return model
+
+
+def one_band(model):
+    models = {stem: reflecting(lambda frequency: np.full(len(frequency), 0.3 + 0.1j)) for stem in STEMS}
+    models["sp_band1"] = model
+    return models
+
+
+@pytest.mark.parametrize("first, second", [(-20.0, -30.0), (-30.0, -20.0)])
+def test_two_nulls_in_either_order_of_depth(tmp_path, first, second):
+    # A third, shallower null at 7 GHz is counted but not shown.
+    def s11(frequency):
+        return make_cases.dipped(frequency, [(3e9, first), (6e9, second), (7.2e9, -14)], 1.5e9, 4e9)
+
+    figures = sparam.measure([str(write_set(tmp_path, one_band(reflecting(s11)), frequency=FINE))])
+    assert figures["s11_null1_band1_ghz"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["s11_null1_band1_db"] == pytest.approx(first, abs=0.05)
+    assert figures["s11_null2_band1_ghz"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["s11_null2_band1_db"] == pytest.approx(second, abs=0.05)
+    assert figures["s11_nulls_band1"] == 3
+    assert figures["s11_nulls_band0"] == 0 and figures["s11_nulls_band2"] == 0
+    assert "s11_null1_band0_ghz" not in figures
+
+
+@pytest.mark.parametrize("depth, counted", [(-9.5, 0), (-10.5, 1)])
+def test_null_count_holds_only_nulls_below_10_db(tmp_path, depth, counted):
+    def s11(frequency):
+        return make_cases.dipped(frequency, [(4e9, depth)], 1.5e9, 4e9)
+
+    figures = sparam.measure([str(write_set(tmp_path, one_band(reflecting(s11)), frequency=FINE))])
+    assert figures["s11_null1_band1_db"] == pytest.approx(depth, abs=0.05)
+    assert figures["s11_nulls_band1"] == counted
+
+
+def test_ripple_below_a_tenth_of_a_decibel_is_no_null(tmp_path):
+    # 0.05 dB of ripple with a 0.5 GHz period on a flat -6 dB match, plus one real null at 5 GHz
+    def s11(frequency):
+        ripple = 10 ** (0.025 * np.sin(2 * np.pi * frequency / 0.5e9) / 20)
+        return make_cases.dipped(frequency, [(5e9, -20)], 1.5e9, 4e9) * ripple
+
+    figures = sparam.measure([str(write_set(tmp_path, one_band(reflecting(s11)), frequency=FINE))])
+    assert figures["s11_null1_band1_ghz"] == pytest.approx(5.0, abs=0.01)
+    assert "s11_null2_band1_ghz" not in figures
+    assert figures["s11_nulls_band1"] == 1
+
+
+@pytest.mark.parametrize("resistance, inductance", [(30, 3e-9), (45, 8e-9)])
+def test_series_rlc_null_and_reactance_zero(tmp_path, resistance, inductance):
+    def s11(frequency):
+        return make_cases.series_rlc(frequency, resistance, inductance, 4.321e9)
+
+    figures = sparam.measure([str(write_set(tmp_path, one_band(reflecting(s11)), frequency=FINE))])
+    assert figures["s11_null1_band1_ghz"] == pytest.approx(4.321, abs=1e-3)
+    assert figures["s11_null1_band1_db"] == pytest.approx(db((50 - resistance) / (50 + resistance)), abs=0.05)
+    assert figures["x_zeros_band1"] == 1
+    assert figures["x_zero1_band1_ghz"] == pytest.approx(4.321, abs=1e-3)
+
+
+@pytest.mark.parametrize("centre_ghz, offset", [(3.0, 3.0 / 3.96 - 1), (5.5, 5.5 / 3.96 - 1)])
+def test_peak_on_either_side_of_the_centre(tmp_path, centre_ghz, offset):
+    def s21(frequency):
+        return make_cases.band_pass(frequency, 10, centre_ghz * 1e9 + 12.3e6, 5)
+
+    model = reflecting(lambda frequency: np.full(len(frequency), 0.2 + 0j), s21)
+    figures = sparam.measure([str(write_set(tmp_path, one_band(model), frequency=FINE))])
+    assert figures["s21_peak_band1_ghz"] == pytest.approx(centre_ghz + 0.0123, abs=1e-3)
+    assert figures["s21_peak_band1_offset_pct"] == pytest.approx((offset + 0.0123 / 3.96) * 100, abs=0.03)
 
 
 # STABILITY

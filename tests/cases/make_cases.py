@@ -30,6 +30,38 @@ def write_sparam(folder, stem, reflection, transmission):
     })
 
 
+def series_rlc(frequency, resistance, inductance, resonance, z0=50.0):
+    """Reflection of a series RLC: its only null and reactance zero lie at resonance."""
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * inductance)
+    omega = 2 * np.pi * frequency
+    impedance = resistance + 1j * (omega * inductance - 1 / (omega * capacitance))
+    return (impedance - z0) / (impedance + z0)
+
+
+def dipped(frequency, dips, zero, spacing, level=0.5, width=0.3e9):
+    """Reflection of magnitude level with Gaussian dips to (frequency, dB), turning in phase by pi
+    every spacing from zero, so Im(S11) and Im(Zin) change sign exactly at zero + k * spacing."""
+    magnitude = np.full(len(frequency), level)
+    for centre, depth in dips:
+        magnitude -= (level - 10 ** (depth / 20)) * np.exp(-(((frequency - centre) / width) ** 2))
+    return magnitude * np.exp(-1j * np.pi * (frequency - zero) / spacing)
+
+
+def band_pass(frequency, gain, peak, quality):
+    """Single-tuned transmission, greatest at peak."""
+    return gain / (1 + 1j * quality * (frequency / peak - peak / frequency))
+
+
+def write_sweep(folder, stem, frequency, s11, s21, s12, s22):
+    same = np.ones_like(frequency, dtype=complex)
+    wrdata.write(folder / f"{stem}.txt", "frequency", frequency, {
+        "s_1_1": s11 * same,
+        "s_2_1": s21 * same,
+        "s_1_2": s12 * same,
+        "s_2_2": s22 * same,
+    })
+
+
 def write_noise(folder, stem, centre, factor, with_output):
     frequency = centre + np.array([-10e6, 0.0, 10e6])
     density = np.full(3, np.sqrt(factor * 4 * BOLTZMANN * 290 * 50))
@@ -49,6 +81,20 @@ def main(folder=HERE):
     write_sparam(sparam, "sp_band1", *series_resistor(100))
     write_sparam(sparam, "sp_band2", *series_resistor(25))
     write_sparam(sparam, "sp_pd", *attenuator(10))
+
+    # RESONANT INPUTS AND BAND-PASS GAINS
+    resonant = folder / "sparam_resonant"
+    resonant.mkdir(parents=True, exist_ok=True)
+    sweep = np.linspace(0.1e9, 10e9, 397)  # 25 MHz
+    write_sweep(resonant, "sp_band0", sweep, series_rlc(sweep, 40, 5e-9, 2.1234e9),
+                band_pass(sweep, 8, 3.3456e9, 3), 0.01, 0.2)
+    write_sweep(resonant, "sp_band1", sweep,
+                dipped(sweep, [(0.5e9, -30), (1.6e9, -12), (3.3e9, -25), (6.7e9, -18), (9.4e9, -30)], 1.321e9, 2.2e9),
+                band_pass(sweep, 8, 4.0123e9, 10), 0.01, 0.2)
+    # a greater gain at 7.5 GHz, outside the peak search
+    write_sweep(resonant, "sp_band2", sweep, dipped(sweep, [(2.4321e9, -16), (5.2123e9, -30), (7.4e9, -8)], 4.4321e9, 5e9),
+                band_pass(sweep, 8, 4.5678e9, 3) * (1 + 4 * np.exp(-(((sweep - 7.5e9) / 0.2e9) ** 2))), 0.01, 0.2)
+    write_sweep(resonant, "sp_pd", sweep, 0.9, 0.01, 0.01, 0.9)
 
     # NOISE FACTORS 2, 3 AND 1.5
     noise = folder / "noise_flat"
