@@ -71,8 +71,14 @@ Each entry is a failure met while building the first release, with its cause and
 - ngspice 45 crashed on `meas sp NAME when VEC=VEC2` and has no two-argument min or max in control scripts. Worst cases are picked with `if` statements or `vecmin` on a composed vector.
 - Vectors made by `let` belong to the plot of the analysis that was current. Every figure that must outlive the next analysis is kept in a `set` variable.
 - The whole bench stopped with "timestep too small" at the first falling clock edge when the step was held to 5 ps, with d_cosim's bridges driving the analog pins. A 10 ps limit runs clean and still gives 22 points a period at 4.488 GHz.
+- ngspice's op plot has no scale vector, so wrdata wrote the first node voltage as the first column of the headroom bench's operating-point file. The deck now sets a one-point vector named point as the scale before it writes.
+- The first search for S11 minima, on a 1 MHz grid interpolated linearly in complex S11, found a minimum between every two sweep points of a test reflection whose phase turns with frequency. A chord between two points on a circle sags towards its centre. On the tt sweep the same search reported a second null in band code 2 at 3.91 GHz that lies only 0.01 dB below its surroundings. Minima are now taken on the sweep points, must lie 0.1 dB below the curve on both sides, and are placed by a parabola through |S11| squared at three sweep points, which is close to exact at a series resonance.
+- The S21 peak of a linearly interpolated sweep always falls on a sweep point, so it was only as fine as the 10 MHz sweep step. A parabola in dB through the greatest point and its two neighbours now places it within 0.1 MHz on the 25 MHz test sweep.
 
 ## Open against the plan's budgets
 
 - Wake-up at tt is 118 ns against the 100 ns budget (wake bench). M5's gate line is the slowest. A 3 kohm gate resistor brought it to 104 ns but raised NF at ss_hot to 4.99 dB, so the 5 kohm resistor stays.
+- The second wake starts with the midpoint and tank still at 0.44 V after 300 ns of power-down (0.07 V at the power-down operating point). It settles in 116 ns at tt and 142 ns at ss_cold, against 118 ns and 144 ns for the first, so the first wake sets the figure (wake bench).
+- With the -25 dBm tone, VDS - Vdsat at ss_hot is 78 mV on M1 and 86 mV on the vb2 feed against the 100 mV budget (headroom bench, review run at the five corners). ss_cold gives 100 mV and 122 mV.
+- M5 draws 3.96 mA at ss_cold and 7.93 mA at ff_cold against 4.72 mA at tt (same run), so its current is not held by its mirror.
 - NF at tt is 4.15 dB at 3.432 GHz against the 4.0 dB budget, because R2 and gm1 were set for S11 at ff_cold (see above).
