@@ -7,15 +7,23 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-Vpd pd_int 0 0
-Vmid sw_mid 0 {vdd}
-Vlo sw_lo 0 {vdd}
-Vdet det_en 0 0
-Vtsel tsel 0 0
+* Every pin is driven through 1 kohm, as from an on-chip driver.
+Vpd pd_drive 0 0
+Vmid sw_mid_drive 0 {vdd}
+Vlo sw_lo_drive 0 {vdd}
+Vdet det_en_drive 0 0
+Vtsel tsel_drive 0 0
+Rpd pd_drive pd_int 1k
+Rmid sw_mid_drive sw_mid 1k
+Rlo sw_lo_drive sw_lo 1k
+Rdet det_en_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
-* SOURCE AT 290 K, NOISELESS LOAD
+* NOISELESS SOURCE AND LOAD
+* An instance temp on a resistor is an offset from 27 C in ngspice 45, so the source
+* is noiseless and the post script adds its 4 k T0 Rs at 290 K.
 Vin src 0 dc 0 ac 1
-Rsrc src srcr 50 temp=16.85
+Rsrc src srcr 50 noisy=0
 Cblk1 srcr rfin 100p
 Rload rfout 0 50 noisy=0
 Cmeter atest 0 10p

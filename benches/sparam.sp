@@ -7,11 +7,17 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-Vpd pd_int 0 0
-Vmid sw_mid 0 {vdd}
-Vlo sw_lo 0 {vdd}
-Vdet det_en 0 0
-Vtsel tsel 0 0
+* Every pin is driven through 1 kohm, as from an on-chip driver.
+Vpd pd_drive 0 0
+Vmid sw_mid_drive 0 {vdd}
+Vlo sw_lo_drive 0 {vdd}
+Vdet det_en_drive 0 0
+Vtsel tsel_drive 0 0
+Rpd pd_drive pd_int 1k
+Rmid sw_mid_drive sw_mid 1k
+Rlo sw_lo_drive sw_lo 1k
+Rdet det_en_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
 * PORTS
 * The input port is AC-coupled, so L1 alone carries M1's current. The load gives rfout its DC path.

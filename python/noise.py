@@ -25,13 +25,16 @@ def positive(text):
 
 
 def measure(argv=None):
-    parser = argparse.ArgumentParser(description="Noise figure at the three band centres from .noise runs.")
+    parser = argparse.ArgumentParser(
+        description="Noise figure at the three band centres from .noise runs with a noiseless source resistor.")
     wrdata.folder_argument(parser)
     parser.add_argument("--rs", type=positive, default=50.0, help="source resistance in ohm (default 50)")
-    parser.add_argument("--t0", type=positive, default=290.0, help="source temperature in K (default 290)")
+    parser.add_argument("--t0", type=positive, default=290.0, help="reference temperature in K (default 290)")
     args = parser.parse_args(argv)
     folder = wrdata.run_folder(args)
 
+    # The source resistor is noiseless in the bench, so inoise_spectrum is the amplifier's
+    # own input-referred noise, and the source's 4 k T0 Rs is added here.
     source_density = 4 * BOLTZMANN * args.t0 * args.rs
     figures = {}
     for stem, centre in BANDS:
@@ -42,7 +45,7 @@ def measure(argv=None):
             table.fail("inoise_spectrum is not positive everywhere")
 
         power = np.interp(table.clip(centre), table.scale, density ** 2)
-        figures[f"nf_{round(centre / 1e6)}_db"] = float(10 * np.log10(power / source_density))
+        figures[f"nf_{round(centre / 1e6)}_db"] = float(10 * np.log10(1 + power / source_density))
 
     figures["nf_max_db"] = max(figures.values())
     return figures

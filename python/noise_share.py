@@ -4,11 +4,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import k as BOLTZMANN
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wrdata  # noqa: E402
 
 TOTAL = "onoise_spectrum"
+INPUT = "inoise_spectrum"
+SOURCE = "src"
 # sub-terms of a device whose own total is listed too
 PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$")
 DEVICE = re.compile(r"^onoise(\.m\.|_r\.|_r|\.)(.+)$")
@@ -37,24 +40,37 @@ def measure(argv=None):
     parser.add_argument("--file", default="noise_share.txt", help="noise1 plot written with wrdata all")
     parser.add_argument("--frequency", type=positive, default=3.432e9, help="frequency in Hz (default 3.432e9)")
     parser.add_argument("--least", type=positive, default=0.5, help="smallest share printed, in percent (default 0.5)")
+    parser.add_argument("--rs", type=positive, default=50.0, help="source resistance in ohm (default 50)")
+    parser.add_argument("--t0", type=positive, default=290.0, help="source temperature in K (default 290)")
     args = parser.parse_args(argv)
     folder = wrdata.run_folder(args)
 
     table = wrdata.read(folder / args.file, "frequency", None, min_rows=1)
     table.require_span(args.frequency, args.frequency)
-    if TOTAL not in table.names:
-        table.fail(f"no {TOTAL} column")
+    for name in (TOTAL, INPUT):
+        if name not in table.names:
+            table.fail(f"no {name} column")
     devices = [name for name in table.names if DEVICE.match(name) and name != TOTAL and not PART.search(name)]
-    if not devices:
-        table.fail("no device noise columns, so the run had no summary points")
 
     def power(name):
         return float(np.interp(table.clip(args.frequency), table.scale, table[name] ** 2))
 
-    total = power(TOTAL)
-    if total <= 0:
-        table.fail(f"{TOTAL} is not positive")
-    shares = {label(name): 100 * power(name) / total for name in devices}
+    output = power(TOTAL)
+    referred = power(INPUT)
+    if output <= 0 or referred <= 0:
+        table.fail(f"{TOTAL} or {INPUT} is not positive")
+    device_power = {label(name): power(name) for name in devices}
+
+    # The bench's source resistor is noiseless, so its 4 k T0 Rs is added here, carried to the
+    # output by the gain onoise / inoise. A source that made noise in the run would count twice.
+    if device_power.pop(SOURCE, 0.0) > 1e-6 * output:
+        table.fail(f"the source resistor makes noise in the run, but its {args.t0:g} K share is added here")
+    if not device_power:
+        table.fail("no device noise columns, so the run had no summary points")
+    source = 4 * BOLTZMANN * args.t0 * args.rs * output / referred
+    total = output + source
+    shares = {name: 100 * value / total for name, value in device_power.items()}
+    shares[SOURCE] = 100 * source / total
 
     # A share sum far from 100 % means a device was missed or counted twice.
     summed = sum(shares.values())

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -28,14 +29,15 @@ def db(factor):
 def write_set(folder, noise_db, rs=50.0, t0=290.0, slope=0.0, offset=-37e6, output=True):
     """Sweep of 11 points 10 MHz apart that puts the centre between two points.
 
-    The power density is linear in frequency, so linear interpolation is exact,
-    and the noise factor at the centre is the given one.
+    The written density is the amplifier's alone, as with a noiseless source resistor.
+    Its power is linear in frequency, so linear interpolation is exact, and the noise
+    factor at the centre is the given one.
     """
     folder.mkdir(parents=True, exist_ok=True)
     for (stem, centre), value in zip(CENTRES.items(), noise_db):
         frequency = centre + offset + 10e6 * np.arange(11)
-        factor = 10 ** (value / 10) * (1 + slope * (frequency - centre) / 1e9)
-        density = np.sqrt(factor * 4 * BOLTZMANN * t0 * rs)
+        excess = (10 ** (value / 10) - 1) * (1 + slope * (frequency - centre) / 1e9)
+        density = np.sqrt(excess * 4 * BOLTZMANN * t0 * rs)
         columns = {"inoise_spectrum": density}
         if output:
             columns["onoise_spectrum"] = 3.1 * density
@@ -82,9 +84,11 @@ def test_source_resistance_and_temperature(tmp_path):
     figures = noise.measure([str(folder), "--rs", "75", "--t0", "300"])
     assert figures["nf_max_db"] == pytest.approx(4.0, abs=1e-6)
 
-    # A doubled source resistance halves the noise factor.
+    # A doubled source resistance halves the amplifier's share, F - 1.
     figures = noise.measure([str(folder), "--rs", "150", "--t0", "300"])
-    assert figures["nf_3432_db"] == pytest.approx(2.0 - db(2), abs=1e-6)
+    assert figures["nf_3432_db"] == pytest.approx(db(1 + (10 ** 0.2 - 1) / 2), abs=1e-6)
+    figures = noise.measure([str(folder), "--rs", "75", "--t0", "600"])
+    assert figures["nf_4488_db"] == pytest.approx(db(1 + (10 ** 0.4 - 1) / 2), abs=1e-6)
 
 
 def test_single_point_at_the_centre(tmp_path):
@@ -97,16 +101,23 @@ def test_single_point_at_the_centre(tmp_path):
     assert figures["nf_4488_db"] == pytest.approx(4.0, abs=1e-6)
 
 
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
 def test_resistive_divider_from_ngspice(tmp_path):
-    # The source resistor and an equal shunt resistor at 290 K give a noise factor of exactly 2.
+    # A shunt resistor equal to the noiseless source, at 290 K, gives a noise factor of exactly 2.
     for stem, centre in CENTRES.items():
         deck = tmp_path / f"{stem}.sp"
         deck.write_text(f"""noise of a matched divider
 Vs s 0 dc 0 ac 1
-Rs s in 50
+Rs s in 50 noisy=0
 Rshunt in 0 50
 Eamp out 0 in 0 10
-Rload out 0 50
+Rload out 0 50 noisy=0
 .temp 16.85
 .control
 set num_threads=1
@@ -118,10 +129,24 @@ wrdata {stem}.txt inoise_spectrum onoise_spectrum
 .endc
 .end
 """)
-        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+        run_ngspice(deck, tmp_path)
     figures = noise.measure([str(tmp_path)])
     for name in ("nf_3432_db", "nf_3960_db", "nf_4488_db", "nf_max_db"):
         assert figures[name] == pytest.approx(db(2.0), abs=1e-4)
+
+
+PAD_LOSS = 10 ** 0.6  # 6 dB
+
+
+@pytest.mark.parametrize("deck, kelvin", [("pad_290k.sp", 290.0), ("pad_85c.sp", 358.15)])
+def test_matched_pad_from_ngspice(tmp_path, deck, kelvin):
+    # A matched pad of loss L at temperature T has F = 1 + (L - 1) T / 290, so F = L at 290 K.
+    shutil.copy(CASES / "noise_pad" / deck, tmp_path)
+    run_ngspice(tmp_path / deck, tmp_path)
+    figures = noise.measure([str(tmp_path)])
+    expected = db(1 + (PAD_LOSS - 1) * kelvin / 290)
+    for name in ("nf_3432_db", "nf_3960_db", "nf_4488_db", "nf_max_db"):
+        assert figures[name] == pytest.approx(expected, abs=0.02)
 
 
 # BROKEN INPUTS

@@ -31,12 +31,45 @@ def write_sparam(folder, stem, reflection, transmission):
 
 
 def write_noise(folder, stem, centre, factor, with_output):
+    # amplifier noise alone, as from a bench whose source resistor is noiseless
     frequency = centre + np.array([-10e6, 0.0, 10e6])
-    density = np.full(3, np.sqrt(factor * 4 * BOLTZMANN * 290 * 50))
+    density = np.full(3, np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * 50))
     columns = {"inoise_spectrum": density}
     if with_output:
         columns["onoise_spectrum"] = 10 * density
     wrdata.write(folder / f"{stem}.txt", "frequency", frequency, columns)
+
+
+def pi_pad(loss_db, z0=50.0):
+    ratio = 10 ** (loss_db / 20)
+    return z0 * (ratio + 1) / (ratio - 1), z0 * (ratio ** 2 - 1) / (2 * ratio)
+
+
+def write_pad_deck(path, loss_db, temp_c):
+    shunt, series = pi_pad(loss_db)
+    lines = [
+        f"{loss_db:g} dB pi pad between noiseless 50 ohm ends, at {temp_c:g} C",
+        "Vin src 0 dc 0 ac 1",
+        "Rsrc src in 50 noisy=0",
+        f"Rshunt1 in 0 {shunt:.6f}",
+        f"Rseries in out {series:.6f}",
+        f"Rshunt2 out 0 {shunt:.6f}",
+        "Rload out 0 50 noisy=0",
+        f".temp {temp_c:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, centre in enumerate((3.432e9, 3.960e9, 4.488e9)):
+        lines += [
+            f"noise v(out) vin lin 3 {centre - 4e6:.6g} {centre + 4e6:.6g}",
+            "setplot previous",
+            f"wrdata noise_band{index}.txt inoise_spectrum onoise_spectrum",
+        ]
+    lines += [".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main(folder=HERE):
@@ -56,6 +89,12 @@ def main(folder=HERE):
     write_noise(noise, "noise_band0", 3.432e9, 2.0, True)
     write_noise(noise, "noise_band1", 3.960e9, 3.0, False)
     write_noise(noise, "noise_band2", 4.488e9, 1.5, False)
+
+    # 6 DB PAD AT 290 K AND AT 85 C
+    pad = folder / "noise_pad"
+    pad.mkdir(parents=True, exist_ok=True)
+    write_pad_deck(pad / "pad_290k.sp", 6.0, 16.85)
+    write_pad_deck(pad / "pad_85c.sp", 6.0, 85)
 
 
 if __name__ == "__main__":
