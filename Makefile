@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reuband.toml
@@ -33,9 +36,12 @@ sim: setup rtl
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Only a last line of SIGNOFF PASS or SIGNOFF OPEN passes, so a crash or a run with no verdict fails too.
 signoff: setup rtl
+	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
-	@tail -n 1 build/signoff.txt | grep -q -v 'SIGNOFF FAIL\|SIGNOFF ERROR'
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
+	  { echo "make: the last line of build/signoff.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
 
 pending:
 	@echo "Open items (signoff/pending):"

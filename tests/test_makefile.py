@@ -1,0 +1,42 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# printed lines and exit status of a stand-in for the sign-off command, and whether make passes
+VERDICTS = {
+    "pass": (["row s21_3432, met", "SIGNOFF PASS reuband: 27 rows"], 0, True),
+    "open": (["row nf_3432, met", "SIGNOFF OPEN reuband (not signed off): 4 pending"], 0, True),
+    "bare pass": (["SIGNOFF PASS"], 0, True),
+    "fail": (["row nf_3432, not met", "SIGNOFF FAIL reuband (not signed off): nf_3432"], 1, False),
+    "error": (["SIGNOFF ERROR: signoff/reuband.toml: unknown key"], 2, False),
+    "partial": (["SIGNOFF PARTIAL reuband (not signed off): --only spec"], 0, False),
+    "traceback": (["Traceback (most recent call last):", "KeyError: 'corner'"], 1, False),
+    "traceback after pass": (["SIGNOFF PASS reuband: 27 rows", "Traceback (most recent call last):"], 1, False),
+    "pass with exit 1": (["SIGNOFF PASS reuband: 27 rows"], 1, False),
+    "pass not last": (["SIGNOFF PASS reuband: 27 rows", "done"], 0, False),
+    "no output": ([], 0, False),
+    "verdict inside a line": (["last: SIGNOFF PASS reuband"], 0, False),
+    "longer word": (["SIGNOFF PASSED"], 0, False),
+}
+
+
+@pytest.mark.parametrize("name", list(VERDICTS))
+def test_signoff_target_accepts_only_pass_or_open(tmp_path, name):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    lines, status, passes = VERDICTS[name]
+    printed = tmp_path / "printed.txt"
+    printed.write_text("".join(line + "\n" for line in lines))
+    stand_in = tmp_path / "stand_in"
+    stand_in.write_text(f"#!/bin/sh\ncat '{printed}'\nexit {status}\n")
+    stand_in.chmod(0o755)
+
+    # The set-up and logic targets are marked as made, so only the sign-off recipe runs.
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp",
+                           "signoff", f"SIGNOFF={stand_in}"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    assert (tmp_path / "build" / "signoff.txt").read_text().splitlines() == lines
