@@ -8,13 +8,19 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
+* Every pin is driven through 1 kohm with 200 ps edges.
 * normal band 0, test mode from 400 ns, power-down from 800 ns,
 * then power-down with the band switches driven on (1.4 us both, 1.8 us sw_mid alone)
-Vpd pd_int 0 pwl(0 0 800n 0 800.1n {vdd})
-Vmid sw_mid 0 pwl(0 {vdd} 800n {vdd} 800.1n 0 1400n 0 1400.1n {vdd})
-Vlo sw_lo 0 pwl(0 {vdd} 800n {vdd} 800.1n 0 1400n 0 1400.1n {vdd} 1800n {vdd} 1800.1n 0)
-Vdet det_en 0 pwl(0 0 400n 0 400.1n {vdd} 800n {vdd} 800.1n 0)
-Vtsel tsel 0 pwl(0 0 800n 0 800.1n {vdd})
+Vpd pd_drive 0 pwl(0 0 800n 0 800.2n {vdd})
+Vmid sw_mid_drive 0 pwl(0 {vdd} 800n {vdd} 800.2n 0 1400n 0 1400.2n {vdd})
+Vlo sw_lo_drive 0 pwl(0 {vdd} 800n {vdd} 800.2n 0 1400n 0 1400.2n {vdd} 1800n {vdd} 1800.2n 0)
+Vdet det_en_drive 0 pwl(0 0 400n 0 400.2n {vdd} 800n {vdd} 800.2n 0)
+Vtsel tsel_drive 0 pwl(0 0 800n 0 800.2n {vdd})
+Rpd pd_drive pd_int 1k
+Rmid sw_mid_drive sw_mid 1k
+Rlo sw_lo_drive sw_lo 1k
+Rdet det_en_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
 * SOURCE, LOAD AND METER
 Rsrc src 0 50
@@ -27,33 +33,14 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
 .control
 set num_threads=1
-let vsup = @vdd[dc]
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd)
+
+* The trapezoidal rule leaves a sample-to-sample ringing of a few uA on i(vdd) after the
+* power-down edge, a thousand times the power-down current, so Gear integration is used.
+option method=gear
 tran 0.5n 2200n
-
-meas tran inormal avg i(vdd) from=300n to=400n
-meas tran itest avg i(vdd) from=700n to=800n
-meas tran ipd0 avg i(vdd) from=1300n to=1400n
-meas tran ipd1 avg i(vdd) from=1700n to=1800n
-meas tran ipd2 avg i(vdd) from=2100n to=2200n
-
-let pnormal = -inormal*vsup*1e3
-let ptest = -itest*vsup*1e3
-let psupply = pnormal
-if ptest > psupply
-  let psupply = ptest
-end
-
-* power-down current, worst of the three switch states
-let ipd = -ipd0*1e6
-if -ipd1*1e6 > ipd
-  let ipd = -ipd1*1e6
-end
-if -ipd2*1e6 > ipd
-  let ipd = -ipd2*1e6
-end
-echo "normal_mw = $&pnormal"
-echo "test_mw = $&ptest"
-echo "supply_mw = $&psupply"
-echo "pd_ua = $&ipd"
+wrdata power.txt v(vdd) i(vdd)
 .endc
 .end

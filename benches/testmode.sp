@@ -7,12 +7,18 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
+* Every pin is driven through 1 kohm with 200 ps edges.
 * Each run leaves power-down at 2 ns into its band step. The tone starts at 480 ns.
-Vpd pd_int 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-Vmid sw_mid 0 pwl(0 0 2n 0 2.1n {vdd})
-Vlo sw_lo 0 pwl(0 0 2n 0 2.1n {vdd})
-Vdet det_en 0 pwl(0 0 2n 0 2.1n {vdd})
-Vtsel tsel 0 0
+Vpd pd_drive 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+Vmid sw_mid_drive 0 pwl(0 0 2n 0 2.2n {vdd})
+Vlo sw_lo_drive 0 pwl(0 0 2n 0 2.2n {vdd})
+Vdet det_en_drive 0 pwl(0 0 2n 0 2.2n {vdd})
+Vtsel tsel_drive 0 0
+Rpd pd_drive pd_int 1k
+Rmid sw_mid_drive sw_mid 1k
+Rlo sw_lo_drive sw_lo 1k
+Rdet det_en_drive det_en 1k
+Rtsel tsel_drive tsel 1k
 
 * TONE SOURCE AND METER
 * 20 mV peak behind 50 ohm is -30 dBm available.
@@ -27,64 +33,41 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vsup = @vdd[dc]
+save v(atest)
+
+* Each band run steps at 5 ps at most and is written on a 0.5 ns grid. The ripple on atest
+* is under 0.03 mV, so the grid moves the window averages by a few uV.
 
 * BAND 0
-tran 5p 800n 0 5p
-meas tran quiet0 avg v(atest) from=460n to=480n
-set quiet0 = "$&quiet0"
-meas tran tone0 avg v(atest) from=780n to=800n
-set tone0 = "$&tone0"
+tran 0.5n 800n 0 5p
+linearize v(atest)
+wrdata testmode_band0.txt v(atest)
 
 * BAND 1
 alter @vlo[pwl] = [ 0 0 1 0 ]
 alter @vsig[sin] = [ 0 20m 3.96e9 480n ]
-tran 5p 800n 0 5p
-meas tran quiet1 avg v(atest) from=460n to=480n
-set quiet1 = "$&quiet1"
-meas tran tone1 avg v(atest) from=780n to=800n
-set tone1 = "$&tone1"
+tran 0.5n 800n 0 5p
+linearize v(atest)
+wrdata testmode_band1.txt v(atest)
 
 * BAND 2
 alter @vmid[pwl] = [ 0 0 1 0 ]
 alter @vsig[sin] = [ 0 20m 4.488e9 480n ]
-tran 5p 800n 0 5p
-meas tran quiet2 avg v(atest) from=460n to=480n
-set quiet2 = "$&quiet2"
-meas tran tone2 avg v(atest) from=780n to=800n
-set tone2 = "$&tone2"
+tran 0.5n 800n 0 5p
+linearize v(atest)
+wrdata testmode_band2.txt v(atest)
 
 * MONITOR IN BAND 0, THEN IN THE PD STEP
 alter @vsig[sin] = [ 0 0 3.432e9 0 ]
-alter @vmid[pwl] = [ 0 0 2n 0 2.1n $&vsup ]
-alter @vlo[pwl] = [ 0 0 2n 0 2.1n $&vsup 400n $&vsup 400.1n 0 ]
-alter @vmid[pwl] = [ 0 0 2n 0 2.1n $&vsup 400n $&vsup 400.1n 0 ]
-alter @vpd[pwl] = [ 0 $&vsup 2n $&vsup 2.1n 0 400n 0 400.1n $&vsup ]
+alter @vlo[pwl] = [ 0 0 2n 0 2.2n $&vsup 400n $&vsup 400.2n 0 ]
+alter @vmid[pwl] = [ 0 0 2n 0 2.2n $&vsup 400n $&vsup 400.2n 0 ]
+alter @vpd[pwl] = [ 0 $&vsup 2n $&vsup 2.2n 0 400n 0 400.2n $&vsup ]
 alter @vdet[pwl] = [ 0 0 1 0 ]
 alter vtsel dc=$&vsup
 tran 0.5n 800n
-meas tran monband avg v(atest) from=380n to=400n
-set monband = "$&monband"
-meas tran monpd avg v(atest) from=780n to=800n
-set monpd = "$&monpd"
-
-let rise0 = ($tone0 - $quiet0)*1e3
-let rise1 = ($tone1 - $quiet1)*1e3
-let rise2 = ($tone2 - $quiet2)*1e3
-let risemin = rise0
-if rise1 < risemin
-  let risemin = rise1
-end
-if rise2 < risemin
-  let risemin = rise2
-end
-let monband_mv = $monband*1e3
-let monpd_mv = $monpd*1e3
-echo "rise_3432_mv = $&rise0"
-echo "rise_3960_mv = $&rise1"
-echo "rise_4488_mv = $&rise2"
-echo "rise_min_mv = $&risemin"
-echo "monitor_band_mv = $&monband_mv"
-echo "monitor_pd_mv = $&monpd_mv"
+wrdata testmode_monitor.txt v(atest)
 .endc
 .end

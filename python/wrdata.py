@@ -43,6 +43,28 @@ class Table:
     def clip(self, values):
         return np.clip(values, self.scale[0], self.scale[-1])
 
+    def average(self, values, start, stop, what="window", min_samples=10, rtol=1e-6):
+        """Time average of a column (a name, or values on the scale) from start to stop.
+
+        The integral is trapezoidal, as in ngspice's meas avg, with both ends interpolated.
+        """
+        if isinstance(values, str):
+            values = self[values]
+        scale = self.scale
+        if not start < stop:
+            self.fail(f"{what} from {start:g} to {stop:g} is empty")
+        # ngspice prints nine digits, so the last time stamp can miss the stop time in the last place
+        first, last = scale[0], scale[-1]
+        if start < first - rtol * abs(first) or stop > last + rtol * abs(last):
+            self.fail(f"{what} from {start:g} to {stop:g} lies outside the record ({first:g} to {last:g})")
+        start, stop = max(start, first), min(stop, last)
+        inside = (scale > start) & (scale < stop)
+        if np.count_nonzero(inside) < min_samples:
+            self.fail(f"{what} from {start:g} to {stop:g} holds fewer than {min_samples} samples")
+        times = np.concatenate(([start], scale[inside], [stop]))
+        samples = np.concatenate(([np.interp(start, scale, values)], values[inside], [np.interp(stop, scale, values)]))
+        return float(np.trapezoid(samples, times) / (stop - start))
+
 
 def _is_number(token):
     try:

@@ -160,3 +160,43 @@ wrdata tr.txt v(a) i(vt)
     tran = wrdata.read(tmp_path / "tr.txt", "time", increasing=False)
     assert tran.names == ["v(a)", "i(vt)"]
     assert tran["i(vt)"] == pytest.approx(-tran["v(a)"] / 1e3, abs=1e-9)
+
+
+# WINDOW AVERAGE
+
+def ramp_table(time):
+    time = np.asarray(time, dtype=float)
+    return wrdata.Table("ramp.txt", "time", time, {"v": 2.0 * time + 1.0})
+
+
+def test_average_of_a_ramp_on_an_uneven_grid():
+    time = np.sort(np.random.default_rng(11).uniform(0, 10, 200))
+    table = ramp_table(np.concatenate(([0.0], time, [10.0])))
+    # The window's ends fall between samples, so both are interpolated.
+    assert table.average("v", 2.5, 7.5) == pytest.approx(2.0 * 5.0 + 1.0, rel=1e-12)
+    assert table.average("v", 0.0, 10.0) == pytest.approx(11.0, rel=1e-12)
+
+
+def test_average_of_values_on_the_scale():
+    time = np.linspace(0, 1, 101)
+    table = ramp_table(time)
+    assert table.average(np.where(time < 0.5, 1.0, 3.0), 0.6, 0.9) == pytest.approx(3.0)
+    assert table.average(np.where(time < 0.5, 1.0, 3.0), 0.1, 0.4) == pytest.approx(1.0)
+
+
+def test_average_accepts_a_stop_in_the_last_printed_digit():
+    table = ramp_table(np.linspace(0, 2.19999999e-06, 100))
+    assert table.average("v", 1e-6, 2.2e-6) == pytest.approx(1.0 + 2.0 * 1.6e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5.0, 5.0, "is empty"),
+    (6.0, 5.0, "is empty"),
+    (-1.0, 5.0, "outside the record"),
+    (5.0, 10.5, "outside the record"),
+    (5.0, 5.05, "fewer than 10 samples"),
+])
+def test_average_refuses_a_bad_window(start, stop, message):
+    table = ramp_table(np.linspace(0, 10, 101))
+    with pytest.raises(wrdata.InputError, match=message):
+        table.average("v", start, stop)

@@ -72,6 +72,33 @@ def write_pad_deck(path, loss_db, temp_c):
     path.write_text("\n".join(lines) + "\n")
 
 
+def steps(time, changes, rise):
+    """Levels held between change times, with linear edges of the given rise time."""
+    times, levels = [time[0]], [changes[0][1]]
+    for at, level in changes[1:]:
+        times += [at, at + rise]
+        levels += [levels[-1], level]
+    times.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, times, levels)
+
+
+def write_power(path, vdd, normal_ma, test_ma, pd_na):
+    # normal from 0, test from 400 ns, then power-down states from 800, 1400 and 1800 ns, as in the power bench
+    time = np.arange(0, 2200e-9 + 1e-12, 5e-9)
+    current = steps(time, [(0, normal_ma * 1e-3), (400e-9, test_ma * 1e-3), (800e-9, pd_na[0] * 1e-9),
+                           (1400e-9, pd_na[1] * 1e-9), (1800e-9, pd_na[2] * 1e-9)], 5e-9)
+    wrdata.write(path, "time", time, {"v(vdd)": np.full_like(time, vdd), "i(vdd)": -current})
+
+
+def write_atest(path, changes):
+    # 10 ns steps, and 1 ns inside the last 30 ns before 400, 480 and 800 ns, where the bench's windows lie
+    time = np.arange(0, 800e-9 + 1e-12, 10e-9)
+    for end in (400e-9, 480e-9, 800e-9):
+        time = np.union1d(time, np.round(end - np.arange(0, 30e-9 + 1e-12, 1e-9), 15))
+    wrdata.write(path, "time", time, {"v(atest)": steps(time, changes, 10e-9)})
+
+
 def main(folder=HERE):
     folder = Path(folder)
 
@@ -95,6 +122,18 @@ def main(folder=HERE):
     pad.mkdir(parents=True, exist_ok=True)
     write_pad_deck(pad / "pad_290k.sp", 6.0, 16.85)
     write_pad_deck(pad / "pad_85c.sp", 6.0, 85)
+
+    # SUPPLY STEPS: 17.64 AND 18.36 MW, THEN 4, 6 AND 2 NA
+    power = folder / "power_steps"
+    power.mkdir(parents=True, exist_ok=True)
+    write_power(power / "power.txt", 1.8, 9.8, 10.2, (4.0, 6.0, 2.0))
+
+    # TEST OUTPUT: RISES OF 120, 90 AND 150 MV, MONITOR AT 183 AND 0.014 MV
+    testmode = folder / "testmode_steps"
+    testmode.mkdir(parents=True, exist_ok=True)
+    for index, (quiet, tone) in enumerate([(0.31, 0.43), (0.30, 0.39), (0.29, 0.44)]):
+        write_atest(testmode / f"testmode_band{index}.txt", [(0, 0.0), (2e-9, quiet), (480e-9, tone)])
+    write_atest(testmode / "testmode_monitor.txt", [(0, 0.0), (2e-9, 0.183), (400e-9, 14e-6)])
 
 
 if __name__ == "__main__":
