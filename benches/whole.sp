@@ -22,10 +22,20 @@ Apins [clk rst_n test_en pd band1 band0] [d_clk d_rst_n d_test_en d_pd d_band1 d
 .model seq_icarus d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/reuband_seq.vvp"] delay=10p)
 Aseq [d_clk d_rst_n d_test_en d_pd d_band1 d_band0]
 +    [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0] seq_icarus
-.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 Aout [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0]
-+    [pd_int sw_mid sw_lo det_en tsel step1 step0] seq_dac
-* wire loads from the sequencer to the analog pins
++    [pd_int_seq sw_mid_seq sw_lo_seq det_en_seq tsel_seq step1 step0] seq_dac
+
+* PIN DRIVERS
+* kit buffers at transistor level between the bridge and each control pin
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+Xdrvpd pd_int_seq 0 0 vdd vdd pd_int sky130_fd_sc_hd__buf_2
+Xdrvmid sw_mid_seq 0 0 vdd vdd sw_mid sky130_fd_sc_hd__buf_2
+Xdrvlo sw_lo_seq 0 0 vdd vdd sw_lo sky130_fd_sc_hd__buf_2
+Xdrvdet det_en_seq 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
+Xdrvtsel tsel_seq 0 0 vdd vdd tsel sky130_fd_sc_hd__buf_2
+
+* wire loads from the drivers to the analog pins
 Cpd pd_int 0 10f
 Cmid sw_mid 0 10f
 Clo sw_lo 0 10f
