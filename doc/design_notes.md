@@ -72,7 +72,27 @@ Each entry is a failure met while building the first release, with its cause and
 - Vectors made by `let` belong to the plot of the analysis that was current. Every figure that must outlive the next analysis is kept in a `set` variable.
 - The whole bench stopped with "timestep too small" at the first falling clock edge when the step was held to 5 ps, with d_cosim's bridges driving the analog pins. A 10 ps limit runs clean and still gives 22 points a period at 4.488 GHz.
 
+### Source noise at 317 K
+- Seen: NF of 4.15 dB at 3.432 GHz, tt, 1.8 V, with the source resistor given temp=16.85. A 50 ohm resistor with the same instance parameter gave 4 k T R noise at 317 K in a one-resistor deck.
+- Cause: in ngspice 45 a resistor's instance temp acts as an offset from 27 C, not as its temperature, so the source was 27 K too hot at every corner.
+- Fix: the source resistor is noiseless (noisy=0) in the noise and noise_share benches. python/noise.py takes F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K, and python/noise_share.py adds the source's 4 k T0 Rs, carried by the gain onoise / inoise. A 6 dB matched pad run in ngspice gives NF equal to its loss at 290 K, and 1 + (L - 1) T / 290 at 85 C, within 0.02 dB (pytest).
+- Result: NF at tt is now 3.99, 3.69 and 3.60 dB at the three centres at 1.8 V, and 4.15 dB at 3.432 GHz and 1.62 V. The source gives 39.9% of the output noise at tt (noise_share bench). Every NF figure above this entry was taken with the 317 K source and reads about 0.16 dB high.
+
+### Power-down current read from integration ringing
+- Seen: after the power-down edge, i(vdd) alternated between about +2.6 uA and -2.6 uA from one time point to the next (12 uA with the earlier 100 ps edges), against a power-down current of a few nA. On one record of the first power-down state, meas avg gave 4.3 nA and a trapezoidal average with interpolated window ends gave 17 nA.
+- Cause: the trapezoidal rule leaves an undamped point-to-point oscillation in the current of an ideal source that feeds capacitance after a step.
+- Fix: the power bench runs its transient with method=gear. The current is then smooth, and python/power.py fails a power-down window whose median step between points exceeds its own average. The figures are unchanged in substance: 17.86 mW and 4.3 nA at tt, and 0.29 uA at ff_hot.
+
+### Sign-off target passed a crash
+- Seen: the check target piped signoff through tee and only refused a last line holding SIGNOFF FAIL or SIGNOFF ERROR.
+- Cause: tee's exit status hid signoff's, and a traceback, a run with no verdict or SIGNOFF PARTIAL passed.
+- Fix: the Makefile runs its recipes in bash with pipefail and accepts only a last line that starts with SIGNOFF PASS or SIGNOFF OPEN. tests/test_makefile.py runs the target against a stand-in command for each case.
+
+### Test-mode records of 6 MB per band
+- Seen: writing v(atest) at every 5 ps step gave 160,000 rows per band run.
+- Fix: each band run keeps its 5 ps step limit but is written through linearize on a 0.5 ns grid. The ripple on atest is under 0.03 mV, and the rises moved by less than 2 uV against the full record (119.06, 147.36 and 161.61 mV at tt).
+
 ## Open against the plan's budgets
 
 - Wake-up at tt is 118 ns against the 100 ns budget (wake bench). M5's gate line is the slowest. A 3 kohm gate resistor brought it to 104 ns but raised NF at ss_hot to 4.99 dB, so the 5 kohm resistor stays.
-- NF at tt is 4.15 dB at 3.432 GHz against the 4.0 dB budget, because R2 and gm1 were set for S11 at ff_cold (see above).
+- NF at tt is 3.99 dB at 3.432 GHz and 1.8 V, just inside the 4.0 dB budget, and 4.15 dB at 1.62 V, because R2 and gm1 were set for S11 at ff_cold (see above).
