@@ -95,7 +95,8 @@ def write_atest(path, changes):
     # 10 ns steps, and 1 ns inside the last 30 ns before 400, 480 and 800 ns, where the bench's windows lie
     time = np.arange(0, 800e-9 + 1e-12, 10e-9)
     for end in (400e-9, 480e-9, 800e-9):
-        time = np.union1d(time, np.round(end - np.arange(0, 30e-9 + 1e-12, 1e-9), 15))
+        time = np.union1d(time, end - np.arange(0, 30e-9 + 1e-12, 1e-9))
+    time = np.unique(np.round(time, 15))
     wrdata.write(path, "time", time, {"v(atest)": steps(time, changes, 10e-9)})
 
 
