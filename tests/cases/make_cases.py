@@ -63,12 +63,73 @@ def write_sweep(folder, stem, frequency, s11, s21, s12, s22):
 
 
 def write_noise(folder, stem, centre, factor, with_output):
+    # amplifier noise alone, as from a bench whose source resistor is noiseless
     frequency = centre + np.array([-10e6, 0.0, 10e6])
-    density = np.full(3, np.sqrt(factor * 4 * BOLTZMANN * 290 * 50))
+    density = np.full(3, np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * 50))
     columns = {"inoise_spectrum": density}
     if with_output:
         columns["onoise_spectrum"] = 10 * density
     wrdata.write(folder / f"{stem}.txt", "frequency", frequency, columns)
+
+
+def pi_pad(loss_db, z0=50.0):
+    ratio = 10 ** (loss_db / 20)
+    return z0 * (ratio + 1) / (ratio - 1), z0 * (ratio ** 2 - 1) / (2 * ratio)
+
+
+def write_pad_deck(path, loss_db, temp_c):
+    shunt, series = pi_pad(loss_db)
+    lines = [
+        f"{loss_db:g} dB pi pad between noiseless 50 ohm ends, at {temp_c:g} C",
+        "Vin src 0 dc 0 ac 1",
+        "Rsrc src in 50 noisy=0",
+        f"Rshunt1 in 0 {shunt:.6f}",
+        f"Rseries in out {series:.6f}",
+        f"Rshunt2 out 0 {shunt:.6f}",
+        "Rload out 0 50 noisy=0",
+        f".temp {temp_c:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, centre in enumerate((3.432e9, 3.960e9, 4.488e9)):
+        lines += [
+            f"noise v(out) vin lin 3 {centre - 4e6:.6g} {centre + 4e6:.6g}",
+            "setplot previous",
+            f"wrdata noise_band{index}.txt inoise_spectrum onoise_spectrum",
+        ]
+    lines += [".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def steps(time, changes, rise):
+    """Levels held between change times, with linear edges of the given rise time."""
+    times, levels = [time[0]], [changes[0][1]]
+    for at, level in changes[1:]:
+        times += [at, at + rise]
+        levels += [levels[-1], level]
+    times.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, times, levels)
+
+
+def write_power(path, vdd, normal_ma, test_ma, pd_na):
+    # normal from 0, test from 400 ns, then power-down states from 800, 1400 and 1800 ns, as in the power bench
+    time = np.arange(0, 2200e-9 + 1e-12, 5e-9)
+    current = steps(time, [(0, normal_ma * 1e-3), (400e-9, test_ma * 1e-3), (800e-9, pd_na[0] * 1e-9),
+                           (1400e-9, pd_na[1] * 1e-9), (1800e-9, pd_na[2] * 1e-9)], 5e-9)
+    wrdata.write(path, "time", time, {"v(vdd)": np.full_like(time, vdd), "i(vdd)": -current})
+
+
+def write_atest(path, changes):
+    # 10 ns steps, and 1 ns inside the last 30 ns before 400, 480 and 800 ns, where the bench's windows lie
+    time = np.arange(0, 800e-9 + 1e-12, 10e-9)
+    for end in (400e-9, 480e-9, 800e-9):
+        time = np.union1d(time, end - np.arange(0, 30e-9 + 1e-12, 1e-9))
+    time = np.unique(np.round(time, 15))
+    wrdata.write(path, "time", time, {"v(atest)": steps(time, changes, 10e-9)})
 
 
 def main(folder=HERE):
@@ -102,6 +163,24 @@ def main(folder=HERE):
     write_noise(noise, "noise_band0", 3.432e9, 2.0, True)
     write_noise(noise, "noise_band1", 3.960e9, 3.0, False)
     write_noise(noise, "noise_band2", 4.488e9, 1.5, False)
+
+    # 6 DB PAD AT 290 K AND AT 85 C
+    pad = folder / "noise_pad"
+    pad.mkdir(parents=True, exist_ok=True)
+    write_pad_deck(pad / "pad_290k.sp", 6.0, 16.85)
+    write_pad_deck(pad / "pad_85c.sp", 6.0, 85)
+
+    # SUPPLY STEPS: 17.64 AND 18.36 MW, THEN 4, 6 AND 2 NA
+    power = folder / "power_steps"
+    power.mkdir(parents=True, exist_ok=True)
+    write_power(power / "power.txt", 1.8, 9.8, 10.2, (4.0, 6.0, 2.0))
+
+    # TEST OUTPUT: RISES OF 120, 90 AND 150 MV, MONITOR AT 183 AND 0.014 MV
+    testmode = folder / "testmode_steps"
+    testmode.mkdir(parents=True, exist_ok=True)
+    for index, (quiet, tone) in enumerate([(0.31, 0.43), (0.30, 0.39), (0.29, 0.44)]):
+        write_atest(testmode / f"testmode_band{index}.txt", [(0, 0.0), (2e-9, quiet), (480e-9, tone)])
+    write_atest(testmode / "testmode_monitor.txt", [(0, 0.0), (2e-9, 0.183), (400e-9, 14e-6)])
 
 
 if __name__ == "__main__":

@@ -75,6 +75,26 @@ Each entry is a failure met while building the first release, with its cause and
 - The first search for S11 minima, on a 1 MHz grid interpolated linearly in complex S11, found a minimum between every two sweep points of a test reflection whose phase turns with frequency. A chord between two points on a circle sags towards its centre. On the tt sweep the same search reported a second null in band code 2 at 3.91 GHz that lies only 0.01 dB below its surroundings. Minima are now taken on the sweep points, must lie 0.1 dB below the curve on both sides, and are placed by a parabola through |S11| squared at three sweep points, which is close to exact at a series resonance.
 - The S21 peak of a linearly interpolated sweep always falls on a sweep point, so it was only as fine as the 10 MHz sweep step. A parabola in dB through the greatest point and its two neighbours now places it within 0.1 MHz on the 25 MHz test sweep.
 
+### Source noise at 317 K
+- Seen: NF of 4.15 dB at 3.432 GHz, tt, 1.8 V, with the source resistor given temp=16.85. A 50 ohm resistor with the same instance parameter gave 4 k T R noise at 317 K in a one-resistor deck.
+- Cause: in ngspice 45 a resistor's instance temp acts as an offset from 27 C, not as its temperature, so the source was 27 K too hot at every corner.
+- Fix: the source resistor is noiseless (noisy=0) in the noise and noise_share benches. python/noise.py takes F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K, and python/noise_share.py adds the source's 4 k T0 Rs, carried by the gain onoise / inoise. A 6 dB matched pad run in ngspice gives NF equal to its loss at 290 K, and 1 + (L - 1) T / 290 at 85 C, within 0.02 dB (pytest).
+- Result: NF at tt is now 3.99, 3.69 and 3.60 dB at the three centres at 1.8 V, and 4.15 dB at 3.432 GHz and 1.62 V. The source gives 39.9% of the output noise at tt (noise_share bench). Every NF figure above this entry was taken with the 317 K source and reads about 0.16 dB high.
+
+### Power-down current read from integration ringing
+- Seen: after the power-down edge, i(vdd) alternated between about +2.6 uA and -2.6 uA from one time point to the next (12 uA with the earlier 100 ps edges), against a power-down current of a few nA. On one record of the first power-down state, meas avg gave 4.3 nA and a trapezoidal average with interpolated window ends gave 17 nA.
+- Cause: the trapezoidal rule leaves an undamped point-to-point oscillation in the current of an ideal source that feeds capacitance after a step.
+- Fix: the power bench runs its transient with method=gear. The current is then smooth, and python/power.py fails a power-down window whose median step between points exceeds its own average. The figures are unchanged in substance: 17.86 mW and 4.3 nA at tt, and 0.29 uA at ff_hot.
+
+### Sign-off target passed a crash
+- Seen: the check target piped signoff through tee and only refused a last line holding SIGNOFF FAIL or SIGNOFF ERROR.
+- Cause: tee's exit status hid signoff's, and a traceback, a run with no verdict or SIGNOFF PARTIAL passed.
+- Fix: the Makefile runs its recipes in bash with pipefail and accepts only a last line that starts with SIGNOFF PASS or SIGNOFF OPEN. tests/test_makefile.py runs the target against a stand-in command for each case.
+
+### Test-mode records of 6 MB per band
+- Seen: writing v(atest) at every 5 ps step gave 160,000 rows per band run.
+- Fix: each band run keeps its 5 ps step limit but is written through linearize on a 0.5 ns grid. The ripple on atest is under 0.03 mV, and the rises moved by less than 2 uV against the full record (119.06, 147.36 and 161.61 mV at tt).
+
 ## Open against the plan's budgets
 
 - Wake-up at tt is 118 ns against the 100 ns budget (wake bench). M5's gate line is the slowest. A 3 kohm gate resistor brought it to 104 ns but raised NF at ss_hot to 4.99 dB, so the 5 kohm resistor stays.
@@ -82,3 +102,4 @@ Each entry is a failure met while building the first release, with its cause and
 - With the -25 dBm tone, VDS - Vdsat at ss_hot is 78 mV on M1 and 86 mV on the vb2 feed against the 100 mV budget (headroom bench, review run at the five corners). ss_cold gives 100 mV and 122 mV.
 - M5 draws 3.96 mA at ss_cold and 7.93 mA at ff_cold against 4.72 mA at tt (same run), so its current is not held by its mirror.
 - NF at tt is 4.15 dB at 3.432 GHz against the 4.0 dB budget, because R2 and gm1 were set for S11 at ff_cold (see above).
+- NF at tt is 3.99 dB at 3.432 GHz and 1.8 V, just inside the 4.0 dB budget, and 4.15 dB at 1.62 V, because R2 and gm1 were set for S11 at ff_cold (see above).
