@@ -17,7 +17,7 @@ XIP pdb pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * replica are mirrored from it and hold gm rather than current over process and temperature.
 XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 50 uA
 XGB nb na rg vss sky130_fd_pr__nfet_01v8 w=14.9 l=0.25 nf=4 ad=2.16 as=3.24 pd=1.16 ps=9.19
-XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=2.0            $ 1.4 kohm, sets gm_in of the input near 38 mS
+XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=1.8            $ 1.3 kohm, sets the input conductance near 38 mS
 XQA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XQB nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XGN na pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,7 +43,7 @@ XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VB5: M5 REPLICA, 100 uA
 XP5 vb5 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.25 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, long like M5 against DIBL
+XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, as long as M5
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB2: MIDPOINT REPLICA, 150 uA AT TT

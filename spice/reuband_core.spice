@@ -11,12 +11,13 @@ XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten time
 XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
 XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45             $ 4 pF against M2's gate and Miller load
 XRB2 vb2 g2 vss sky130_fd_pr__res_high_po_0p69 l=3.5         $ 2.1 kohm, gate line near 12 ns with C1
-XR2 l2 r2c sky130_fd_pr__res_generic_po w=10 l=30            $ 140 ohm, sets A near 3 with L2
+XR2 l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8          $ two in parallel, 145 ohm, the same poly as the bias resistor RG
+XR2B l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
 XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=166 l=0.25 nf=10 ad=24.07 as=28.88 pd=2.9 ps=36.68   $ 3.1 mA sink, long for the same reason as M1
-XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100           $ 20 pF, shunts M6 noise and holds the midpoint at AC ground
+XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the midpoint at AC ground against the tank current
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
@@ -38,12 +39,12 @@ XJ4N g4 g4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
-* 3.9 mA; L = 0.25 um so the current follows the replica, not the drain voltage
-XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+* 4.9 mA; L = 0.2 um keeps its current within 7% of the replica's ratio at every corner
+XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
-XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=45              $ 2.2 kohm, chosen for gain and its noise, S22 near -7 dB
+XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=37              $ 1.8 kohm, gain against S22
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling
 
 * ESTIMATED WIRE LOADS
