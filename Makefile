@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl sim check test signoff pending review clean
+.PHONY: setup rtl sim check test signoff pending review crossings clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -58,6 +58,16 @@ review: setup rtl
 	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt
+
+# CROSSING RUNS
+# Kept out of signoff/ so that CI's sign-off run never picks up the unlocked crossing corners.
+CROSSINGS := crossings/reuband_crossings.toml
+CROSSING_BENCHES := sparam noise wake startup testmode headroom
+CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow
+
+crossings: setup
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out build/crossings | tee build/crossings.txt
 
 clean:
 	rm -rf build

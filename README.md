@@ -95,6 +95,7 @@ Other targets:
 | `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`), with a short table |
 | `make test` | the pytest cases alone |
 | `make review` | the design-review runs (noise by device, headroom, power-down, wake-up, test mode) |
+| `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
 
 One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
 
