@@ -42,7 +42,12 @@ let vdsat_m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_m5 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_m6 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_feed = @m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[vdsat]
+* The feed is two pfets in parallel, so the larger Vdsat of the two is taken.
+let vdsat_feed = abs(@m.xdut.xbias.xp2a.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_feedb = abs(@m.xdut.xbias.xp2b.msky130_fd_pr__pfet_01v8[vdsat])
+if vdsat_feedb > vdsat_feed
+  let vdsat_feed = vdsat_feedb
+end
 let i_l1 = i(l.xdut.xl1.lmain)
 let i_l2 = i(l.xdut.xl2.lmain)
 let i_l3 = i(l.xdut.xl3.lmain)

@@ -19,12 +19,19 @@ Vband0 band0 0 0
 * d_cosim ports follow the module's port order, vectors MSB first.
 .model pin_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 Apins [clk rst_n test_en pd band1 band0] [d_clk d_rst_n d_test_en d_pd d_band1 d_band0] pin_adc
-.model seq_icarus d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/reuband_seq.vvp"] delay=10p)
+.model seq_icarus d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/reuband_seq.vvp"] delay=50p)
 Aseq [d_clk d_rst_n d_test_en d_pd d_band1 d_band0]
 +    [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0] seq_icarus
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 Aout [d_pd_int d_sw_mid d_sw_lo d_det_en d_tsel d_step1 d_step0]
-+    [pd_int_seq sw_mid_seq sw_lo_seq det_en_seq tsel_seq step1 step0] seq_dac
++    [pd_int_dac sw_mid_dac sw_lo_dac det_en_dac tsel_dac step1 step0] seq_dac
+* The bridge is an ideal source, so each output reaches its buffer through 1 kohm. Driven
+* straight into the buffer's gates it stopped ngspice with a time step too small at ss_cold.
+Rpdseq pd_int_dac pd_int_seq 1k
+Rmidseq sw_mid_dac sw_mid_seq 1k
+Rloseq sw_lo_dac sw_lo_seq 1k
+Rdetseq det_en_dac det_en_seq 1k
+Rtselseq tsel_dac tsel_seq 1k
 
 * PIN DRIVERS
 * kit buffers at transistor level between the bridge and each control pin

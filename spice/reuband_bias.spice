@@ -47,11 +47,13 @@ XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB2: MIDPOINT REPLICA, 150 uA AT TT
-* The replica source sits on R3 near the midpoint's voltage. Its current comes from the constant-gm
-* line, so the midpoint rises where M1 needs more overdrive and falls where the feed is short of vdd.
-XP2 vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54   $ three times XQA
+* The replica source sits on R3 near the midpoint's voltage. Half its current is the fixed
+* reference and half the constant-gm line, which goes as 1/R squared, so the midpoint holds
+* over the resistor corners and rises with temperature, where M1 needs more overdrive.
+XP2A vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32     $ 75 uA
+XP2B vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06   $ 75 uA at tt
 XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43
-XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=4.5          $ 2.6 kohm, midpoint near 0.44 V splits the headroom between M1 and the feed
+XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=4.0          $ 2.35 kohm, midpoint near 0.42 V splits the headroom between M1 and the feed at ss_hot
 XN2 vb2 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBD: DETECTOR BIAS
