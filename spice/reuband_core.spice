@@ -42,7 +42,7 @@ XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * 4.9 mA; L = 0.2 um keeps its current within 7% of the replica's ratio at every corner
 XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
-XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm
+XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowest gate line sets the wake-up
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
 XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=37              $ 1.8 kohm, gain against S22
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling

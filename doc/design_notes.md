@@ -26,8 +26,8 @@ Each entry is a failure met while building the first release, with its cause and
   1. M1 at 0.7 mA: S11 -10.0 dB at ff_cold, but NF 5.59 dB at ss_hot.
   2. M1 at 0.7 mA with M2 widened to 240 um, with and without R1 raised: NF 5.29 and 5.21 dB at ss_hot.
   3. R2 lowered to 87 ohm: S11 -7.07 dB at ff_cold, NF 4.93 dB at ss_hot.
-  4. R2 lowered to 77 ohm and R1 raised to 2.2 kohm (kept): S11 -7.66 dB at ff_cold, NF 4.95 dB at ss_hot, 4.15 dB at tt.
-- Open: both margins are thin, and the NF margin of 0.05 dB at ss_hot will not survive extraction. A bias that holds gm rather than current over temperature is the next step.
+  4. R2 lowered to 77 ohm and R1 raised to 2.2 kohm (kept): S11 -7.65 dB at ff_cold (then with low passives), NF 4.95 dB at ss_hot, 4.15 dB at tt.
+- Open in the first release: both margins were thin. The second release holds gm instead (see below).
 
 ### M1 headroom under the -25 dBm swing at ss_cold
 - Seen: 42 mV of VDS - Vdsat on M1 at ss_cold with the -25 dBm tone (headroom bench), against the 100 mV budget.
@@ -94,6 +94,65 @@ Each entry is a failure met while building the first release, with its cause and
 ### Test-mode records of 6 MB per band
 - Seen: writing v(atest) at every 5 ps step gave 160,000 rows per band run.
 - Fix: each band run keeps its 5 ps step limit but is written through linearize on a 0.5 ns grid. The ripple on atest is under 0.03 mV, and the rises moved by less than 2 uV against the full record (119.06, 147.36 and 161.61 mV at tt).
+
+## Second release: bias, input and buffer
+
+Figures in this section are from the schematic, through `signoff sim signoff/reuband.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (NF at 1.62 V, source at 290 K) unless another bench is named.
+
+### The input conductance followed the corners
+- Seen: with every mirror holding current, the input resistance at 3.7 GHz ran from 17 ohm (ff_cold, now with high passives) to 39 ohm (ff_hot), and S11 reached -5.67 dB at ff_cold. NF at ff_hot and 1.62 V was 5.11 dB.
+- Cause: gm1 (1 + A) is the product of two transconductances, so a mirror that holds current lets it move by about twice the spread of either.
+- Attempts, each over the five corners:
+  1. A constant-gm reference (XGA, XGB four times wider, RG in the source of XGB) with M1 and its replicas at 0.15 um. The reference held its own gm, but M1's current ratio to its replica moved from 10.1 (tt) to 12.5 (ff_cold) with M1's VDS, and the input resistance still ran from 20 to 39 ohm.
+  2. M1, M6, their replicas and the reference at L = 0.25 um. M1's gm was then 9.30 mS at tt and 9.35 mS at ff_cold, and the input resistance stayed within 21 to 32 ohm over the corners.
+  3. RG in res_generic_po instead of res_high_po. The spread did not shrink, and NF at ss_hot rose to 5.25 dB, because that poly's resistance rises faster with temperature.
+  4. R2 in res_high_po_5p73 like RG (kept), so the boost gain gm2 R2 holds over the resistor corners. S11 at ff_hot went from -6.39 to -6.66 dB and NF at ss_hot from 5.00 to 4.92 dB.
+- Fix: the constant-gm reference feeds M1, M6 and half of the midpoint replica, with every long device at 0.25 um. Its start-up is shown by the startup bench at every corner.
+
+### The midpoint was not an AC ground for the tank current
+- Seen: the input resistance dipped at the tank's resonance, to 19 ohm at 3.6 GHz in band code 0 at ff_hot, where S11 was -6.66 dB.
+- Cause: the tank's circulating current returns to vss through C5, and 20 pF is 2.3 ohm at 3.4 GHz. The midpoint, which is M2's source, then moves against the tank by about half the input voltage, so M2's drive and the boost gain rise at the tank's peak.
+- Fix: C5 raised to 40 pF. S11 at ff_hot improved to -8.55 dB and NF at ss_hot to 4.89 dB. With that margin RG was shortened to 1.8 um, for -7.97 dB and 4.71 dB. The core grows past the plan's 150 um by 150 um.
+
+### Two input resonances
+- Seen: the input has one reactance zero, near 2.3 GHz, and a shallow second S11 minimum near 6.5 GHz, with no second resonance around the bands.
+- Attempts, each with two minima around the bands and one band code's NF over the row:
+  1. L1 3.4 nH, L2 1 nH and 1.5 pF more on l2 (the probe of the first release's review), current-holding bias: minima at 3.07 and 4.79 GHz at tt, NF 5.51 dB at ss_hot and 4.488 GHz (1.62 V).
+  2. L1 3.4 nH, L2 1 nH with 0.8 pF, and L2 1.5 nH with 0.6 pF, same bias: NF 6.15 and 5.27 dB at ss_hot and 3.432 GHz.
+  3. L1 3 nH, constant-gm bias, C5 of 20 pF, L2 1.2 nH with 1 pF: minima at 2.8 and 5.3 GHz at tt and S11 of -8.1 dB at worst, but NF of 5.76 dB at ss_hot and 4.488 GHz.
+  4. As 3 with C5 of 40 pF: L2 1.5 nH with 0.5 pF and L2 2 nH with 0.25 pF gave NF of 5.02 and 4.82 dB at ss_hot and 3.432 GHz, against 4.71 dB for the broad load.
+- Cause: the boost gain peaks at the L2 tank's own frequency and turns in phase away from it, so M1's noise is cancelled less at the band that lies off the peak. A 528 MHz band on either side of a resonant boost load loses 0.3 to 1 dB of NF.
+- Decision: the binding S11 and NF rows win. L2 stays a broad 4 nH load damped by R2, and L1 is 3 nH, which moves the common-gate resonance up to 2.3 GHz and leaves the in-band reactance within 12 ohm.
+
+### M5's current set by DIBL
+- Seen: M5 drew 3.96 mA at ss_cold and 7.93 mA at ff_cold against 4.72 mA at tt (headroom bench).
+- Cause: the replica runs at VDS near 0.87 V and M5 at 1.57 to 1.93 V, with strong DIBL at 0.15 um.
+- Attempts:
+  1. A cascode on M5 with its gate at vdd, so M5's VDS drops to about 0.8 V: M5 still drew 2.86 mA at ss_cold and 5.18 mA at ff_cold against 3.35 mA at tt. A gate bias that sets M5's VDS equal to the replica's needs about 1.9 V, more than the 1.62 V supply.
+  2. M5 and its replica at 0.25 um and 110 um: within 8% of tt, but the larger input detuned the tank by 5% and K fell to 0.88 at ff_cold.
+  3. M5 and its replica at 0.2 um and 80 um (kept): 4.54 to 5.23 mA against 4.89 mA at tt, within 7%.
+
+### Buffer output match
+- Seen: with M5 at 0.2 um and the tank retuned, S22 at 4.488 GHz was -2.8 dB at tt.
+- Fix: L4 lowered to 2.2 nH and R1 to 1.8 kohm. S22 is then -6.1 to -9.0 dB at tt and at least -5.4 dB at tt, ss_hot, ff_hot and ff_cold (no row binds S22).
+
+### Stack headroom at ss_hot
+- Seen: 78 mV on M1 and 86 mV on the vb2 feed at ss_hot with the -25 dBm tone (headroom bench).
+- Cause: the midpoint followed a fixed current in R3, so at ss_hot, where every resistor is high and VGS2 and the feed's Vdsat are largest, the feed and M1 shared too little of the 1.62 V supply.
+- Attempts (headroom bench at the five corners):
+  1. The midpoint replica fed wholly from the constant-gm line: 104 mV on the feed at ss_hot but 98.5 mV on M1 at ss_cold, and at the crossing ss, 85 C, 1.62 V with low passives the feed fell to -43 mV, because that current goes as 1/R squared.
+  2. R3 in res_generic_po: 39 mV on the feed at ss_hot, since that poly rises with temperature.
+  3. Half from the fixed reference and half from the constant-gm line, R3 of 2.35 kohm (kept): at least 100 mV at every locked corner (100.3 mV on the feed at ss_hot). At the crossing ss, 85 C, 1.62 V with low passives M1 keeps 67 mV and the feed 80 mV (doc/crossings.md).
+
+### Start-up node shared a name
+- Seen: 33 uA from vdd in power-down after the constant-gm reference was added, and no bias at ff_hot.
+- Cause: the start-up node was named ns, which the bias block already used for the source of XNP, so the start-up pull-down fought the reference mirror.
+- Fix: the start-up node is su.
+
+### Whole bench time step at the cold corners
+- Seen: with 200 ps bridge edges and kit buffers on the control pins, the whole bench stopped with "timestep too small" at 60 ns (a falling clock edge) at ss_cold and ff_cold.
+- Cause: an event of the cosimulation at 10 ps after the clock edge met a breakpoint of the bridge's edge. A 12 ps step limit ran but left fewer than 20 points a period at 4.488 GHz, and 20 ps gave a time reversal in the Icarus shim.
+- Fix: the cosimulation's delay is 50 ps. Each bridge output also reaches its buffer through 1 kohm.
 
 ## Open against the plan's budgets
 
