@@ -5,7 +5,7 @@ CORNER ?= tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl sim check test signoff pending review clean
+.PHONY: setup rtl layout sim check test signoff pending review clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -21,6 +21,17 @@ build/rtl/reuband_seq.vvp: rtl/reuband_seq.sv
 	iverilog -g2012 -s reuband_seq -o $@ $<
 
 rtl: build/rtl/reuband_seq.vvp
+
+# LAYOUT
+# The drawn core, from the kit's device generators. LVS reads a copy of the
+# schematic without its estimated wire loads, which signoff refuses as ideal
+# elements.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/reuband_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/reuband_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -i "error" build/layout/magic.log; test -s build/layout/reuband_core.gds
+	sed '/^\* ESTIMATED WIRE LOADS/,/^\.ends/{/^\.ends/!d;}' spice/reuband_core.spice > build/layout/reuband_core.spice
 
 # MAIN JOB
 # The whole macro with its sequencer, and the S-parameters, at one corner.
@@ -41,7 +52,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test layout signoff pending
 
 # DESIGN-REVIEW RUNS
 # Each prints its figures; the results are copied into doc/design_review.rst.
