@@ -128,6 +128,16 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     set dy [expr {$top + 0.1}]
     set sy [expr {$bot - 0.1}]
 
+    # The generator contacts each finger at one end only, alternately. Poly
+    # straps past both diffusion ends feed every finger from both ends, which
+    # quarters the gate resistance.
+    if {$nf > 1} {
+        set px0 [expr {$x0 + $pitch / 2.0 - 0.075}]
+        set px1 [expr {$xn - $pitch / 2.0 + 0.075}]
+        rect poly $px0 [expr {$h + 0.08}] $px1 [expr {$h + 0.26}]
+        rect poly $px0 [expr {-$h - 0.26}] $px1 [expr {-$h - 0.08}]
+    }
+
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         via via1 [expr {$x - 0.13}] [expr {0.03 - $h}] [expr {$x + 0.13}] [expr {$h - 0.03}] y
@@ -331,6 +341,14 @@ foreach k {3 4} {
 # ROUTING
 # m3 bus along C5's north edge: the sources of the row's vss devices drop onto it
 rect m3 [x0 C5] $bus0 [expr {[x1 M5 S] + 0.3}] $bus1
+# doubled on metal 4 east of C5's top plate, with a gap for R2's feed to CR2
+set xcr [expr {[x0 CR2 top] + 1.0}]
+foreach {a b} [list [expr {[x1 C5 top] + 0.5}] [expr {$xcr - 0.5}] [expr {$xcr + 2.7}] [expr {[x1 M5 S] + 0.3}]] {
+    via via3 [expr {max($a, [x1 C5]) + 0.3}] [expr {$bus0 + 0.3}] [expr {$b - 0.1}] [expr {$bus1 - 0.3}]
+    rect m4 $a [expr {$bus0 + 0.2}] $b [expr {$bus1 - 0.2}]
+}
+stack m2 m4 {*}[shrink [at M5 S] 0.1]
+rect m4 [x0 M5 S] [expr {$bus1 - 0.5}] [x1 M5 S] [y1 M5 S]
 # south tongue of C5's bottom plate carries the vss pin
 rect m3 [x0 C5 plate] 0 [x1 C5 plate] [expr {[y0 C5 plate] + 0.1}]
 foreach name {M6 M3 M4 M5} {
@@ -349,8 +367,8 @@ stack m2 m4 {*}[shrink [at M6 D] 0.1]
 rect m4 [x0 M2 S] [expr {[y1 C5 top] - 2.0}] [x1 M6 D] [y1 M2 S]
 rect m4 [x0 M6 D] [y0 M2 S] [x1 M6 D] [y1 M6 D]
 set xmid [xm M6 D]
-via via4 [expr {$xmid - 1.0}] [expr {[ym M6] - 1.0}] [expr {$xmid + 1.0}] [expr {[ym M6] + 1.0}]
-rect m5 [expr {$xmid - 1.1}] [expr {[ym M6] - 1.1}] [expr {$xmid + 1.1}] $height
+via via4 [expr {$xmid - 2.0}] [expr {[ym M6] - 2.0}] [expr {$xmid + 2.0}] [expr {[ym M6] + 2.0}]
+rect m5 [expr {$xmid - 2.15}] [expr {[ym M6] - 2.15}] [expr {$xmid + 2.15}] $height
 
 # boost load: M2 drain to C2's top plate on metal 4, R2 above C2
 stack m2 m4 {*}[shrink [at M2 D] 0.1]
@@ -366,20 +384,19 @@ stack m2 m5 {*}[shrink [at R2 A] 0.3]
 set xr [expr {[x1 C2] + 0.2}]
 rect m5 [x0 R2 A] [y0 R2 A] [expr {$xr + 1.7}] [y1 R2 A]
 rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xr + 1.7}] [y1 R2 A]
-set xcr [expr {[x0 CR2 top] + 1.0}]
-rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xcr + 2.2}] [expr {$bus1 - 0.3}]
+rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xcr + 2.3}] [expr {$bus1 - 0.3}]
 rect m4 $xcr [expr {[y1 CR2 top] - 1.0}] [expr {$xcr + 2.2}] [expr {$bus1 - 0.3}]
 via via4 [expr {$xcr + 0.1}] [expr {$bus0 + 0.5}] [expr {$xcr + 2.1}] [expr {$bus1 - 0.5}]
 
 # input: rfin from the west edge over C1's top plate to M1's source
 # (the source bar is too short for a via 4 cut, so the cut sits on metal 4 over the device)
 stack m2 m4 {*}[shrink [at M1 S] 0.1]
-set yin [expr {[y0 M1 S] + 1.0}]
-rect m4 [x0 M1 S] [y0 M1 S] [x1 M1 S] [expr {$yin + 1.2}]
-via via4 [expr {[x0 M1 S] + 0.1}] [expr {$yin - 1.0}] [expr {[x1 M1 S] - 0.1}] [expr {$yin + 1.0}]
-rect m4 0 [expr {$yin - 1.5}] [expr {[x0 C1 top] + 0.5}] [expr {$yin + 1.5}]
-via via4 0.2 [expr {$yin - 1.0}] 1.8 [expr {$yin + 1.0}]
-rect m5 0.2 [expr {$yin - 1.1}] [x1 M1 S] [expr {$yin + 1.1}]
+set yin [expr {[y0 M1 S] + 1.7}]
+rect m4 [expr {[x0 M1 S] - 1.4}] [y0 M1 S] [x1 M1 S] [expr {$yin + 1.7}]
+via via4 [expr {[x0 M1 S] - 1.3}] [expr {$yin - 1.6}] [expr {[x1 M1 S] - 0.1}] [expr {$yin + 1.6}]
+rect m4 0 [expr {$yin - 1.8}] [expr {[x0 C1 top] + 0.5}] [expr {$yin + 1.8}]
+via via4 0.15 [expr {$yin - 1.6}] 1.85 [expr {$yin + 1.6}]
+rect m5 0 [expr {$yin - 1.75}] [expr {[x1 M1 S] + 0.1}] [expr {$yin + 1.75}]
 
 # g2: C1's bottom plate strip to M2's gate
 rect m3 [x0 C1 strip] [expr {[ym M2 G] - 0.5}] [x1 M2 G] [expr {[ym M2 G] + 0.5}]
@@ -469,14 +486,14 @@ rect m2 [expr {$xg5 - 0.2}] [y0 RB5 A] [expr {$xg5 + 0.2}] $yg5
 rect m2 [expr {$xg5 - 0.2}] 0 [expr {$xg5 + 0.2}] [y1 RB5 B]
 stack m2 m4 {*}[shrink [at M5 D] 0.1]
 rect m4 [x0 M5 D] [y0 M5 D] [x1 M5 D] $height
-set yl4 [expr {[y0 M5 D] + 1.0}]
-via via4 [expr {[x0 M5 D] + 0.1}] [expr {$yl4 - 1.0}] [expr {[x1 M5 D] - 0.1}] [expr {$yl4 + 1.0}]
-set xl4 [expr {$width - 3.4}]
-rect m5 [x0 M5 D] [expr {$yl4 - 1.1}] [expr {$xl4 + 2.0}] [expr {$yl4 + 1.1}]
-rect m5 $xl4 [expr {[ym C8 top] - 1.0}] [expr {$xl4 + 2.0}] [expr {$yl4 + 1.1}]
+set yl4 [expr {[y0 M5 D] + 1.6}]
+via via4 [expr {[x0 M5 D] + 0.1}] [expr {$yl4 - 1.6}] [expr {[x1 M5 D] - 0.1}] [expr {$yl4 + 1.6}]
+set xl4 [expr {$width - 4.0}]
+rect m5 [expr {[x0 M5 D] - 0.1}] [expr {$yl4 - 1.75}] [expr {$xl4 + 3.4}] [expr {$yl4 + 1.75}]
+rect m5 $xl4 [expr {[ym C8 top] - 1.75}] [expr {$xl4 + 3.4}] [expr {$yl4 + 1.75}]
 foreach name {C7 C8} {
-    rect m4 [expr {[x1 $name top] - 0.5}] [expr {[ym $name top] - 1.0}] [expr {$xl4 + 2.0}] [expr {[ym $name top] + 1.0}]
-    via via4 [expr {$xl4 + 0.1}] [expr {[ym $name top] - 0.8}] [expr {$xl4 + 1.9}] [expr {[ym $name top] + 0.8}]
+    rect m4 [expr {[x1 $name top] - 0.5}] [expr {[ym $name top] - 1.7}] [expr {$xl4 + 3.4}] [expr {[ym $name top] + 1.7}]
+    via via4 [expr {$xl4 + 0.15}] [expr {[ym $name top] - 1.6}] [expr {$xl4 + 3.25}] [expr {[ym $name top] + 1.6}]
 }
 # f7: C7's bottom plate to R1; rfout: C8's bottom plate to the east edge
 rect m3 [expr {[x1 C7 plate] - 0.5}] [expr {[ym R1 B] - 0.6}] [expr {[xm R1 B] + 0.3}] [expr {[ym R1 B] + 0.6}]
