@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/reuband_core.tcl
-# Writes build/layout/reuband_core.gds and layout/reuband_core_wires.spice.
-
 # DEVICE SIZES
 # Transistor w is the total width, as in spice/reuband_core.spice.
 set sizes {
@@ -36,11 +32,6 @@ set sizes {
     RP3  res_high_po_0p35  {l 40}
     RP4  res_high_po_0p35  {l 40}
 }
-
-# SHEET AND VIA RESISTANCE
-# From the kit's Magic technology file, in ohms per square and per cut.
-array set sheet {li 12.8 m1 0.125 m2 0.125 m3 0.047 m4 0.047 m5 0.029}
-array set cut   {mcon 9.3 via1 4.5 via2 3.41 via3 3.41 via4 0.38}
 
 # GEOMETRY
 # Coordinates are in um; Magic's internal grid is 5 nm.
@@ -247,11 +238,9 @@ proc x1 {name {term bounds}} { lindex [at $name $term] 2 }
 proc y1 {name {term bounds}} { lindex [at $name $term] 3 }
 proc xm {name {term bounds}} { expr {([x0 $name $term] + [x1 $name $term]) / 2.0} }
 proc ym {name {term bounds}} { expr {([y0 $name $term] + [y1 $name $term]) / 2.0} }
-proc wd {name {term bounds}} { expr {[x1 $name $term] - [x0 $name $term]} }
-proc ht {name {term bounds}} { expr {[y1 $name $term] - [y0 $name $term]} }
 
 # BUILD THE DEVICE CELLS
-# gate side and bar height per transistor
+# gate side of each amplifier transistor; the drivers have theirs on the west
 array set gate {M1 e M2 w M6 e M3 w M4 w M5 w}
 foreach {name kind params} $sizes {
     switch -glob $kind {
@@ -314,7 +303,8 @@ place CR2 $xe [expr {$bus0 - 1.4 - [ch CR2]}] h
 place C7 $xe [expr {[y0 CR2] - 1.5 - [ch C7]}] h
 place C8 $xe [expr {[y0 C7] - 1.5 - [ch C8]}] h
 set width [expr {max([x1 M5], [x1 CR2]) + 4.5}]
-set height [y1 C1]
+# the tank line runs along the north edge, clear of R2's pads
+set height [expr {max([y1 C1], [y1 R2] + 3.0)}]
 
 # feedback and buffer bias resistors along the east edge
 place R1 [expr {$width - 2.6 - [cw R1] / 2.0}] [expr {$bus0 - 2.0 - [ch R1]}]
@@ -322,7 +312,7 @@ place RB5 [expr {$width - 0.9 - [cw RB5] / 2.0}] [expr {[y1 C8] - 12.0}]
 
 # under C5: gate resistors, and per band unit its switch driver pair with the
 # pull resistor above it, in columns shifted west of the unit by jog
-set jog 6.0
+set jog [expr {max(6.0, $ux(4) + 3.6 - ([x1 C5] - 2.0))}]
 place RB2 [expr {$xc - 1.5 - [cw RB2] / 2.0}] [expr {$bus0 - 4.0 - [ch RB2]}]
 place RB1 [expr {[x1 M6] + 1.5 - [cw RB1] / 2.0}] [expr {$bus0 - 4.0 - [ch RB1]}]
 set yd 3.5
@@ -388,8 +378,9 @@ rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xcr + 2.3}] [expr {$bus1 - 0.3}]
 rect m4 $xcr [expr {[y1 CR2 top] - 1.0}] [expr {$xcr + 2.2}] [expr {$bus1 - 0.3}]
 via via4 [expr {$xcr + 0.1}] [expr {$bus0 + 0.5}] [expr {$xcr + 2.1}] [expr {$bus1 - 0.5}]
 
-# input: rfin from the west edge over C1's top plate to M1's source
-# (the source bar is too short for a via 4 cut, so the cut sits on metal 4 over the device)
+# input: rfin from the west edge over C1's top plate to M1's source. The
+# source bar is too short for a via 4 cut, so the cut sits on metal 4 over
+# the lower half of M1.
 stack m2 m4 {*}[shrink [at M1 S] 0.1]
 set yin [expr {[y0 M1 S] + 1.7}]
 rect m4 [expr {[x0 M1 S] - 1.4}] [y0 M1 S] [x1 M1 S] [expr {$yin + 1.7}]
@@ -424,16 +415,16 @@ foreach k {3 4} {
     set yt [ym C$k plate]
     rect m3 [expr {$us - 0.3}] [expr {$yt - 0.5}] [expr {[x0 C$k plate] + 0.5}] [expr {$yt + 0.5}]
     via via2 [expr {$us - 0.2}] [expr {$yt - 0.3}] [expr {$us + 0.2}] [expr {$yt + 0.3}]
-    set ys [expr {$bus0 - 2.0}]
+    # unit 4 turns below unit 3, so their lines never cross
+    set ys [expr {$bus0 - 2.0 - 2.0 * ($k - 3)}]
     rect m2 [expr {$us - 0.2}] $ys [expr {$us + 0.2}] $yt
     rect m2 [expr {$col($k) - 0.2}] [expr {$ys - 0.2}] [expr {$us + 0.2}] [expr {$ys + 0.2}]
     rect m2 [expr {$col($k) - 0.2}] [y0 RP$k A] [expr {$col($k) + 0.2}] $ys
-    set ug [xm M$k G]
     set gx [expr {[x1 J${k}N] + 0.5}]
-    set yg [expr {$bus0 - 3.0}]
+    set yg [expr {$ys - 1.0}]
     rect m2 [x0 M$k G] $yg [x1 M$k G] [expr {[y0 M$k G] + 0.3}]
     rect m2 [expr {$gx - 0.2}] [expr {$yg - 0.2}] [x1 M$k G] [expr {$yg + 0.2}]
-    # inverters: drains and gates joined between n and p, inputs from the west
+    # inverters: drains and gates joined between n and p, gates on the west
     foreach name [list I$k J$k] {
         rect m2 [x0 ${name}N D] [y0 ${name}N D] [x1 ${name}N D] [y1 ${name}P D]
         rect m2 [x0 ${name}N G] [y0 ${name}N G] [x1 ${name}N G] [y1 ${name}P G]
@@ -469,7 +460,7 @@ rect m2 [expr {[xm RB1] - 0.2}] 0 [expr {[xm RB1] + 0.2}] [y1 RB1 B]
 rect m2 [expr {[xm RB1] - 0.2}] [y0 RB1 A] [expr {[xm RB1] + 0.2}] [expr {[ym M1 G] + 0.4}]
 via via2 [expr {[xm RB1] - 0.2}] [expr {[ym M1 G] - 0.4}] [expr {[xm RB1] + 0.2}] [expr {[ym M1 G] + 0.4}]
 rect m2 [x0 M6 G] 0 [x1 M6 G] [expr {[y0 M6 G] + 0.3}]
-foreach k {3 4} sw {sw_mid sw_lo} {
+foreach k {3 4} {
     rect m2 [x0 I${k}N G] 0 [x1 I${k}N G] [expr {[y0 I${k}N G] + 0.3}]
 }
 
