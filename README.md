@@ -2,7 +2,7 @@
 
 reuband is a band-switched 3 to 5 GHz low-noise amplifier macro in SKY130 for the ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, from a 1.62 to 1.98 V supply between -20 and 85 C. The input is a current-reuse gm-boosted common gate: a common-source boost stage is stacked on the common-gate device and shares its bias current, and MOS-switched cap_mim_m3_1 capacitors retune the common-gate tank for each band. An RC-feedback common-source buffer drives 50 ohm. A mirror bias with power-down, a squaring detector with an analog test mux and a SystemVerilog test sequencer complete the macro, so that a tester can apply a CW tone and read only DC voltages.
 
-This first release is the whole circuit as schematic transistors, simulated in ngspice at every corner of the specification. The core is not drawn yet, and the Verilog-A model and the sequencer's own bench and flow are still to come (see Open items).
+This first release is the whole circuit as schematic transistors, simulated in ngspice at every corner of the specification. The core is drawn in Magic and signed off on its own (signoff/reuband_core.toml), while the whole-macro run still simulates its schematic. The Verilog-A model and the sequencer's own bench and flow are still to come (see Open items).
 
 ## Block diagram
 
@@ -29,6 +29,7 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 | reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
 | reuband | spice/reuband.spice | analog top: the blocks, the four inductors and the pad loads |
 | reuband_seq | rtl/reuband_seq.sv | test sequencer, run in the whole bench under Icarus through d_cosim |
+| reuband_core layout | layout/reuband_core.tcl | the core drawn from the kit's Magic device generators, built to build/layout/reuband_core.gds and signed off by signoff/reuband_core.toml (plot in doc/reuband_core.png) |
 
 ## Pins
 
@@ -68,6 +69,18 @@ S22 is not a row. It lies between -6.0 dB (ss_hot, 4.488 GHz) and -8.8 dB (3.432
 
 The NF margin at ss_hot (0.05 dB) and the S11 margin at ff_cold (0.65 dB) are thin, and doc/design_notes.md explains the trade between them.
 
+## Layout
+
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, so a size change is a one-line edit in step with spice/reuband_core.spice. It measures 151.8 by 145.2 um, an area of 22,041 square microns. C5 fills the south-west corner, and its bottom plate is the vss plane, with the gate, switch and driver bias network under it. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The bias pins are on the south edge.
+
+```
+make layout
+signoff run signoff/reuband_core.toml -j 2
+$PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
+```
+
+The sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with wire resistance (parasitics "rc"), and it simulates the sparam bench with the extracted core at every corner. The planted fault tests/faults/layout_switch.patch must fail LVS.
+
 ## Tools
 
 The project needs these on the machine:
@@ -77,6 +90,7 @@ The project needs these on the machine:
 - Icarus Verilog 13 (iverilog).
 - Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, scikit-rf, pytest, matplotlib), installed by `make setup`.
 - The sky130A PDK under $PDK_ROOT.
+- Magic 8.3 for the layout, and the KLayout Python module ($PYTHON_EXE) for its plot.
 
 ## Testing
 
@@ -86,7 +100,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs), fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints signoff/pending. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 15 s.
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs), fails on SIGNOFF FAIL or SIGNOFF ERROR, and prints signoff/pending. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 15 s.
 
 Other targets:
 
@@ -95,6 +109,7 @@ Other targets:
 | `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`), with a short table |
 | `make test` | the pytest cases alone |
 | `make review` | the design-review runs (noise by device, headroom, power-down, wake-up, test mode) |
+| `make layout` | draws the core into build/layout/reuband_core.gds, with the schematic copy that LVS reads |
 
 One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
 
@@ -115,4 +130,4 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the drawn and extracted core, the datasheet, the four planted faults and the runs at the specification's crossings.
+signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the extracted core in the whole-macro run, the datasheet, three of the four planted faults and the runs at the specification's crossings.

@@ -64,6 +64,36 @@ Each entry is a failure met while building the first release, with its cause and
 - Seen: about 0.1 uA through the minimum-length inverter pfet at ff_hot with tsel high.
 - Fix: that pfet is 0.35 um long.
 
+## Layout
+
+Figures in this section are from `signoff run signoff/reuband_core.toml` and `signoff sim signoff/reuband_core.toml sparam --corner CORNER`, with the core extracted and the bias, detector and inductors simulated from their schematics.
+
+### Missing via cuts
+- Seen: LVS found C7's and C8's top plates apart from l4, and the driver pfets' wells apart from vdd.
+- Cause: Magic writes only whole cuts inside a via box. A via 4 box on a 1.2 um drain bar and a via 1 box of 0.23 um held no cut at all.
+- Fix: every via box is sized for at least one cut. The via 4 cuts on M1's source, M5's drain and the midpoint strap sit on metal 4 over the device, four to each.
+
+### DRC: metal 1 notches and close wells
+- Seen: 21 m1.2 errors in the kit's deck and 66 in Magic's rules at the ends of each gate link, and 1.2 um between the pfet wells of each driver pair (nwell.2a).
+- Cause: the via on a gate link was grown 0.03 um past the link, leaving 0.03 by 0.13 um notches. The guard ring strips of M2 and M6 ended 0.05 um apart.
+- Fix: the link metal is drawn at the via's full width, the two strips are joined, and each driver pair shares one n-well.
+
+### Estimated wire loads refused by LVS
+- Seen: signoff's lvs check failed with "the schematic holds ideal elements, which can't be drawn: Cw1 ... Cw9".
+- Fix: `make layout` writes build/layout/reuband_core.spice, the schematic without its ESTIMATED WIRE LOADS section, and LVS reads that copy. The loads stay in spice/reuband_core.spice until the whole-macro run uses the extracted core.
+
+### Gain lost to wire and gate resistance
+- Seen: S21 at tt fell from 18.5, 19.5 and 19.9 dB (schematic) to 17.0, 16.9 and 16.0 dB with the core extracted with capacitance only, and to 11.2, 11.0 and 9.9 dB with Magic's resistance extraction.
+- Cause: we shorted the extracted resistors of one net at a time. The largest losses were the gate poly of M5 (2.0 dB) and M2 (1.1 to 2.3 dB), whose 10 um fingers the generator contacts at one end only, the vss net (1.2 to 1.4 dB), whose longest path runs from C5 to M5's source, and rfin (0.9 dB).
+- Fix: poly straps join both ends of every finger, metal 4 doubles the vss bus east of C5 with M5's source on it, and the single via 4 cuts on rfin, mid and l4 became arrays. S21 at tt is now 13.2, 13.1 and 12.2 dB with resistance, and 16.9, 16.8 and 15.9 dB without. At ss_hot it is 11.0, 11.5 and 11.1 dB.
+- Open: on metal routes Magic's resistance agrees with a count of squares and cuts (0.34 against 0.29 ohm on the rfout tongue, and 2.06 against 2.1 ohm from the l4 pin to C7 and C8 in the first cut). On devices it is high. Its gate resistance is 2.5 to 3 times the distributed value of a strapped finger (M5: 128 ohm against about 45 ohm), as if each finger's gate were lumped at its centre, and its diffusion contacts come out 1.5 to 2.5 times a count of contacts (rfin to M1's sources 11.3 ohm against about 4.5 ohm). It also adds contact resistance at the ends of the high-resistance poly resistors, which the kit's model already holds (rcon). The figures with resistance are therefore pessimistic, by up to the 3.7 dB between the two extractions at tt.
+- Open: Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the model's own capacitance, 4.4% of each value (0.9 pF on C5, 43 fF on C6). The extracted tank also carries about 70 fF more than the schematic's 15 fF estimate, and with capacitance only S21 lost most at 4.488 GHz (3.9 dB against 1.5 dB at 3.432 GHz), which points at the tank tuning low (R15). The tank must be re-centred on the extracted capacitance.
+
+### K row held to the undrawn blocks
+- Seen: core_k_min fails in signoff with "reuband_bias, reuband_det, reuband_ind has no layout yet".
+- Cause: signoff judges a row on the extracted netlists only when every cell of the bench has a layout, and the inductor model has none.
+- Open: K is at least 3.77 at every corner with the core extracted with resistance (least at ff_cold), and at least 5.85 with capacitance only. The row is listed in signoff/pending.
+
 ## Benches and tools
 
 - The first sparam run left rfout with no DC path, because the output port was AC-coupled, and the operating point fell back to source stepping. The output port and load now connect to rfout directly, as a 50 ohm load does.
