@@ -101,7 +101,7 @@ proc find {layer {region {}}} {
 
 # Fingers alternate source and drain, sources outermost. Source fingers run on
 # metal 2 to a bar below the device, drain fingers to a bar above; the gate
-# pads are joined along both rows and down one side (gate east or w).
+# pads are joined along both rows and down one side (side e or w).
 proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     global T
     set wf [expr {double($w) / $nf}]
