@@ -26,15 +26,14 @@ build/rtl/reuband_seq.vvp: rtl/reuband_seq.sv
 rtl: build/rtl/reuband_seq.vvp
 
 # LAYOUT
-# The drawn core, from the kit's device generators. LVS reads a copy of the
-# schematic without its estimated wire loads, which signoff refuses as ideal
-# elements.
+# The drawn core, from the kit's device generators. The script also writes the
+# resistance of the core's RF and ground routes. layout/ keeps a copy of that
+# file, which the analog top reads and sign-off compares with the one built.
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/reuband_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/reuband_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -i "error" build/layout/magic.log; test -s build/layout/reuband_core.gds
-	sed '/^\* ESTIMATED WIRE LOADS/,/^\.ends/{/^\.ends/!d;}' spice/reuband_core.spice > build/layout/reuband_core.spice
 
 # MAIN JOB
 # The whole macro with its sequencer, and the S-parameters, at one corner.

@@ -1,12 +1,12 @@
 # DEVICE SIZES
 # Transistor w is the total width, as in spice/reuband_core.spice.
 set sizes {
-    M1   nfet_01v8         {w 28 l 0.15 nf 4}
-    M2   nfet_01v8         {w 160 l 0.15 nf 16}
-    M6   nfet_01v8         {w 100 l 0.15 nf 10}
+    M1   nfet_01v8         {w 46.7 l 0.25 nf 8}
+    M2   nfet_01v8         {w 240 l 0.15 nf 48}
+    M6   nfet_01v8         {w 160 l 0.25 nf 32}
     M3   nfet_01v8         {w 40 l 0.15 nf 4}
     M4   nfet_01v8         {w 40 l 0.15 nf 4}
-    M5   nfet_01v8         {w 80 l 0.15 nf 8}
+    M5   nfet_01v8         {w 80 l 0.2 nf 16}
     I3N  nfet_01v8         {w 1 l 0.15 nf 1}
     I3P  pfet_01v8         {w 2 l 0.15 nf 1}
     J3N  nfet_01v8         {w 1 l 0.15 nf 1}
@@ -15,20 +15,20 @@ set sizes {
     I4P  pfet_01v8         {w 2 l 0.15 nf 1}
     J4N  nfet_01v8         {w 1 l 0.15 nf 1}
     J4P  pfet_01v8         {w 2 l 0.15 nf 1}
-    C1   cap_mim_m3_1      {w 39 l 39}
+    C1   cap_mim_m3_1      {w 45 l 45}
     C2   cap_mim_m3_1      {w 22 l 22}
     CR2  cap_mim_m3_1      {w 39 l 39}
-    C3   cap_mim_m3_1      {w 7.48 l 7.48}
-    C4   cap_mim_m3_1      {w 9 l 9}
-    C5   cap_mim_m3_1      {w 100 l 100}
+    C3   cap_mim_m3_1      {w 9.55 l 9.55}
+    C4   cap_mim_m3_1      {w 11.6 l 11.6}
+    C5   cap_mim_m3_1      {w 141 l 141}
     C6   cap_mim_m3_1      {w 22 l 22}
     C7   cap_mim_m3_1      {w 22 l 22}
     C8   cap_mim_m3_1      {w 32 l 32}
-    R1   res_generic_po    {w 1 l 45}
-    R2   res_generic_po    {w 10 l 16}
+    R1   res_generic_po    {w 1 l 37}
+    R2   res_high_po_5p73  {l 3.8 nx 2}
     RB1  res_high_po_0p35  {l 4}
     RB2  res_high_po_0p69  {l 3.5}
-    RB5  res_high_po_0p35  {l 4}
+    RB5  res_high_po_0p35  {l 2}
     RP3  res_high_po_0p35  {l 40}
     RP4  res_high_po_0p35  {l 40}
 }
@@ -304,10 +304,14 @@ place C7 $xe [expr {[y0 CR2] - 1.5 - [ch C7]}] h
 place C8 $xe [expr {[y0 C7] - 1.5 - [ch C8]}] h
 set width [expr {max([x1 M5], [x1 CR2]) + 4.5}]
 # the tank line runs along the north edge, clear of R2's pads
-set height [expr {max([y1 C1], [y1 R2] + 3.0)}]
+set tankw 6.0
+set height [expr {max([y1 C1], [y1 R2] + $tankw + 0.6)}]
 
 # feedback and buffer bias resistors along the east edge
-place R1 [expr {$width - 2.6 - [cw R1] / 2.0}] [expr {$bus0 - 2.0 - [ch R1]}]
+# R1's lower end sits level with C7's middle, so the f7 line keeps clear of CR2
+lassign $T(R1,B) - rb0 - rb1
+set r1off [expr {($rb0 + $rb1) / 2.0 - [lindex $T(R1,bounds) 1]}]
+place R1 [expr {$width - 2.6 - [cw R1] / 2.0}] [expr {[ym C7 body] - $r1off}]
 place RB5 [expr {$width - 0.9 - [cw RB5] / 2.0}] [expr {[y1 C8] - 12.0}]
 
 # under C5: gate resistors, and per band unit its switch driver pair with the
@@ -339,7 +343,7 @@ foreach {a b} [list [expr {[x1 C5 top] + 0.5}] [expr {$xcr - 0.5}] [expr {$xcr +
 }
 stack m2 m4 {*}[shrink [at M5 S] 0.1]
 rect m4 [x0 M5 S] [expr {$bus1 - 0.5}] [x1 M5 S] [y1 M5 S]
-# south tongue of C5's bottom plate carries the vss pin
+# south tongue of C5's bottom plate, under the drivers
 rect m3 [x0 C5 plate] 0 [x1 C5 plate] [expr {[y0 C5 plate] + 0.1}]
 foreach name {M6 M3 M4 M5} {
     lassign [shrink [at $name S] 0.1] sx0 sy0 sx1 sy1
@@ -399,7 +403,7 @@ via via2 [expr {[x0 M1 G] + 0.05}] [expr {[ym M1 G] - 0.4}] [expr {[x1 M1 G] - 0
 
 # tank: M1's drain and the top plates of C3, C4 and C6 on a metal 4 line along the north edge
 stack m2 m4 {*}[shrink [at M1 D] 0.1]
-set ytank [expr {$height - 2.4}]
+set ytank [expr {$height - $tankw}]
 rect m4 [x0 M1 D] [y0 M1 D] [x1 M1 D] $height
 rect m4 [x0 M1 D] $ytank [expr {[x1 C6 top] - 1.0}] $height
 foreach name {C3 C4 C6} {
@@ -492,6 +496,59 @@ via via2 [x0 R1 B] [expr {[ym R1 B] - 0.4}] [x1 R1 B] [expr {[ym R1 B] + 0.4}]
 set yout [expr {[ym C8 plate] - 4.0}]
 rect m3 [expr {[x1 C8 plate] - 0.5}] [expr {$yout - 1.0}] $width [expr {$yout + 1.0}]
 
+# vss pin: metal 5 over M5's source on the bus, next to the buffer and the
+# switches. C5's bottom plate meets the bus along its whole north edge.
+set xs0 [expr {[x0 M5 S] + 0.1}]
+set xs1 [expr {min([x1 M5 S] - 0.1, $xl4 - 1.9)}]
+via via4 $xs0 [expr {$bus0 + 0.35}] $xs1 [expr {$bus1 - 0.35}]
+rect m5 $xs0 [expr {$bus0 + 0.2}] $xs1 [expr {$bus1 - 0.2}]
+
+# ROUTE RESISTANCE
+# The core is extracted with capacitance only (Magic's resistance extraction
+# lumps gate poly and diffusion contacts, several times their distributed
+# values), so the resistance of the RF and ground routes is counted here from
+# the drawn geometry and placed at the core's pins in the analog top.
+# sheet and cut resistance from the kit's Magic technology file, ohm per square and per cut
+array set sheet {m2 0.125 m3 0.047 m4 0.047 m5 0.029}
+array set cut {via2 3.41 via3 3.41 via4 0.38}
+array set pitch {via2 0.4 via3 0.4 via4 1.6}
+array set cutsize {via2 0.2 via3 0.2 via4 0.8}
+proc strap {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
+proc cutarray {type w h} {
+    set n 1
+    foreach side [list $w $h] {
+        set n [expr {$n * max(1, int(($side - $::cutsize($type)) / $::pitch($type)) + 1)}]
+    }
+    expr {$::cut($type) / $n}
+}
+proc parallel {a b} { expr {$a * $b / ($a + $b)} }
+proc barstack {name term} {
+    set w [expr {[x1 $name $term] - [x0 $name $term] - 0.2}]
+    set h [expr {[y1 $name $term] - [y0 $name $term] - 0.2}]
+    expr {[cutarray via2 $w $h] + [cutarray via3 $w $h]}
+}
+
+# rfin: metal 5 from the west pin to M1, via 4 onto metal 4, stack onto the source bar
+set wire(rfin) [expr {[strap m5 [xm M1 S] 3.5] + [cutarray via4 [expr {[x1 M1 S] - [x0 M1 S] + 1.2}] 3.2] + [barstack M1 S]}]
+# tank: M1's drain bar up metal 4 to the north line, along it to the pin
+set wire(tank) [expr {[barstack M1 D] + [strap m4 [expr {$height - [y1 M1 D]}] [expr {[x1 M1 D] - [x0 M1 D]}]] + [strap m4 [expr {$ux(4) - [xm M1 D]}] $tankw]}]
+# mid: metal 5 strap down to M6, via 4, metal 4 across to M2's source half way
+set wire(mid) [expr {[strap m5 [expr {$height - [ym M6]}] 4.3] + [cutarray via4 4.0 4.0] + [barstack M6 D] + [strap m4 [expr {([xm M6 D] - [xm M2 S]) / 2.0}] [expr {[y1 M2 S] - [y1 C5 top] + 2.0}]]}]
+# vss and the return of C5: along the bus from C5's east edge to the pin, metal 3 and 4 in parallel
+set wire(vss) [expr {[parallel [strap m3 [expr {$xs0 - [x1 C5]}] [expr {$bus1 - $bus0}]] [strap m4 [expr {$xs0 - [x1 C5]}] [expr {$bus1 - $bus0 - 0.4}]]] + [cutarray via4 [expr {$xs1 - $xs0}] [expr {$bus1 - $bus0 - 0.7}]]}]
+# l4: M5's drain bar up metal 4 to the pin
+set wire(l4) [expr {[barstack M5 D] + [strap m4 [expr {$height - [ym M5 D]}] [expr {[x1 M5 D] - [x0 M5 D]}]]}]
+# rfout: C8's bottom plate tongue to the east edge
+set wire(rfout) [strap m3 [expr {$width - [x1 C8 plate]}] 2.0]
+
+file mkdir build/layout
+set out [open build/layout/reuband_core_wires.spice w]
+puts $out "* Route resistance of the drawn core in ohm, generated by layout/reuband_core.tcl; do not edit"
+foreach net {rfin tank mid vss l4 rfout} {
+    puts $out [format ".param rw_%s=%.3f" $net $wire($net)]
+}
+close $out
+
 # PINS
 proc pin {name layer x0 y0 x1 y1} {
     box values [g $x0] [g $y0] [g $x1] [g $y1]
@@ -510,7 +567,7 @@ pin vb6 m2 [x0 M6 G] 0 [x1 M6 G] 0.5
 pin sw_mid m2 [x0 I3N G] 0 [x1 I3N G] 0.5
 pin sw_lo m2 [x0 I4N G] 0 [x1 I4N G] 0.5
 pin vdd m2 $xv 0 [expr {$xv + 0.6}] 0.5
-pin vss m3 2.0 0 6.0 0.5
+pin vss m5 $xs0 [expr {$bus0 + 0.2}] $xs1 [expr {$bus1 - 0.2}]
 
 gds write build/layout/reuband_core.gds
 quit -noprompt

@@ -17,7 +17,7 @@ XIP pdb pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * replica are mirrored from it and hold gm rather than current over process and temperature.
 XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 50 uA
 XGB nb na rg vss sky130_fd_pr__nfet_01v8 w=14.9 l=0.25 nf=4 ad=2.16 as=3.24 pd=1.16 ps=9.19
-XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=1.8            $ 1.3 kohm, sets the input conductance near 38 mS
+XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=1.2            $ 1 kohm, sets the input conductance near 40 mS
 XQA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XQB nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XGN na pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,7 +38,7 @@ XN1 vb1 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VB6: M6 REPLICA, 50 uA
 XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.25 ad=0.84 as=0.84 pd=6.38 ps=6.38    $ M6 over 57
+XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.81 as=0.81 pd=6.18 ps=6.18    $ M6 over 57
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB5: M5 REPLICA, 100 uA
@@ -64,7 +64,7 @@ XND vbd pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * BRANCH MONITOR
 * Copies of M1, M6 and M5 at their gate lines. M2 carries M1 plus M6, so those two cover the stack.
 XK1 sum vb1 vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.25 ad=0.19 as=0.19 pd=1.92 ps=1.92   $ M1 over 70
-XK6 sum vb6 vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.25 ad=0.48 as=0.48 pd=3.9 ps=3.9      $ M6 over 100
+XK6 sum vb6 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.46 as=0.46 pd=3.78 ps=3.78      $ M6 over 100
 XK5 sum vb5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18    $ M5 over 100
 XPM sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XPM2 mon sum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16

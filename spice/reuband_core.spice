@@ -2,13 +2,13 @@
 
 * COMMON-GATE INPUT
 * L = 0.25 um, so its current tracks the replica despite a VDS of half the replica's
-XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=4 ad=6.77 as=10.16 pd=1.16 ps=25.09   $ 0.6 mA, gm near 7 mS held by the bias
+XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=8 ad=6.77 as=8.47 pd=49.04 ps=61.3   $ 0.6 mA, gm near 7 mS held by the bias
 XRB1 vb1 g1 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm, gate line under 12 ns with C2
 XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten times M1's gate
 
 * BOOST STAGE
 * 3.7 mA through 240 um keeps M2 near weak inversion, where its gm per mA is highest
-XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
+XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=39.6 as=41.05 pd=255.84 ps=266.42   $ 5 um fingers for a low gate resistance
 XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45             $ 4 pF against M2's gate and Miller load
 XRB2 vb2 g2 vss sky130_fd_pr__res_high_po_0p69 l=3.5         $ 2.1 kohm, gate line near 12 ns with C1
 XR2 l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8          $ two in parallel, 145 ohm, the same poly as the bias resistor RG
@@ -16,16 +16,16 @@ XR2B l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
-XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=166 l=0.25 nf=10 ad=24.07 as=28.88 pd=2.9 ps=36.68   $ 3.1 mA sink, long for the same reason as M1
+XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86   $ 3.1 mA sink, long for the same reason as M1
 XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the midpoint at AC ground against the tank current
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
-XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1            $ 131 fF
-XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7   $ 10 ohm on, off capacitance within the tank budget
+XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=9.55 l=9.55            $ 131 fF
+XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9   $ 10 ohm on, off capacitance within the tank budget
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3            $ 173 fF
-XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6            $ 173 fF
+XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * SWITCH DRIVERS
@@ -40,22 +40,11 @@ XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * BUFFER
 * 4.9 mA; L = 0.2 um keeps its current within 7% of the replica's ratio at every corner
-XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.2 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
+XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   $ 5 um fingers
 XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowest gate line sets the wake-up
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
 XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=37              $ 1.8 kohm, gain against S22
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling
 
-* ESTIMATED WIRE LOADS
-* Removed once the core is drawn and extracted.
-Cw1 rfin vss 10f
-Cw2 g2 vss 5f
-Cw3 l2 vss 10f
-Cw4 g1 vss 5f
-Cw5 tank vss 15f
-Cw6 g5 vss 5f
-Cw7 l4 vss 10f
-Cw8 rfout vss 10f
-Cw9 mid vss 10f
 .ends reuband_core
