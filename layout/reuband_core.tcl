@@ -470,7 +470,8 @@ foreach k {3 4} {
 
 # buffer: g5 from C6's strip, R1 and RB5 to M5's gate; l4 up to its pin and
 # down the east edge on metal 5 to C7 and C8
-rect m3 [x0 C6 strip] [expr {[ym M5 G] - 0.5}] [x1 M5 G] [expr {[ym M5 G] + 0.5}]
+rect m3 [x0 C6 plate] [expr {[ym M5 G] - 0.5}] [x1 M5 G] [expr {[ym M5 G] + 0.5}]
+rect m3 [x0 C6 plate] [expr {min([y0 C6 plate], [ym M5 G] - 0.5)}] [x1 C6 plate] [expr {max([y1 C6 plate], [ym M5 G] + 0.5)}]
 via via2 [expr {[x0 M5 G] + 0.05}] [expr {[ym M5 G] - 0.4}] [expr {[x1 M5 G] - 0.05}] [expr {[ym M5 G] + 0.4}]
 set yg5 [expr {$bus0 + 0.6}]
 set xg5 [expr {$width - 0.9}]
