@@ -47,11 +47,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Only a last line of SIGNOFF PASS or SIGNOFF OPEN passes, so a crash or a run with no verdict fails too.
+CONFIGS := signoff/reuband.toml signoff/reuband_core.toml
+
 signoff: setup rtl
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
-	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
-	  { echo "make: the last line of build/signoff.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config | tee build/signoff_$$name.txt || exit 1; \
+	  tail -n 1 build/signoff_$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
+	    { echo "make: the last line of build/signoff_$$name.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -39,4 +39,4 @@ def test_signoff_target_accepts_only_pass_or_open(tmp_path, name):
     done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp",
                            "signoff", f"SIGNOFF={stand_in}"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert (done.returncode == 0) == passes, done.stdout + done.stderr
-    assert (tmp_path / "build" / "signoff.txt").read_text().splitlines() == lines
+    assert (tmp_path / "build" / "signoff_reuband.txt").read_text().splitlines() == lines
