@@ -66,10 +66,12 @@ check: test layout signoff pending
 
 # DESIGN-REVIEW RUNS
 # Each prints its figures; the results are copied into doc/design_review.rst.
-review: setup rtl
-	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt
-	$(SIGNOFF) sim $(CONFIG) noise_share --corner ss_hot
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+# The noise shares and the headroom read device names and operating points, which
+# the extracted core renumbers, so those two run on the schematic.
+review: setup rtl layout
+	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt,ss_hot --schematic -j 2
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt

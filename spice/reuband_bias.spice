@@ -53,7 +53,7 @@ XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XP2A vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32     $ 75 uA
 XP2B vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06   $ 75 uA at tt
 XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43
-XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=4.0          $ 2.35 kohm, midpoint near 0.42 V splits the headroom between M1 and the feed at ss_hot
+XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=2.8          $ 1.75 kohm, splits the headroom between M1 and the feed at ss_hot
 XN2 vb2 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBD: DETECTOR BIAS

@@ -80,7 +80,7 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 
 ### Estimated wire loads refused by LVS
 - Seen: signoff's lvs check failed with "the schematic holds ideal elements, which can't be drawn: Cw1 ... Cw9".
-- Fix: `make layout` writes build/layout/reuband_core.spice, the schematic without its ESTIMATED WIRE LOADS section, and LVS reads that copy. The loads stay in spice/reuband_core.spice until the whole-macro run uses the extracted core.
+- Fix: the estimated wire loads are gone from spice/reuband_core.spice, since every run now uses the extracted core.
 
 ### Gain lost to wire and gate resistance
 - Seen: S21 at tt fell from 18.5, 19.5 and 19.9 dB (schematic) to 17.0, 16.9 and 16.0 dB with the core extracted with capacitance only, and to 11.2, 11.0 and 9.9 dB with Magic's resistance extraction.
@@ -93,6 +93,43 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 - Seen: core_k_min fails in signoff with "reuband_bias, reuband_det, reuband_ind has no layout yet".
 - Cause: signoff judges a row on the extracted netlists only when every cell of the bench has a layout, and the inductor model has none.
 - Open: K is at least 3.77 at every corner with the core extracted with resistance (least at ff_cold), and at least 5.85 with capacitance only. The row is listed in signoff/pending.
+
+### Shorts and spacing after the final sizes
+- Seen: with 5 um fingers on M2, M5 and M1, LVS found l2 shorted to mid, and DRC found licon.2 errors where M2 and M6 share a guard ring, an m5.2 error between R2's pads, and a capm.11 error at C7.
+- Cause: M2 became shorter than M6, so the l2 line on metal 4 crossed M6's midpoint strap, and the two rings' contacts no longer lined up. A single 1.3 um res_high_po_5p73 put R2's metal 5 pads 1.25 um apart. The shorter R1 moved the f7 line to 1.0 um from CR2's dielectric.
+- Fix: M6 has 5 um fingers like M2 (160 um in 32), R2 is two 3.8 um resistors in parallel from the generator, and R1's lower end is placed level with C7's middle.
+
+### Capacitance-only extraction with the route resistance counted by the script
+- Seen: after the fixes above, S21 at tt with Magic's resistance extraction was 11.9, 14.6 and 16.1 dB against 15.0, 17.5 and 19.1 dB with capacitance only, on the same tuning. Shorting one net's extracted resistors at a time gave vss 1.2 dB, the gates of M5 and M2 0.3 to 1.0 dB each, the midpoint 0.5 dB and rfin 0.2 dB. Most of that resistance sits in the device terminals (diffusion contacts, local interconnect and lumped gate poly), as found above.
+- Decision: the core is extracted with capacitance (signoff's default), and layout/reuband_core.tcl counts the squares and cuts of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry. It writes them to build/layout/reuband_core_wires.spice, which is committed as layout/reuband_core_wires.spice (the rebuilt check of signoff/reuband_core.toml compares the two), and the analog top places them in series at the core's pins. The figures with Magic's resistance extraction are kept here as the pessimistic bound. The case is listed in signoff/pending as a tool item.
+
+### vss pin at the far corner
+- Seen: 6.0 ohm from the vss pin to M5's sources and 7.2 ohm to the band switches' sources in the resistance extraction.
+- Cause: the only vss pin was at the south-west corner, so the buffer's and the switches' current crossed the core. A second labelled piece of vss was not a second port in the extracted netlist.
+- Fix: the vss pin is a metal 5 pad over M5's source on the bus. C5's bottom plate meets the bus along its whole north edge, so the tank's return is short too. S21 at tt rose by 0.8 dB.
+
+### Tank line resistance
+- Seen: 2.2 ohm counted from the tank pin to M1's drain over the 2.4 um metal 4 line, in series with L3's own 6 ohm.
+- Fix: the line is 6 um wide, for 1.2 ohm.
+
+### Tank capacitance of the drawn core
+- Seen: with L3 at 3.0 nH the extracted core peaked at 3.39, 3.75 and 4.09 GHz, about 100 fF more on the tank than the schematic held. Removing every extracted capacitor moved band code 2 to 5.16 GHz, removing those on the tank, on C6's bottom plate (g5) and on the switch nodes moved it to 4.68, 4.64 and 4.60 GHz. The MIM double count alone moved the peaks by 1%.
+- Fix: L3 lowered to 2.39 nH, C3 to 9.55 um and C4 to 11.6 um square. The extracted peaks at tt are then 3.428, 3.957 and 4.488 GHz.
+- Cost: the tank's parallel resistance falls with L3, so the buffer's, L3's and M1's noise rise against the source (next entry).
+
+### Junction perimeters of multi-finger devices
+- Seen: the extraction gives M1's drain a perimeter of 49 um, the schematic held 2.32 um.
+- Cause: the first release counted only the outer edges of each shared diffusion, while the kit's generator and Magic count the gate edges as well.
+- Fix: ad, as, pd and ps of M1 to M6 are the extracted totals.
+
+### NF of the extracted core
+- Seen: with the tank retuned, NF at ss_hot and 1.62 V was 6.22, 5.85 and 5.99 dB, against 4.8 dB on the schematic. At tt and 1.8 V the source gave 32% of the output noise against 40% on the schematic. The buffer's share rose from 4 to 8%, L3's loss from 10 to 11% and M1's from 13 to 14%, and the route resistors and switches add about 5%.
+- Attempts, each with `signoff sim signoff/reuband.toml sparam noise` at the five corners on the extracted core:
+  1. RG of 1.8 um (the schematic's choice): NF 6.22 dB at ss_hot, 1.62 V, 3.432 GHz; S11 at worst -8.97 dB.
+  2. RG of 1.4 um: 5.78 dB, with S11 of -9.2 dB at worst in a run of four corners all at 1.62 V (tt, ss_hot, ff_hot, ff_cold).
+  3. RG of 1.2 um (kept): 5.56, 5.14 and 5.20 dB at ss_hot and 1.62 V, and 5.15 dB at ff_hot and 1.62 V; S11 at worst -7.24 dB (ff_cold).
+  4. RG of 1.0 um: 5.34 dB, but S11 -6.44 dB at ff_cold.
+- Open: the NF rows miss at ss_hot (1.62 and 1.8 V at 3.432 GHz, 1.62 V in the other bands) and at ff_hot, 1.62 V, 3.432 GHz, and stand in signoff/pending with these figures. The input conductance cannot rise further without losing S11 at ff_cold, so the next step is a tank with less fixed capacitance (the buffer's input through C6 and C6's bottom plate) or an inductor model with a higher Q, both outside this release.
 
 ## Benches and tools
 
