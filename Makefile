@@ -79,12 +79,14 @@ review: setup rtl layout
 # CROSSING RUNS
 # Kept out of signoff/ so that CI's sign-off run never picks up the unlocked crossing corners.
 CROSSINGS := crossings/reuband_crossings.toml
-CROSSING_BENCHES := sparam noise wake startup testmode headroom
+CROSSING_BENCHES := sparam noise wake startup testmode
 CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow
 
-crossings: setup
+# The headroom bench reads operating points by device name, so it runs on the schematic.
+crossings: setup rtl layout
 	mkdir -p build
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 3 --out build/crossings | tee build/crossings.txt
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings | tee build/crossings.txt
+	$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(CROSSING_CORNERS) --schematic --samples 0 -j 4 --out build/crossings_headroom | tee build/crossings_headroom.txt
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken against the specification with concrete cases before any design work. Each finding below gives the failing case, its severity, the fix that the plan now carries and the test or run that covers it. A result is quoted only where that run was made, and every result is from the schematic (transistors with junction areas and estimated wire loads, no layout). "signoff run" means ``signoff run signoff/reuband.toml``, and "review run" means ``make review``, which calls ``signoff sim`` at the corner named.
+The plan was broken against the specification with concrete cases before any design work. Each finding below gives the failing case, its severity, the fix that the plan now carries and the test or run that covers it. A result is quoted only where that run was made. The results of the first table are those of the first release, from the schematic with estimated wire loads and the 317 K noise source that R10 found. The second table gives the current results, with the core extracted from its layout unless a row says schematic. "signoff run" means ``signoff run signoff/reuband.toml``, and "review run" means ``make review``, which calls ``signoff sim`` at the corners named.
 
 Findings on the plan
 --------------------
@@ -61,6 +61,64 @@ Findings on the plan
      - The monitor sums copies of M1, M6 and M5 at their gate lines (M2 carries M1 plus M6). The circuit faults are a C6 unit slip and a starved buffer bias.
      - Testmode bench (signoff run): the monitor reads 183 mV in a band step and 0.014 mV in the PD step at tt. It reads at least 131 mV in a band step and at most 0.026 mV in PD at every corner. The faults are not planted yet and are listed in signoff/pending.
 
+Findings on the first release
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R10
+     - The noise source sat at 317 K, because a resistor's temp parameter is an offset from 27 C in ngspice 45. Every NF read 0.093 high in F.
+     - serious
+     - The source resistor is noiseless and python/noise.py adds 4 k T0 Rs at 290 K. python/noise_share.py adds the source's term the same way.
+     - pytest runs ngspice on a matched 6 dB pad: NF equals the loss within 0.02 dB at 290 K, and 1 + (L - 1) T / 290 at 85 C (both pass). Noise bench at every corner and supply (signoff run): NF misses the row at ss_hot (5.62 dB at 3.432 GHz and 1.62 V) and ff_hot (5.16 dB at 1.62 V), listed in signoff/pending. Review run noise_share at tt on the schematic: source 40%, M2 19%, M1 13%, L3's loss 10%.
+   * - R11
+     - The input match was the flat 1/(gm1 (1 + A)) with one S11 null at 2.1 GHz, not two resonances.
+     - serious
+     - The bias holds gm (constant-gm reference for M1, M6 and half the midpoint replica), C5 is 40 pF so the midpoint holds AC ground against the tank current, and L1 is 3 nH. Resonant boost loads were tried four times (design notes) and each cost 0.3 to 1 dB of NF in one band, so the rows win and L2 stays broad.
+     - Sparam bench (signoff run) prints the nulls and reactance zeros. At tt the nulls are at 1.94 GHz (-17.2 dB) and 6.65 GHz (-12.5 dB) with one reactance zero at 2.01 GHz in band code 0. The two resonances of the plan are not there. S11 is at most -7.30 dB in every band at every corner.
+   * - R12
+     - At the crossings S11 reached -5.67 dB (ff, -20 C, 1.98 V, high passives) and NF 5.23 dB (ff, 85 C, 1.62 V, low passives).
+     - serious
+     - As R11. ff_cold now pairs fast transistors with high passives and NF runs at three supplies.
+     - signoff run: S11 -7.30 dB at ff_hot and -7.33 dB at ff_cold. NF at ff_hot and 1.62 V is 5.16 dB (pending). Crossing runs (make crossings, doc/crossings.md): S11 -6.68 dB at ff, -20 C, 1.98 V with nominal passives, and NF up to 5.31 dB at 85 C and 1.62 V (pending).
+   * - R13
+     - The buffer's current followed DIBL, 3.96 to 7.92 mA over the corners.
+     - serious
+     - M5 and its replica are 0.2 um long with 5 um fingers. A cascode and 0.25 um were tried (design notes).
+     - Review run headroom at the five corners (schematic): M5 draws 4.47 to 5.30 mA against 4.89 mA at tt, within 9%.
+   * - R14
+     - VDS - Vdsat was 78 mV on M1 and 86 mV on the vb2 feed at ss_hot with the -25 dBm tone.
+     - serious
+     - The midpoint replica is fed half from the fixed reference and half from the constant-gm line, with R3 of 1.75 kohm.
+     - Review run headroom at the five corners (schematic): at least 103 mV everywhere, the least on the vb2 feed at ss_hot, with 119 mV on M1 there. At the crossing ss, 85 C, 1.62 V with low passives the budget is missed (doc/crossings.md).
+   * - R15
+     - The bands peaked 3% low before any layout capacitance.
+     - moderate
+     - L3, C3 and C4 were tuned on the extracted core, which holds about 100 fF more on the tank than the schematic did: L3 2.39 nH, C3 and C4 9.55 and 11.6 um square.
+     - Sparam bench (signoff run): the S21 peaks at tt are 3.428, 3.958 and 4.490 GHz, within 0.12% of the centres.
+   * - R16
+     - A second wake started from charge left on the midpoint and tank, and the bench only ever saw the first.
+     - moderate
+     - The wake bench releases power-down, asserts it again and releases it a second time. settle_ns is the later of the two. The midpoint is left to float, since the second wake settles as the first.
+     - Wake bench at every corner (signoff run): at tt 109.1 ns for the first wake and 108.8 ns for the second, and 137.5 ns at worst (ss_hot), set by M5's gate line.
+   * - R17
+     - CI passed when signoff crashed, because tee hid its exit status.
+     - moderate
+     - The Makefile runs its recipes under pipefail and accepts only a last line of SIGNOFF PASS or SIGNOFF OPEN, for both configurations.
+     - tests/test_makefile.py runs the target against a stand-in for 13 verdicts, including a crash, no output and PARTIAL (all pass). .ci/run calls it.
+   * - R18
+     - Figures were computed in the decks' control blocks with no tests, and control pins had no source impedance.
+     - moderate
+     - The power, testmode and headroom decks write vectors, measured by python/power.py, python/testmode.py and python/headroom.py. Control pins are driven through 1 kohm with 200 ps edges, and in the whole bench through a sky130_fd_sc_hd__buf_2 at transistor level.
+     - pytest: known answers, both orders of each worst, and missing or garbled inputs. Every bench.
+
 Cases from a second review
 --------------------------
 
@@ -76,5 +134,5 @@ Cases from a second review
    * - S1
      - Extraction with capacitance only leaves out about 2 ohm of lead resistance in the tank's return through the core wiring, the midpoint and C5. That lowers the gain by about 1.6 dB while every extracted row still passes.
      - serious
-     - The extraction of the drawn core must carry wire resistance on the rfin, tank, midpoint, C5, buffer and vss nets, or add their computed resistances to the netlist that the extracted rows use.
-     - Not built yet. The core is not drawn, and the rule stands in the layout_core item of signoff/pending.
+     - Magic's resistance extraction was tried first and found pessimistic on devices (tool item in signoff/pending). The core is extracted with capacitance, and layout/reuband_core.tcl counts the resistance of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry into a committed file that the analog top places at the core's pins.
+     - Layout build and the rebuilt check of signoff/reuband_core.toml (passes). The routes count 0.81, 1.23, 0.48, 0.40, 0.39 and 0.37 ohm, and cost 1.3 to 1.7 dB of S21 at tt before the tank line was widened and the vss pin moved (design notes).

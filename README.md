@@ -23,11 +23,11 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 | Block | File | Contents |
 |---|---|---|
-| reuband_core | spice/reuband_core.spice | M1 to M6, C1 to C8, R1, R2, band switches and their drivers, estimated wire loads |
-| reuband_bias | spice/reuband_bias.spice | iref diode, replica mirrors for vb1, vb2, vb5, vb6 and vbd, power-down pull-downs, branch monitor |
+| reuband_core | spice/reuband_core.spice | M1 to M6, C1 to C8, R1, R2, band switches and their drivers |
+| reuband_bias | spice/reuband_bias.spice | constant-gm reference with its start-up for vb1, vb6 and half of vb2, iref mirrors for vb5, vbd and the other half of vb2, power-down pull-downs, branch monitor |
 | reuband_det | spice/reuband_det.spice | squaring nfet detector, RC filter, transmission-gate test mux |
 | reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
-| reuband | spice/reuband.spice | analog top: the blocks, the four inductors and the pad loads |
+| reuband | spice/reuband.spice | analog top: the blocks, the four inductors, the pad loads and the core's route resistance (layout/reuband_core_wires.spice) |
 | reuband_seq | rtl/reuband_seq.sv | test sequencer, run in the whole bench under Icarus through d_cosim |
 | reuband_core layout | layout/reuband_core.tcl | the core drawn from the kit's Magic device generators, built to build/layout/reuband_core.gds and signed off by signoff/reuband_core.toml (plot in doc/reuband_core.png) |
 
@@ -48,38 +48,39 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/reuband.toml`, whose table is written to build/signoff/reuband/spec/table.md. The worst corner is the one named. Mismatch rows use fixed seeds at tt.
+The extracted column comes from the run `signoff run signoff/reuband.toml`, with the core extracted from its layout (capacitance, and the route resistance that the layout script counts) and the bias, detector and inductors from their schematics. Its table is written to build/signoff/reuband/spec/table.md. The schematic column comes from `signoff sim signoff/reuband.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same netlists. Its tank lacks the layout's capacitance (about 100 fF), so it peaks 5 to 15% high and its S21 at the centres is lower in bands 1 and 2. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt.
 
-| Figure | Limit | tt | Worst (corner) |
-|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 18.5 / 19.5 / 19.9 dB | 16.4 dB (ss_hot, 3.432 GHz) |
-| S21, least of the centres, 20 mismatch samples | at least 10 dB | 18.1 dB least | |
-| S11 across each band | at most -7 dB | -12.8 dB | -7.65 dB (ff_cold, band 0) |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.15 / 3.86 / 3.78 dB | 4.95 dB (ss_hot, 3.432 GHz) |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.4 | 5.4 (ff_cold) |
-| Determinant magnitude, same span | below 1 | 0.92 | 0.93 (ss_hot) |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | 17.9 mW | |
-| Wake-up to 2% of every stage's current | at most 200 ns | 118 ns | 144 ns (ss_cold) |
-| Test output rise, -30 dBm tone | at least 10 mV | 119 mV | 63 mV (ss_hot) |
-| Test output rise, 8 mismatch samples | at least 10 mV | 103 mV least | |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 18.3 dB | 16.1 dB (ss_hot) |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) |
+| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst (corner) |
+|---|---|---|---|---|---|
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 14.6 / 16.1 / 15.8 dB | 12.7 dB | 14.5 / 17.1 / 18.9 dB | 11.8 dB (ss_hot, 3.432 GHz) |
+| S21 peak, band codes 0 / 1 / 2 | | 3.61 / 4.31 / 5.15 GHz | | 3.428 / 3.958 / 4.490 GHz | |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | | | 13.8 dB least | |
+| S11 across each band | at most -7 dB | -7.6 dB | -6.94 dB (ff_cold) | -8.1 dB | -7.30 dB (ff_hot, band 0) |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.21 / 3.95 / 4.04 dB | 5.27 dB (ss_hot, 1.62 V) | 4.40 / 4.16 / 4.26 dB | 5.62 dB (ss_hot, 1.62 V), missed |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.7 | 6.8 (ff_cold) | 7.4 | 6.1 (ff_cold) |
+| Determinant magnitude, same span | below 1 | | | 0.93 | 0.93 (ss_hot) |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | | | 20.0 mW | |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | | | 109 ns | 138 ns (ss_hot) |
+| Test output rise, -30 dBm tone | at least 10 mV | | | 48.8 mV | 24.4 mV (ss_hot) |
+| Test output rise, 8 mismatch samples | at least 10 mV | | | 39.9 mV least | |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | | | 14.3 dB | 11.6 dB (ss_hot) |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | | | 0.29 uA (ff_hot) |
 
-S22 is not a row. It lies between -6.0 dB (ss_hot, 4.488 GHz) and -8.8 dB (3.432 GHz) in the same run. The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from that run.
+NF misses the row at ss_hot (5.62, 5.22 and 5.28 dB at 1.62 V, 5.35 dB at 1.8 V and 5.14 dB at 1.98 V at 3.432 GHz) and at ff_hot and 1.62 V (5.16 dB at 3.432 GHz). These rows stand in signoff/pending, and doc/design_notes.md records the attempts. On the schematic the worst was 4.71 dB before the tank was retuned for the layout's capacitance.
 
-The NF margin at ss_hot (0.05 dB) and the S11 margin at ff_cold (0.65 dB) are thin, and doc/design_notes.md explains the trade between them.
+S22 is not a row. On the extracted core it lies between -5.0 dB (ss_hot and ff_hot, 4.488 GHz) and -9.9 dB (ff_cold, 3.432 GHz). The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from the extracted run.
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, so a size change is a one-line edit in step with spice/reuband_core.spice. It measures 151.8 by 145.2 um, an area of 22,041 square microns. C5 fills the south-west corner, and its bottom plate is the vss plane, with the gate, switch and driver bias network under it. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The bias pins are on the south edge.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 194.8 by 192.2 um, an area of 37,448 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml`). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
-signoff run signoff/reuband_core.toml -j 2
+signoff run signoff/reuband_core.toml
 $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 ```
 
-The sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with wire resistance (parasitics "rc"), and it simulates the sparam bench with the extracted core at every corner. The planted fault tests/faults/layout_switch.patch must fail LVS.
+The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with capacitance, and simulates the sparam bench with the extracted core at every corner. Magic's resistance extraction was found to overstate the device terminals, so the layout script counts the resistance of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry into build/layout/reuband_core_wires.spice. layout/reuband_core_wires.spice is its committed copy, which the analog top places at the core's pins and which the rebuilt check compares with the one built. The planted fault tests/faults/layout_switch.patch must fail LVS there, and tests/faults/c6_unit.patch (C6 sized in femtofarads) must fail S21 in signoff/reuband.toml.
 
 ## Tools
 
@@ -90,7 +91,7 @@ The project needs these on the machine:
 - Icarus Verilog 13 (iverilog).
 - Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, scikit-rf, pytest, matplotlib), installed by `make setup`.
 - The sky130A PDK under $PDK_ROOT.
-- Magic 8.3 for the layout, and the KLayout Python module ($PYTHON_EXE) for its plot.
+- Magic 8.3 for the layout and its extraction, KLayout for DRC, and the KLayout Python module ($PYTHON_EXE) for the layout plot.
 
 ## Testing
 
@@ -100,7 +101,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run signoff/reuband.toml` (every bench at every corner and the mismatch runs) and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 25 s.
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs, on the extracted core) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 25 s.
 
 Other targets:
 
@@ -108,9 +109,9 @@ Other targets:
 |---|---|
 | `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`), with a short table |
 | `make test` | the pytest cases alone |
-| `make review` | the design-review runs (noise by device, headroom, power-down, wake-up, test mode) |
+| `make review` | the design-review runs (noise by device and headroom on the schematic at the five corners, start-up, power-down, wake-up, test mode) |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
-| `make layout` | draws the core into build/layout/reuband_core.gds, with the schematic copy that LVS reads |
+| `make layout` | draws the core into build/layout/reuband_core.gds and writes its route resistance |
 
 One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
 
@@ -134,4 +135,4 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the extracted core in the whole-macro run, the datasheet, three of the four planted faults and the runs at the specification's crossings.
+signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the noise figure on the extracted core at 85 C and 1.62 V, the misses at the crossing corners, the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the datasheet, two of the four planted faults, and three tool items (the core's K row held to the undrawn blocks, Magic's resistance extraction, and Magic's MIM capacitance counted twice).

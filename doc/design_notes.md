@@ -92,7 +92,7 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 ### K row held to the undrawn blocks
 - Seen: core_k_min fails in signoff with "reuband_bias, reuband_det, reuband_ind has no layout yet".
 - Cause: signoff judges a row on the extracted netlists only when every cell of the bench has a layout, and the inductor model has none.
-- Open: K is at least 3.77 at every corner with the core extracted with resistance (least at ff_cold), and at least 5.85 with capacitance only. The row is listed in signoff/pending.
+- Open: with the final core, K is at least 6.07 at every corner on the extracted core (least at ff_cold, `signoff run signoff/reuband.toml`). The row is listed in signoff/pending as a tool item, since the inductor model will never have a layout.
 
 ### Shorts and spacing after the final sizes
 - Seen: with 5 um fingers on M2, M5 and M1, LVS found l2 shorted to mid, and DRC found licon.2 errors where M2 and M6 share a guard ring, an m5.2 error between R2's pads, and a capm.11 error at C7.
@@ -127,9 +127,9 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 - Attempts, each with `signoff sim signoff/reuband.toml sparam noise` at the five corners on the extracted core:
   1. RG of 1.8 um (the schematic's choice): NF 6.22 dB at ss_hot, 1.62 V, 3.432 GHz; S11 at worst -8.97 dB.
   2. RG of 1.4 um: 5.78 dB, with S11 of -9.2 dB at worst in a run of four corners all at 1.62 V (tt, ss_hot, ff_hot, ff_cold).
-  3. RG of 1.2 um (kept): 5.56, 5.14 and 5.20 dB at ss_hot and 1.62 V, and 5.15 dB at ff_hot and 1.62 V; S11 at worst -7.24 dB (ff_cold).
+  3. RG of 1.2 um (kept): 5.56, 5.14 and 5.20 dB at ss_hot and 1.62 V, and 5.15 dB at ff_hot and 1.62 V; S11 at worst -7.24 dB (ff_cold). After R3 was lowered for the headroom (Stack headroom, below), `signoff run` gives 5.62, 5.22 and 5.28 dB at ss_hot and 1.62 V.
   4. RG of 1.0 um: 5.34 dB, but S11 -6.44 dB at ff_cold.
-- Open: the NF rows miss at ss_hot (1.62 and 1.8 V at 3.432 GHz, 1.62 V in the other bands) and at ff_hot, 1.62 V, 3.432 GHz, and stand in signoff/pending with these figures. The input conductance cannot rise further without losing S11 at ff_cold, so the next step is a tank with less fixed capacitance (the buffer's input through C6 and C6's bottom plate) or an inductor model with a higher Q, both outside this release.
+- Open: the NF rows miss at ss_hot (every supply at 3.432 GHz, 1.62 V at 3.960 GHz, 1.62 and 1.8 V at 4.488 GHz) and at ff_hot, 1.62 V, 3.432 GHz, and stand in signoff/pending with these figures. The input conductance cannot rise further without losing S11 at ff_cold, so the next step is a tank with less fixed capacitance (the buffer's input through C6 and C6's bottom plate) or an inductor model with a higher Q, both outside this release.
 
 ## Benches and tools
 
@@ -209,7 +209,8 @@ Figures in this section are from the schematic, through `signoff sim signoff/reu
 - Attempts (headroom bench at the five corners):
   1. The midpoint replica fed wholly from the constant-gm line: 104 mV on the feed at ss_hot but 98.5 mV on M1 at ss_cold, and at the crossing ss, 85 C, 1.62 V with low passives the feed fell to -43 mV, because that current goes as 1/R squared.
   2. R3 in res_generic_po: 39 mV on the feed at ss_hot, since that poly rises with temperature.
-  3. Half from the fixed reference and half from the constant-gm line, R3 of 2.35 kohm (kept): at least 100 mV at every locked corner (100.3 mV on the feed at ss_hot). At the crossing ss, 85 C, 1.62 V with low passives M1 keeps 67 mV and the feed 80 mV (doc/crossings.md).
+  3. Half from the fixed reference and half from the constant-gm line, R3 of 2.35 kohm: at least 100 mV at every locked corner (100.3 mV on the feed at ss_hot).
+  4. After RG was shortened to 1.2 um for the extracted core's NF, the stack currents rose and the feed kept only 4.6 mV at ss_hot. R3 lowered to 1.75 kohm (kept): at least 103 mV at every locked corner, on the feed at ss_hot, with 119 mV on M1 there (`signoff sim signoff/reuband.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`). At the crossing ss, 85 C, 1.62 V with low passives the feed keeps 18 mV and M1 85 mV (doc/crossings.md).
 
 ### Start-up node shared a name
 - Seen: 33 uA from vdd in power-down after the constant-gm reference was added, and no bias at ff_hot.
@@ -223,9 +224,12 @@ Figures in this section are from the schematic, through `signoff sim signoff/reu
 
 ## Open against the plan's budgets
 
-- Wake-up at tt is 118 ns against the 100 ns budget (wake bench). M5's gate line is the slowest. A 3 kohm gate resistor brought it to 104 ns but raised NF at ss_hot to 4.99 dB, so the 5 kohm resistor stays.
-- The second wake starts with the midpoint and tank still at 0.44 V after 300 ns of power-down (0.07 V at the power-down operating point). It settles in 116 ns at tt and 142 ns at ss_cold, against 118 ns and 144 ns for the first, so the first wake sets the figure (wake bench).
-- With the -25 dBm tone, VDS - Vdsat at ss_hot is 78 mV on M1 and 86 mV on the vb2 feed against the 100 mV budget (headroom bench, review run at the five corners). ss_cold gives 100 mV and 122 mV.
-- M5 draws 3.96 mA at ss_cold and 7.93 mA at ff_cold against 4.72 mA at tt (same run), so its current is not held by its mirror.
-- NF at tt is 4.15 dB at 3.432 GHz against the 4.0 dB budget, because R2 and gm1 were set for S11 at ff_cold (see above).
-- NF at tt is 3.99 dB at 3.432 GHz and 1.8 V, just inside the 4.0 dB budget, and 4.15 dB at 1.62 V, because R2 and gm1 were set for S11 at ff_cold (see above).
+Figures from `signoff run signoff/reuband.toml` on the extracted core unless named.
+
+- NF misses the row at ss_hot and at ff_hot with 1.62 V (5.62 dB at worst), far from the plan's 4.6 dB at every corner. The cause and attempts are under NF of the extracted core.
+- S11 is -7.30 dB at worst (ff_hot, band 0), short of the plan's -9 dB, because the input conductance was pushed up for NF.
+- S21 at ss_hot is 11.8 dB at 3.432 GHz, above the plan's 11.5 dB. The test rise is 24.4 mV at worst against the plan's 15 mV.
+- Supply power at tt is 20.0 mW against the plan's 15 mW, from M5 at 4.9 mA and a stack of 5.3 mA.
+- Wake-up is 109 ns at tt and 138 ns at worst (ss_hot), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
+- The core is 194.8 by 192.2 um against the plan's 150 by 150 um, because C5 is 40 pF.
+- The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
