@@ -15,7 +15,7 @@ XIP pdb pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * CONSTANT-GM REFERENCE
 * XGB is four times XGA, so XGA settles where its gm is about 1/RG. M1, M6 and the midpoint
 * replica are mirrored from it and hold gm rather than current over process and temperature.
-XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 50 uA
+XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 72 uA at tt
 XGB nb na rg vss sky130_fd_pr__nfet_01v8 w=14.9 l=0.25 nf=4 ad=2.16 as=3.24 pd=1.16 ps=9.19
 XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=1.2            $ 1 kohm, sets the input conductance near 40 mS
 XQA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
@@ -31,12 +31,12 @@ XSN su na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 XSK nb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD su pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1: M1 REPLICA, 50 uA
+* VB1: M1 REPLICA, 72 uA AT TT
 XP1 vb1 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XD1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04    $ M1 over 12.5
 XN1 vb1 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB6: M6 REPLICA, 50 uA
+* VB6: M6 REPLICA, 72 uA AT TT
 XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.81 as=0.81 pd=6.18 ps=6.18    $ M6 over 57
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,12 +46,12 @@ XP5 vb5 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.3
 XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, as long as M5
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB2: MIDPOINT REPLICA, 150 uA AT TT
-* The replica source sits on R3 near the midpoint's voltage. Half its current is the fixed
-* reference and half the constant-gm line, which goes as 1/R squared, so the midpoint holds
+* VB2: MIDPOINT REPLICA, 180 uA AT TT
+* The replica source sits on R3 near the midpoint's voltage. Part of its current is the fixed
+* reference and part the constant-gm line, which goes as 1/R squared, so the midpoint holds
 * over the resistor corners and rises with temperature, where M1 needs more overdrive.
 XP2A vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32     $ 75 uA
-XP2B vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06   $ 75 uA at tt
+XP2B vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06   $ 108 uA at tt
 XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43
 XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=2.8          $ 1.75 kohm, splits the headroom between M1 and the feed at ss_hot
 XN2 vb2 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

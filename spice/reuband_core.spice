@@ -2,12 +2,12 @@
 
 * COMMON-GATE INPUT
 * L = 0.25 um, so its current tracks the replica despite a VDS of half the replica's
-XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=8 ad=6.77 as=8.47 pd=49.04 ps=61.3   $ 0.6 mA, gm near 7 mS held by the bias
+XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=8 ad=6.77 as=8.47 pd=49.04 ps=61.3   $ 0.9 mA at tt, its gm held by the bias
 XRB1 vb1 g1 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm, gate line under 12 ns with C2
 XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten times M1's gate
 
 * BOOST STAGE
-* 3.7 mA through 240 um keeps M2 near weak inversion, where its gm per mA is highest
+* 5.3 mA through 240 um keeps M2 near weak inversion, where its gm per mA is highest
 XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=39.6 as=41.05 pd=255.84 ps=266.42   $ 5 um fingers for a low gate resistance
 XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45             $ 4 pF against M2's gate and Miller load
 XRB2 vb2 g2 vss sky130_fd_pr__res_high_po_0p69 l=3.5         $ 2.1 kohm, gate line near 12 ns with C1
@@ -16,7 +16,7 @@ XR2B l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
-XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86   $ 3.1 mA sink, long for the same reason as M1
+XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86   $ 4.4 mA sink at tt, long for the same reason as M1
 XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the midpoint at AC ground against the tank current
 
 * BAND CAPACITORS
