@@ -101,7 +101,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs, on the extracted core) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. On 8 cores the signoff run took 4 min 48 s of wall time (about 33 CPU minutes), and pytest about 25 s.
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs, on the extracted core) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. On 8 cores `.ci/run` took 17 min 55 s on a clean clone with an empty HOME, of which the simulations of signoff/reuband.toml took 16 min 53 s, signoff/reuband_core.toml about 40 s and pytest 26 s.
 
 Other targets:
 
