@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first release, with its cause and fix. Figures are from the schematic (estimated wire loads, junction areas given), through `signoff sim signoff/reuband.toml BENCH --corner CORNER` unless another run is named.
+Each entry is a failure met while building the macro, with its cause and fix. The Core, Bias and Detector sections are from the first release, on the schematic with estimated wire loads and junction areas given, through `signoff sim signoff/reuband.toml BENCH --corner CORNER` unless another run is named, and their NF figures were taken with the 317 K source (Source noise at 317 K). The Layout and Second release sections name their own runs, on the schematic or the extracted core.
 
 ## Core
 
