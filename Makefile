@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl layout sim check test signoff pending review crossings clean
+.PHONY: setup rtl logic-bench layout sim check test signoff pending review crossings clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -24,6 +24,21 @@ build/rtl/reuband_seq.vvp: rtl/reuband_seq.sv
 	iverilog -g2012 -s reuband_seq -o $@ $<
 
 rtl: build/rtl/reuband_seq.vvp
+
+# LOGIC BENCHES
+# Failed checks still exit 0, because the printed figure carries the verdict. The target
+# fails only when a bench does not build or stops before its figure, which is its last line.
+LOGIC_BENCHES := reuband_seq_tb:failures reuband_seq_reset_tb:reset_unknowns
+
+logic-bench:
+	@mkdir -p build/logic
+	@for entry in $(LOGIC_BENCHES); do \
+	  bench=$${entry%%:*}; figure=$${entry#*:}; \
+	  iverilog -g2012 -Wall -s $$bench -o build/logic/$$bench.vvp tb/$$bench.sv tb/reuband_macro.sv rtl/reuband_seq.sv || exit 1; \
+	  vvp -n build/logic/$$bench.vvp | tee build/logic/$$bench.log || exit 1; \
+	  tail -n 1 build/logic/$$bench.log | grep -Eq "^$$figure = [0-9]+$$" || \
+	    { echo "make: $$bench ended without its figure $$figure (build/logic/$$bench.log)" >&2; exit 1; }; \
+	done
 
 # LAYOUT
 # The drawn core, from the kit's device generators. The script also writes the
