@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl layout sim check test signoff pending review crossings clean
+.PHONY: setup rtl layout flow sim check test signoff pending review crossings clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -34,6 +34,15 @@ layout:
 	rm -f build/layout/reuband_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/reuband_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -i "error" build/layout/magic.log; test -s build/layout/reuband_core.gds
+
+# FLOW
+# The sequencer through the stock OpenROAD flow on sky130hd at its slow and fast corners.
+FLOW_RUN := build/flow
+FLOW_STEM := sky130hd/reuband_seq/base
+
+flow:
+	bash flow/run.sh
+	$(PYTHON) python/flow_report.py --logs $(FLOW_RUN)/logs/$(FLOW_STEM) --reports $(FLOW_RUN)/reports/$(FLOW_STEM)
 
 # MAIN JOB
 # The whole macro with its sequencer, and the S-parameters, at one corner.
