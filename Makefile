@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl layout sim check test signoff pending review crossings clean
+.PHONY: setup rtl layout sim check test signoff pending review crossings datasheet clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -87,6 +87,14 @@ crossings: setup rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings | tee build/crossings.txt
 	$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(CROSSING_CORNERS) --schematic --samples 0 -j 4 --out build/crossings_headroom | tee build/crossings_headroom.txt
+
+# DATASHEET
+# RUN is the out folder of a signoff run, and CORE_RUN that of the core's layout run (empty to leave the area out).
+RUN ?= build/signoff/reuband
+CORE_RUN ?= build/signoff/reuband_core
+
+datasheet: setup
+	$(PYTHON) python/datasheet.py $(RUN) $(CORE_RUN)
 
 clean:
 	rm -rf build

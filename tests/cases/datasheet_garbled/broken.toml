@@ -1,0 +1,2 @@
+[[spec]
+name = "gain_up"

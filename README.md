@@ -112,6 +112,7 @@ Other targets:
 | `make review` | the design-review runs (noise by device and headroom on the schematic at the five corners, start-up, power-down, wake-up, test mode) |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
 | `make layout` | draws the core into build/layout/reuband_core.gds and writes its route resistance |
+| `make datasheet` | fills doc/datasheet.md from doc/datasheet.template.md and draws its plots, from the run in `RUN` (build/signoff/reuband) and the core's layout run in `CORE_RUN` (build/signoff/reuband_core) |
 
 One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
 
