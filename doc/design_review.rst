@@ -39,7 +39,7 @@ Findings on the plan
      - Band-switch pull-ups to vdd draw 40 uA in power-down with band code 0, and the outside reference's 20 uA is counted if it comes from vdd.
      - moderate
      - The decode includes pd. Each pull-up goes to the complement of its own switch's gate. The iref diode goes to vss, so the reference never passes through vdd.
-     - Power bench at ff_hot (signoff run): 0.29 uA worst, over power-down with both switches off (as decoded for every code) and with both or sw_mid alone driven on. The sequencer's decode is run in the whole bench. Its own logic bench is not built yet and is listed in signoff/pending.
+     - Power bench at ff_hot (signoff run): 0.29 uA worst, over power-down with both switches off (as decoded for every code) and with both or sw_mid alone driven on. The logic bench (signoff run) checks the pass-through decode for every pd and band code, with both switches off whenever pd is high: 0 failures.
    * - R6
      - A 10 kohm and 2 pF filter runs at 120 ns with the meter's 10 pF, and the corner allowance of the rise was short.
      - moderate
@@ -49,7 +49,7 @@ Findings on the plan
      - The tester stops clk in PD and drops test_en, but the two-flop synchroniser never sees it.
      - serious
      - test_en low, like rst_n low, clears the synchroniser and step counter asynchronously, and gates the outputs too.
-     - The logic bench case is not built yet and is listed in signoff/pending.
+     - Logic bench (tb/reuband_seq_tb.sv, signoff run): with clk stopped in PD, the pins are moved and test_en drops. The outputs follow the pins at the instant test_en falls, for all eight pd and band codes, with no clk edge. Raising test_en again with clk still stopped leaves the pins in control, and entry after clk restarts waits for two edges and starts at B0. Exit by rst_n low in B1 is checked the same way. 0 failures over 344 checks. The reset test reports 0 unknown outputs over 10,230 samples.
    * - R8
      - Wake-up to 2% of a stage's current needs about 6.4 time constants plus slew, about 195 ns at tt with 25 ns lines.
      - moderate
@@ -59,7 +59,7 @@ Findings on the plan
      - A PD step that reads only vb1 misses a missing pull-down on vb5, and two of the planned faults moved their figures too little to be caught.
      - moderate
      - The monitor sums copies of M1, M6 and M5 at their gate lines (M2 carries M1 plus M6). The circuit faults are a C6 unit slip and a starved buffer bias.
-     - Testmode bench (signoff run): the monitor reads 183 mV in a band step and 0.014 mV in the PD step at tt. It reads at least 131 mV in a band step and at most 0.026 mV in PD at every corner. The faults are not planted yet and are listed in signoff/pending.
+     - Testmode bench (signoff run): the monitor reads 183 mV in a band step and 0.014 mV in the PD step at tt. It reads at least 131 mV in a band step and at most 0.026 mV in PD at every corner. The starved buffer does not move the model's large-signal deviation past 1 dB (it falls from 0.26 to 0.14 dB at tt), so that fault is caught by S21 instead. The planted faults are listed below.
 
 Findings on the first release
 -----------------------------
@@ -136,3 +136,33 @@ Cases from a second review
      - serious
      - Magic's resistance extraction was tried first and found pessimistic on devices (tool item in signoff/pending). The core is extracted with capacitance, and layout/reuband_core.tcl counts the resistance of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry into a committed file that the analog top places at the core's pins.
      - Layout build and the rebuilt check of signoff/reuband_core.toml (passes). The routes count 0.81, 1.23, 0.48, 0.40, 0.39 and 0.37 ohm, and cost 1.3 to 1.7 dB of S21 at tt before the tank line was widened and the vss pin moved (design notes).
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Each was run at tt before it was entered, and the signoff run confirms that it is caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 15 30
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Result at tt before entry
+   * - c6_unit
+     - C6 sized for 0.97 fF instead of 0.97 pF, in the schematic and the layout's size table, so LVS still matches.
+     - s21_3960
+     - S21 about -10 dB at 3.960 GHz on the extracted core.
+   * - buffer_bias
+     - The buffer's replica XD5 entered 22 um wide instead of 2.2 um, so the mirror ratio to M5 is 3.6 where 36 was meant and M5 draws 0.63 mA.
+     - s21_3432
+     - S21 5.59 dB at 3.432 GHz (transistors). The model's deviation at -25 dBm falls from 0.26 to 0.14 dB, and the extracted macro's rises from 0.22 to 0.31 dB, so large_signal_gain cannot catch it. Two other ways of starving the buffer were tried and also stayed below 1 dB (signoff/pending).
+   * - layout_switch
+     - The layout script leaves out the metal 3 wire from M3's drain to C3's bottom plate, so the band switch drain is unconnected.
+     - LVS of signoff/reuband_core.toml
+     - netgen reports the mismatch.
+   * - logic_skip
+     - At the last clock of B0 the step counter is loaded with 32 where 16 was meant, so the sequence runs B0, B2, PD and never reaches B1.
+     - logic_bench
+     - 206 failed checks, with the bench still running to its end.

@@ -39,7 +39,8 @@ module reuband(in, out, gnd);
 
   // STAGES
   // Drain current about the bias point, i = sum c_ij x^i y^j (A, x and y in V), and the
-  // gate (alpha) and drain (beta) excursions per volt at the input port, in phase with it.
+  // gate (alpha) and drain (beta) excursions per volt at the input port, in phase with it
+  // (alpha is negative where the gate swings against the port).
   parameter real m2_alpha = 0, m2_beta = 0;
   parameter real m2_c10 = 1, m2_c01 = 0, m2_c20 = 0, m2_c11 = 0, m2_c02 = 0;
   parameter real m2_c30 = 0, m2_c21 = 0, m2_c12 = 0, m2_c03 = 0;
@@ -78,7 +79,7 @@ module reuband(in, out, gnd);
   endfunction
 
   real vin, vout, u2, u1, u5;
-  real i11, i21, i22;
+  real i11, i21, i22, excess;
 
   analog begin
     vin = V(in, gnd);
@@ -94,6 +95,15 @@ module reuband(in, out, gnd);
     u5 = stage(u1, m5_alpha, m5_beta, m5_c10, m5_c01, m5_c20, m5_c11, m5_c02,
                m5_c30, m5_c21, m5_c12, m5_c03);
     I(drive) <+ gs*(V(drive) - u5);
+
+    // INPUT CURRENT OF THE COMMON-GATE STAGE
+    // M1's source is the input, so the part of its current that departs from the linear one
+    // flows in the input port as well. Y11 already holds the linear part.
+    excess = 0.5*(current(m1_alpha*u2, m1_beta*u2, m1_c10, m1_c01, m1_c20, m1_c11, m1_c02,
+                          m1_c30, m1_c21, m1_c12, m1_c03)
+                - current(-m1_alpha*u2, -m1_beta*u2, m1_c10, m1_c01, m1_c20, m1_c11, m1_c02,
+                          m1_c30, m1_c21, m1_c12, m1_c03))
+           - (m1_c10*m1_alpha + m1_c01*m1_beta)*u2;
 
     // SECOND-ORDER SECTIONS
     // Each section is x1' = x2, x2' = u - a0 x1 - a1 x2, and gives b0 x1 + b1 x2.
@@ -142,7 +152,7 @@ module reuband(in, out, gnd);
         + y22_3b0*V(y22_3a) + y22_3b1*V(y22_3b)
         + y22_4b0*V(y22_4a) + y22_4b1*V(y22_4b);
 
-    I(in, gnd) <+ i11;
+    I(in, gnd) <+ i11 - excess;
     I(out, gnd) <+ i21 + i22;
   end
 endmodule

@@ -272,6 +272,10 @@ class Summary:
 def source(row, points, extracted):
     if row.figure.startswith("model."):
         return "model"
+    if row.figure.startswith("logic."):
+        return "RTL in Icarus"
+    if row.figure.startswith("flow."):
+        return "routed netlist from the OpenROAD flow"
     kinds = sorted({point.netlist for point in points})
     words = []
     for kind in kinds:
@@ -351,8 +355,10 @@ def bench_folder(spec, bench, limits):
 
 
 def printed(folder):
-    """Figures that the bench's post script printed, as name = number."""
+    """Figures that the bench's post script, or its command, printed as name = number."""
     path = folder / "post.log"
+    if not path.is_file() and (folder / "command.log").is_file():
+        path = folder / "command.log"
     if not path.is_file():
         raise InputError(f"{path}: file not found")
     figures = {}

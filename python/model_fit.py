@@ -238,12 +238,13 @@ def stage_slope(coefficients, alpha, beta):
 def stage_ratios(port, gate, drain):
     """Gate and drain excursions per volt at the port, in phase with the port voltage.
 
-    alpha is the gate's magnitude, and beta takes the drain's part in phase with the gate.
+    alpha is the gate's magnitude, negative where the gate swings against the port, and beta
+    takes the drain's part in phase with the gate.
     """
     values = [complex(port), complex(gate), complex(drain)]
     if not all(np.isfinite(value.real) and np.isfinite(value.imag) for value in values):
         raise FitError("a node voltage is not finite")
     if port == 0 or gate == 0:
         raise FitError("the port or the gate carries no signal")
-    alpha = abs(gate / port)
+    alpha = abs(gate / port) * (1.0 if (gate / port).real >= 0 else -1.0)
     return alpha, alpha * (drain / gate).real

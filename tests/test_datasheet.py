@@ -169,3 +169,12 @@ def test_gds_outline_of_two_boxes(tmp_path):
     width, height = datasheet.gds_outline(path)
     assert width == pytest.approx(40.0)
     assert height == pytest.approx(20.0)
+
+
+def test_command_bench_figures_come_from_its_log(tmp_path):
+    # a command bench has no post script, so its figures are read from command.log
+    (tmp_path / "command.log").write_text("gain_error_db = 0.04\ntransistor_gain_deviation_db = 0.22\n")
+    assert datasheet.printed(tmp_path) == {"gain_error_db": 0.04, "transistor_gain_deviation_db": 0.22}
+    (tmp_path / "command.log").write_text("gain_error_db = nan-ish\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.printed(tmp_path)

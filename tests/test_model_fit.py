@@ -143,6 +143,9 @@ def test_stage_ratios_take_the_drain_in_phase_with_the_gate():
     gate = 3.0 * np.exp(0.3j + np.pi * 1j)            # inverted, six times the port
     drain = -1.5 * gate * np.exp(0.2j)                # 1.5 times the gate, inverted, 0.2 rad late
     alpha, beta = model_fit.stage_ratios(port, gate, drain)
+    assert alpha == pytest.approx(-6.0)
+    assert beta == pytest.approx(6.0 * 1.5 * np.cos(0.2))
+    alpha, beta = model_fit.stage_ratios(port, -gate, -drain)
     assert alpha == pytest.approx(6.0)
     assert beta == pytest.approx(-6.0 * 1.5 * np.cos(0.2))
 

@@ -2,7 +2,7 @@
 
 reuband is a band-switched 3 to 5 GHz low-noise amplifier macro in SKY130 for the ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, from a 1.62 to 1.98 V supply between -20 and 85 C. The input is a current-reuse gm-boosted common gate: a common-source boost stage is stacked on the common-gate device and shares its bias current, and MOS-switched cap_mim_m3_1 capacitors retune the common-gate tank for each band. An RC-feedback common-source buffer drives 50 ohm. A mirror bias with power-down, a squaring detector with an analog test mux and a SystemVerilog test sequencer complete the macro, so that a tester can apply a CW tone and read only DC voltages.
 
-This first release is the whole circuit as schematic transistors, simulated in ngspice at every corner of the specification. The core is drawn in Magic and signed off on its own (signoff/reuband_core.toml), while the whole-macro run still simulates its schematic. The Verilog-A model and the sequencer's own bench and flow are still to come (see Open items).
+The core is drawn in Magic, signed off on its own (signoff/reuband_core.toml) and extracted, and every row of signoff/reuband.toml runs with the extracted core at every corner. A Verilog-A model (model/reuband.va) is fitted to the extracted core at each corner and compiled by OpenVAF. The sequencer has its own Icarus testbench and reset test, and goes through the stock OpenROAD flow on sky130hd. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -29,6 +29,9 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 | reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
 | reuband | spice/reuband.spice | analog top: the blocks, the four inductors, the pad loads and the core's route resistance (layout/reuband_core_wires.spice) |
 | reuband_seq | rtl/reuband_seq.sv | test sequencer, run in the whole bench under Icarus through d_cosim |
+| model | model/reuband.va | Verilog-A model for one band code, fitted at each corner by the model bench (python/model_bench.py with model/*.sp) |
+| sequencer testbench | tb/ | self-checking testbench around a behavioural model of the macro, and the reset test |
+| sequencer flow | flow/ | one script through the stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate, 50 MHz |
 | reuband_core layout | layout/reuband_core.tcl | the core drawn from the kit's Magic device generators, built to build/layout/reuband_core.gds and signed off by signoff/reuband_core.toml (plot in doc/reuband_core.png) |
 
 ## Pins
@@ -92,6 +95,8 @@ The project needs these on the machine:
 - Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, scikit-rf, pytest, matplotlib), installed by `make setup`.
 - The sky130A PDK under $PDK_ROOT.
 - Magic 8.3 for the layout and its extraction, KLayout for DRC, and the KLayout Python module ($PYTHON_EXE) for the layout plot.
+- OpenVAF for the Verilog-A model.
+- Yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, for the sequencer's flow.
 
 ## Testing
 
@@ -112,6 +117,8 @@ Other targets:
 | `make review` | the design-review runs (noise by device and headroom on the schematic at the five corners, start-up, power-down, wake-up, test mode) |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
 | `make layout` | draws the core into build/layout/reuband_core.gds and writes its route resistance |
+| `make logic-bench` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow/, with its violations and slacks |
 | `make datasheet` | fills doc/datasheet.md from doc/datasheet.template.md and draws its plots, from the run in `RUN` (build/signoff/reuband) and the core's layout run in `CORE_RUN` (build/signoff/reuband_core) |
 
 One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corner tt`.
@@ -129,11 +136,21 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise |
 | headroom | operating point, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
+| model | command: operating point, .sp and node AC of the macro per band code, DC sweeps of M1, M2 and M5 in the core, the fit, OpenVAF, then the model's .sp, one tone at -55 and -25 dBm and two tones at -35 dBm; at tt also the -25 dBm tone through the extracted macro | gain_error_db, gain_deviation_db, iip3_dbm, transistor_gain_deviation_db, each band's model S21, each stage's bias and the fit error |
+| logic | command, no corner: tb/reuband_seq_tb.sv and tb/reuband_seq_reset_tb.sv in Icarus | failures, reset_unknowns |
+| flow | command, no corner: flow/run.sh, then python/flow_report.py on the flow's reports | violations, setup_slack_ns, hold_slack_ns |
+
+The whole bench runs the sequencer's RTL, rtl/reuband_seq.sv compiled by Icarus into build/rtl/reuband_seq.vvp, through d_cosim. It does not run the flow's synthesised netlist (build/flow/results/sky130hd/reuband_seq/base/1_2_yosys.v) or its routed one.
 
 In every bench but the whole one each control pin (pd_int, sw_mid, sw_lo, det_en and tsel) is driven through 1 kohm, with 200 ps edges where it switches. In the whole bench the sequencer's bridge drives each pin through a kit buffer.
 
-The measurement scripts are in python/, with pytest cases in tests/ and their written inputs in tests/cases/ (generated by tests/cases/make_cases.py).
+The measurement scripts are in python/, with pytest cases in tests/ and their written inputs in tests/cases/. The .txt and .sp cases there are generated by tests/cases/make_cases.py, and the flow and datasheet cases are hand-written.
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built, and CI prints it. In this release that is the noise figure on the extracted core at 85 C and 1.62 V, the misses at the crossing corners, the Verilog-A model and its rows, the sequencer's logic bench, reset test and OpenROAD flow, the datasheet, two of the four planted faults, and three tool items (the core's K row held to the undrawn blocks, Magic's resistance extraction, and Magic's MIM capacitance counted twice).
+signoff/pending lists every row not met, and CI prints it. Nothing in it is unbuilt. It holds:
+
+- the noise figure on the extracted core at 85 C and 1.62 V, with its best figures and the attempts recorded in doc/design_notes.md;
+- the misses at the crossing corners (doc/crossings.md);
+- the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
+- three tool items: the core's K row held to the undrawn blocks, Magic's resistance extraction, and Magic's MIM capacitance counted twice.

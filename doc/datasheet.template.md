@@ -91,6 +91,22 @@ The same monitor reads {{bench:testmode.monitor_band_mv}} with the bias on, so a
 
 ![Test output in each band](datasheet_testmode.png)
 
+## Behavioural model
+
+model/reuband.va is a Verilog-A model of the macro for one band code, compiled by OpenVAF. Its linear part is a two-port of admittances (Y11, Y21 and Y22, four second-order sections each) fitted to the S-parameters of the extracted core from 1.5 to 8 GHz. Its nonlinear part is the drain current of M2, M1 and M5 as a cubic polynomial in the gate and drain voltages about the bias point, fitted to DC sweeps of each device in the extracted core. The model bench fits it afresh at every corner, compiles it and runs it in ngspice.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Gain against the extracted core at the band centres | {{quote:model_gain_error}} | {{limit:model_gain_error}} |
+| Gain deviation at a -25 dBm tone at 3.960 GHz | {{quote:large_signal_gain}} | {{limit:large_signal_gain}} |
+| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | {{quote:iip3}} | {{limit:iip3}} |
+
+A transient of the extracted macro at tt gives a gain deviation of {{bench:model.transistor_gain_deviation_db}} at -25 dBm, against {{value:large_signal_gain:tt}} from the model. Because M1's source is the input, the part of M1's current that departs from the linear one also flows in the model's input port, so the 50 ohm source gives back part of the compression as it does in the macro.
+
+## Test sequencer
+
+The sequencer (rtl/reuband_seq.sv) passes pd and band through while test_en is low. Its self-checking Icarus testbench around a behavioural model of the macro reports {{value:logic_bench:tt}} failed checks, and its reset test reports {{value:logic_reset:tt}} unknown outputs after reset. Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, the slow and fast corners give a worst setup slack of {{value:flow_setup:tt}}, a worst hold slack of {{value:flow_hold:tt}} and {{value:flow_violations:tt}} routing or antenna violations.
+
 ## Plots
 
 The plots are drawn at tt by the same script from the bench records of {{run}}. The limits are dotted.

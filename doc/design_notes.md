@@ -222,6 +222,45 @@ Figures in this section are from the schematic, through `signoff sim signoff/reu
 - Cause: an event of the cosimulation at 10 ps after the clock edge met a breakpoint of the bridge's edge. A 12 ps step limit ran but left fewer than 20 points a period at 4.488 GHz, and 20 ps gave a time reversal in the Icarus shim.
 - Fix: the cosimulation's delay is 50 ps. Each bridge output also reaches its buffer through 1 kohm.
 
+## Third release: model, logic and flow
+
+The model figures are from `signoff sim signoff/reuband.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, fitted to the extracted core, unless another run is named.
+
+### Operating point of a hand-run deck
+- Seen: the first hand run of the model's transistor tone gave a supply current of 12.2 mA and a midpoint at 0.61 V, against 11.0 mA and 0.41 V in the S-parameter run, and its small-signal gain was 0.5 dB above S21.
+- Cause: that ngspice run had no start-up file, so it lacked signoff's ngbehavior=hsa and the kit's models took another operating point.
+- Fix: the model bench runs only under signoff, which points SPICE_USERINIT_DIR at its start-up file, and fails when that is not set. The transient then gives the S21 of the sp run within 0.01 dB.
+
+### Input admittance fit at ff_hot
+- Seen: with three pole pairs, Y11 of band code 0 at ff_hot missed the data by 16.7% at one frequency, and the model's S21 was 0.51 dB off the transistors' at 3.432 GHz.
+- Cause: three conjugate pairs were one too few for Y11 over 1.5 to 8 GHz at that corner. Y21 and Y22 fitted within 0.2% with three.
+- Fix: four pairs (four second-order sections) for every admittance. The worst fit error is now 0.58% and the worst gain error 0.07 dB (ff_hot).
+
+### DC sweeps at ff_cold
+- Seen: the stage sweeps at ff_cold took 4 minutes, with ngspice starting dynamic gmin stepping at nearly every point. No other corner needed it.
+- Cause: the band switches were driven on in the core-only sweep deck. With both switches off the operating point at ff_cold converges directly. The macro's own operating point at ff_cold needs gmin stepping only a few times.
+- Fix: the sweeps hold both band switches off, which carry no DC, and the bench at five corners takes 47 s.
+
+### Stage swing past the DC sweep
+- Seen: with the starved-buffer fault planted, the model bench stopped at ss_hot and ff_cold because M5's gate swing in band code 2 (0.15 V at -25 dBm) needed a window of twice that, past the 0.3 V sweep.
+- Fix: the gate is swept 0.4 V and the drain 0.5 V either side of the bias point. The polynomial window is twice the swing where the sweep allows, and the bench fails only if the sweep does not reach 1.25 times the swing.
+
+### Model against transistors at -25 dBm
+- Seen: the first model gave a gain deviation at -25 dBm and 3.960 GHz of 0.45 dB at tt, and a transient of the extracted macro gave 0.22 dB. The model's IIP3 at tt was -12.17 dBm, 0.17 dB short of the stretch row.
+- Cause: the model drove each stage from the port voltage and took its input current from the linear Y11 alone. M1's source is the input, so as M1 compresses its input current falls and the 50 ohm source raises the port voltage, which gives back about half of the compression.
+- Fix: the part of M1's current that departs from the linear one also flows in the model's input port, with the sign of M1's gate swing against the port (alpha is now signed). The model now gives 0.26 dB at tt against 0.22 dB from the transistors, at most 0.26 dB at every corner, and an IIP3 of -9.86 dBm at worst.
+
+### Starved buffer not caught by the large-signal row
+- Seen: the planned fault (XD5 entered 22 um wide, a mirror ratio of 3.6 for 36) cut M5 to 0.63 mA and S21 to 5.6 dB at tt, but moved the model's deviation from 0.26 to 0.14 dB, and to at most 0.23 dB at every corner. The extracted macro gave 0.31 dB. Two other ways to starve the buffer gave 0.24 dB (the replica's pfet 4 um wide, 1.34 mA, transistors 0.41 dB) and 0.20 dB (M5 8 um wide in the layout and the schematic, 0.45 mA, transistors 0.15 dB).
+- Cause: the deviation at -25 dBm is set ahead of the buffer, and a starved buffer lowers the gain and so its own swing.
+- Fix: none in the design. The fault is entered against s21_3432, and the miss against large_signal_gain stays listed in signoff/pending.
+- Note: with M5 8 um wide its gm and the drain term nearly cancel in the stage's slope, and the model's IIP3 fell to -31 dBm. The model normalises each stage by that slope, so it is not meant for a stage near that point.
+
+### Figure names of command benches
+- Seen: the logic and flow commands first printed logic.failures and flow.setup_slack_ns, and signoff found no value for their rows.
+- Cause: signoff adds the bench's name to every figure that a command prints.
+- Fix: the commands print bare names (failures, setup_slack_ns), as the model bench does.
+
 ## Open against the plan's budgets
 
 Figures from `signoff run signoff/reuband.toml` on the extracted core unless named.
