@@ -118,7 +118,7 @@ RUN ?= build/signoff/reuband
 CORE_RUN ?= build/signoff/reuband_core
 
 datasheet: setup
-	$(PYTHON) python/datasheet.py $(RUN) $(CORE_RUN)
+	$(PYTHON) python/datasheet.py $(RUN) $(CORE_RUN) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 clean:
 	rm -rf build

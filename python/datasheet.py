@@ -728,7 +728,7 @@ def read_saved_figures(path):
     return figures
 
 
-def generate(run, core, limits_path, template_path, out, doc, plots=True):
+def generate(run, core, limits_path, template_path, out, doc, plots=True, name=None):
     limits = Limits(limits_path)
     if not template_path.is_file():
         raise InputError(f"{template_path}: template not found")
@@ -747,7 +747,7 @@ def generate(run, core, limits_path, template_path, out, doc, plots=True):
             raise InputError(f"{run}: run folder not found")
         values_path = run / "spec" / "values.csv"
         points, _ = read_values(values_path, limits)
-        meta = {"run": show(run), "kind": describe(run)}
+        meta = {"run": name or show(run), "kind": describe(run)}
         if core is not None:
             core = Path(core)
             if not core.is_dir():
@@ -776,10 +776,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the plots and the saved values")
     parser.add_argument("--no-plots", action="store_true")
+    parser.add_argument("--name", help="name of the run in the text, in place of its folder")
     args = parser.parse_args(argv)
     try:
         out, drawn = generate(args.run, args.core, Path(args.limits), Path(args.template), Path(args.out),
-                              Path(args.doc), not args.no_plots)
+                              Path(args.doc), not args.no_plots, args.name)
     except InputError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)
         return 1

@@ -178,3 +178,10 @@ def test_command_bench_figures_come_from_its_log(tmp_path):
     (tmp_path / "command.log").write_text("gain_error_db = nan-ish\n")
     with pytest.raises(datasheet.InputError):
         datasheet.printed(tmp_path)
+
+
+def test_run_can_be_named(tmp_path):
+    out = tmp_path / "datasheet.md"
+    datasheet.generate(CASE / "run", None, CASE / "limits.toml", CASE / "template.md", out, tmp_path,
+                       plots=False, name="release run R1")
+    assert "the run release run R1." in out.read_text().splitlines()[0]

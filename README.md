@@ -51,27 +51,34 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-The extracted column comes from the run `signoff run signoff/reuband.toml`, with the core extracted from its layout (capacitance, and the route resistance that the layout script counts) and the bias, detector and inductors from their schematics. Its table is written to build/signoff/reuband/spec/table.md. The schematic column comes from `signoff sim signoff/reuband.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` on the same netlists. Its tank lacks the layout's capacitance (about 100 fF), so it peaks 5 to 15% high and its S21 at the centres is lower in bands 1 and 2. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt.
+The extracted column comes from the run `signoff run signoff/reuband.toml` of commit a9b378f, with the core extracted from its layout (capacitance, and the route resistance that the layout script counts) and the bias, detector and inductors from their schematics. Its table is written to build/signoff/reuband/spec/table.md, and doc/datasheet.md quotes it through `make datasheet`. The model column comes from the same run: the model bench fits model/reuband.va to the extracted core at each corner and runs it. The schematic column comes from `signoff sim signoff/reuband.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` of the second release. Its tank lacks the layout's capacitance (about 100 fF), so it peaks 5 to 15% high and its S21 at the centres is lower in bands 1 and 2. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt.
 
-| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst (corner) |
-|---|---|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 14.6 / 16.1 / 15.8 dB | 12.7 dB | 14.5 / 17.1 / 18.9 dB | 11.8 dB (ss_hot, 3.432 GHz) |
-| S21 peak, band codes 0 / 1 / 2 | | 3.61 / 4.31 / 5.15 GHz | | 3.428 / 3.958 / 4.490 GHz | |
-| S21, least of the centres, 20 mismatch samples | at least 10 dB | | | 13.8 dB least | |
-| S11 across each band | at most -7 dB | -7.6 dB | -6.94 dB (ff_cold) | -8.1 dB | -7.30 dB (ff_hot, band 0) |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.21 / 3.95 / 4.04 dB | 5.27 dB (ss_hot, 1.62 V) | 4.40 / 4.16 / 4.26 dB | 5.62 dB (ss_hot, 1.62 V), missed |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.7 | 6.8 (ff_cold) | 7.4 | 6.1 (ff_cold) |
-| Determinant magnitude, same span | below 1 | | | 0.93 | 0.93 (ss_hot) |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | | | 20.0 mW | |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | | | 109 ns | 138 ns (ss_hot) |
-| Test output rise, -30 dBm tone | at least 10 mV | | | 48.8 mV | 24.4 mV (ss_hot) |
-| Test output rise, 8 mismatch samples | at least 10 mV | | | 39.9 mV least | |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | | | 14.3 dB | 11.6 dB (ss_hot) |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | | | 0.29 uA (ff_hot) |
+| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst (corner) | Model tt / worst (corner) |
+|---|---|---|---|---|---|---|
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 14.6 / 16.1 / 15.8 dB | 12.7 dB | 14.5 / 17.1 / 18.9 dB | 11.8 dB (ss_hot, 3.432 GHz) | 14.4 / 17.1 / 18.9 dB, 11.8 dB (ss_hot) |
+| Model gain against the extracted core at the centres | at most 1 dB | | | | | 0.04 / 0.07 dB (ff_hot) |
+| S21 peak, band codes 0 / 1 / 2 | | 3.61 / 4.31 / 5.15 GHz | | 3.428 / 3.958 / 4.490 GHz | | |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | | | 13.8 dB least | | |
+| S11 across each band | at most -7 dB | -7.6 dB | -6.94 dB (ff_cold) | -8.1 dB | -7.30 dB (ff_hot, band 0) | |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.21 / 3.95 / 4.04 dB | 5.27 dB (ss_hot, 1.62 V) | 4.40 / 4.16 / 4.26 dB | 5.62 dB (ss_hot, 1.62 V), missed | |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.7 | 6.8 (ff_cold) | 7.4 | 6.1 (ff_cold) | |
+| Determinant magnitude, same span | below 1 | | | 0.93 | 0.93 (ss_hot) | |
+| Gain deviation at a -25 dBm tone, 3.960 GHz | at most 1 dB | | | 0.22 dB (transient, no row) | | 0.26 / 0.26 dB (tt) |
+| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | | | | | -9.9 / -9.9 dBm (tt) |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | | | 20.0 mW | | |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | | | 109 ns | 138 ns (ss_hot) | |
+| Test output rise, -30 dBm tone | at least 10 mV | | | 48.8 mV | 24.4 mV (ss_hot) | |
+| Test output rise, 8 mismatch samples | at least 10 mV | | | 39.9 mV least | | |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | | | 14.3 dB | 11.6 dB (ss_hot) | |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | | | 0.29 uA (ff_hot) | |
 
 NF misses the row at ss_hot (5.62, 5.22 and 5.28 dB at 1.62 V, 5.35 dB at 1.8 V and 5.14 dB at 1.98 V at 3.432 GHz) and at ff_hot and 1.62 V (5.16 dB at 3.432 GHz). These rows stand in signoff/pending, and doc/design_notes.md records the attempts. On the schematic the worst was 4.71 dB before the tank was retuned for the layout's capacitance.
 
-S22 is not a row. On the extracted core it lies between -5.0 dB (ss_hot and ff_hot, 4.488 GHz) and -9.9 dB (ff_cold, 3.432 GHz). The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from the extracted run.
+The sequencer's rows come from the same run. Its logic bench reports 0 failed checks and its reset test 0 unknown outputs (RTL in Icarus). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, the routed sequencer has 0 routing and antenna violations, and a worst setup slack of 9.75 ns and hold slack of 0.15 ns over the slow and fast corners.
+
+All four planted faults are caught in the run: C6 in femtofarads fails S21 at 3.960 GHz, the starved buffer bias fails S21 at 3.432 GHz, the cut band-switch wire fails LVS of signoff/reuband_core.toml, and the sequencer that skips B1 fails the logic bench. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+
+S22 is not a row. On the extracted core it lies between -5.0 dB (ss_hot and ff_hot, 4.488 GHz) and -9.9 dB (ff_cold, 3.432 GHz). The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from the extracted run, and the datasheet's plots are drawn from the same run by `make datasheet`.
 
 ## Layout
 
@@ -106,7 +113,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement scripts, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs, on the extracted core) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. On 8 cores `.ci/run` took 17 min 55 s on a clean clone with an empty HOME, of which the simulations of signoff/reuband.toml took 16 min 53 s, signoff/reuband_core.toml about 40 s and pytest 26 s.
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. CI_TIME_PLACEHOLDER
 
 Other targets:
 

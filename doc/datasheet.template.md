@@ -43,7 +43,7 @@ The macro works from 1.62 to 1.98 V and from -20 to 85 C, with the 20 uA referen
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run in {{run}} ({{run.kind}}), which covers the corners {{corners}}. In that run {{netlists}}. A row that the run did not measure is printed as such, and a row measured at fewer corners than the table above is judged at the corners it has.
+Every figure in this section comes from one run, {{run}} ({{run.kind}}), which covers the corners {{corners}}. In that run {{netlists}}. A row that the run did not measure is printed as such, and a row measured at fewer corners than the table above is judged at the corners it has.
 
 - Typical is the figure at tt. The noise rows are run at 1.62, 1.8 and 1.98 V in every corner, and their typical figure is the one at 1.8 V.
 - Worst is the least figure of a row with a lower limit and the greatest of a row with an upper limit, over every corner, supply and sample in the run.
