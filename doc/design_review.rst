@@ -59,7 +59,7 @@ Findings on the plan
      - A PD step that reads only vb1 misses a missing pull-down on vb5, and two of the planned faults moved their figures too little to be caught.
      - moderate
      - The monitor sums copies of M1, M6 and M5 at their gate lines (M2 carries M1 plus M6). The circuit faults are a C6 unit slip and a starved buffer bias.
-     - Testmode bench (signoff run): the monitor reads 183 mV in a band step and 0.014 mV in the PD step at tt. It reads at least 131 mV in a band step and at most 0.026 mV in PD at every corner. The starved buffer does not move the model's large-signal deviation past 1 dB (it falls from 0.26 to 0.14 dB at tt), so that fault is caught by S21 instead. The planted faults are listed below.
+     - Testmode bench, first release (schematic): the monitor read 183 mV in a band step and 0.014 mV in the PD step at tt. In the signoff run of commit a9b378f (extracted core) it reads 267 mV in a band step and 0.015 mV in PD at tt, at least 193 mV in a band step (ss_cold) and at most 0.032 mV in PD (ss_hot) at every corner. The starved buffer does not move the model's large-signal deviation past 1 dB (it falls from 0.26 to 0.14 dB at tt), so that fault is caught by S21 instead. The planted faults are listed below.
 
 Findings on the first release
 -----------------------------
@@ -140,7 +140,7 @@ Cases from a second review
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Each was run at tt before it was entered, and the signoff run confirms that it is caught.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Each was run at tt on a patched copy before it was entered, with `signoff sim signoff/reuband.toml BENCH --corner tt` on the extracted core (the model bench for the model's figures, and the logic bench on the RTL), and the signoff run of commit a9b378f confirms that every one is caught.
 
 .. list-table::
    :header-rows: 1

@@ -256,6 +256,11 @@ The model figures are from `signoff sim signoff/reuband.toml model --corner tt,s
 - Fix: none in the design. The fault is entered against s21_3432, and the miss against large_signal_gain stays listed in signoff/pending.
 - Note: with M5 8 um wide its gm and the drain term nearly cancel in the stage's slope, and the model's IIP3 fell to -31 dBm. The model normalises each stage by that slope, so it is not meant for a stage near that point.
 
+### Pending row for a stretch row
+- Seen: the first full signoff run after the model landed ended SIGNOFF FAIL, with only "nothing fails under the pending row reuband:spec:iip3".
+- Cause: a stretch row gates nothing, so signoff never counts it as failing, and a pending row under it is stale. The model's IIP3 was then -12.17 dBm.
+- Fix: the row moved to a project key. Once M1's input current was modelled, IIP3 met the stretch row (-9.86 dBm) and the row was dropped.
+
 ### Figure names of command benches
 - Seen: the logic and flow commands first printed logic.failures and flow.setup_slack_ns, and signoff found no value for their rows.
 - Cause: signoff adds the bench's name to every figure that a command prints.
