@@ -1,5 +1,10 @@
 reuband S-parameters, 0.1 to 10 GHz, every band code and power-down
 .include spice/reuband.spice
+* signoff/reuband_core.toml lists only the core as a cell, so the other blocks come from their
+* schematics here. Where a configuration lists them as cells, signoff drops these copies.
+.include spice/reuband_bias.spice
+.include spice/reuband_det.spice
+.include spice/reuband_ind.spice
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}

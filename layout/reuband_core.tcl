@@ -2,11 +2,11 @@
 # Transistor w is the total width, as in spice/reuband_core.spice.
 set sizes {
     M1   nfet_01v8         {w 46.7 l 0.25 nf 8}
-    M2   nfet_01v8         {w 240 l 0.15 nf 48}
-    M6   nfet_01v8         {w 160 l 0.25 nf 32}
-    M3   nfet_01v8         {w 40 l 0.15 nf 4}
-    M4   nfet_01v8         {w 40 l 0.15 nf 4}
-    M5   nfet_01v8         {w 80 l 0.2 nf 16}
+    M2   nfet_01v8         {w 240.8 l 0.15 nf 86}
+    M6   nfet_01v8         {w 168 l 0.25 nf 60}
+    M3   nfet_01v8         {w 120 l 0.15 nf 12}
+    M4   nfet_01v8         {w 120 l 0.15 nf 12}
+    M5   nfet_01v8         {w 79.2 l 0.2 nf 36}
     I3N  nfet_01v8         {w 1 l 0.15 nf 1}
     I3P  pfet_01v8         {w 2 l 0.15 nf 1}
     J3N  nfet_01v8         {w 1 l 0.15 nf 1}
@@ -18,13 +18,13 @@ set sizes {
     C1   cap_mim_m3_1      {w 45 l 45}
     C2   cap_mim_m3_1      {w 22 l 22}
     CR2  cap_mim_m3_1      {w 39 l 39}
-    C3   cap_mim_m3_1      {w 9.55 l 9.55}
-    C4   cap_mim_m3_1      {w 11.6 l 11.6}
+    C3   cap_mim_m3_1      {w 11.19 l 11.19}
+    C4   cap_mim_m3_1      {w 13.31 l 13.31}
     C5   cap_mim_m3_1      {w 141 l 141}
     C6   cap_mim_m3_1      {w 22 l 22}
     C7   cap_mim_m3_1      {w 22 l 22}
     C8   cap_mim_m3_1      {w 32 l 32}
-    R1   res_generic_po    {w 1 l 37}
+    R1   res_generic_po    {w 1 l 74}
     R2   res_high_po_5p73  {l 3.8 nx 2}
     RB1  res_high_po_0p35  {l 4}
     RB2  res_high_po_0p69  {l 3.5}
@@ -119,14 +119,24 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     set dy [expr {$top + 0.1}]
     set sy [expr {$bot - 0.1}]
 
-    # The generator contacts each finger at one end only, alternately. Poly
-    # straps past both diffusion ends feed every finger from both ends, which
-    # quarters the gate resistance.
+    # The generator contacts each finger at one end only, alternately, with one
+    # poly contact of 152 ohm. A poly bar along each diffusion end carries a
+    # continuous row of contacts under a metal 1 rail instead, so every finger
+    # is fed from both ends through about one contact of its own at each.
+    lassign [find $tap] - ry0 - ry1
     if {$nf > 1} {
-        set px0 [expr {$x0 + $pitch / 2.0 - 0.075}]
-        set px1 [expr {$xn - $pitch / 2.0 + 0.075}]
-        rect poly $px0 [expr {$h + 0.08}] $px1 [expr {$h + 0.26}]
-        rect poly $px0 [expr {-$h - 0.26}] $px1 [expr {-$h - 0.08}]
+        set px0 [expr {$x0 + $pitch / 2.0 - 0.165}]
+        set px1 [expr {$xn - $pitch / 2.0 + 0.165}]
+        foreach sign {1 -1} {
+            set y0 [expr {$sign * ($h + 0.08)}]
+            set y1 [expr {$sign * ($h + 0.46)}]
+            set c0 [expr {$sign * ($h + 0.19)}]
+            set c1 [expr {$sign * ($h + 0.36)}]
+            rect poly $px0 $y0 $px1 $y1
+            rect li [expr {$px0 - 0.03}] $c0 [expr {$px1 + 0.03}] $c1
+            rect pc [expr {$px0 + 0.05}] $c0 [expr {$px1 - 0.05}] $c1
+            rect mcon [expr {$px0 + 0.05}] $c0 [expr {$px1 - 0.05}] $c1
+        }
     }
 
     for {set k 0} {$k <= $nf} {incr k} {
@@ -152,8 +162,17 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     }
     set rx0 [expr {min($x0 - 0.115, $gx0)}]
     set rx1 [expr {max($xn + 0.115, $gx1)}]
-    rect m1 $rx0 [expr {$top - 0.23}] $rx1 $top
-    rect m1 $rx0 $bot $rx1 [expr {$bot + 0.23}]
+    # gate rails: the top one runs over the guard ring's li, the bottom one
+    # stops short of the ring's metal 1
+    if {$nf > 1} {
+        set top [expr {$ry1}]
+        set bot [expr {$ry0 + 0.4}]
+        rect m1 $rx0 [expr {$h + 0.16}] $rx1 $top
+        rect m1 $rx0 $bot $rx1 [expr {-$h - 0.16}]
+    } else {
+        rect m1 $rx0 [expr {$top - 0.23}] $rx1 $top
+        rect m1 $rx0 $bot $rx1 [expr {$bot + 0.23}]
+    }
     rect m1 [expr {$gx0 - 0.03}] $bot [expr {$gx1 + 0.03}] $top
     via via1 $gx0 [expr {-$h}] $gx1 $h
     set T($name,G) [list [expr {$gx0 - 0.03}] [expr {-$h - 0.03}] [expr {$gx1 + 0.03}] [expr {$h + 0.03}]]
@@ -314,14 +333,15 @@ set r1off [expr {($rb0 + $rb1) / 2.0 - [lindex $T(R1,bounds) 1]}]
 place R1 [expr {$width - 2.6 - [cw R1] / 2.0}] [expr {[ym C7 body] - $r1off}]
 place RB5 [expr {$width - 0.9 - [cw RB5] / 2.0}] [expr {[y1 C8] - 12.0}]
 
-# under C5: gate resistors, and per band unit its switch driver pair with the
-# pull resistor above it, in columns shifted west of the unit by jog
-set jog [expr {max(6.0, $ux(4) + 3.6 - ([x1 C5] - 2.0))}]
+# gate resistors under C5
 place RB2 [expr {$xc - 1.5 - [cw RB2] / 2.0}] [expr {$bus0 - 4.0 - [ch RB2]}]
 place RB1 [expr {[x1 M6] + 1.5 - [cw RB1] / 2.0}] [expr {$bus0 - 4.0 - [ch RB1]}]
+# Each band unit's switch driver pair, with the pull resistor above it, sits
+# in the unit's own column under the output capacitors, east of the vdd line.
+set xv [expr {[x1 C5] + 0.8}]
 set yd 3.5
 foreach k {3 4} {
-    set col($k) [expr {$ux($k) + 0.6 - $jog}]
+    set col($k) [expr {$ux($k) + 0.6}]
     lassign $T(J${k}N,G) gx0 - gx1 -
     set xj [expr {$col($k) - ($gx0 + $gx1) / 2.0 + [lindex $T(J${k}N,bounds) 0]}]
     set xi [expr {$xj - [cw J${k}N] - 1.2}]
@@ -330,6 +350,9 @@ foreach k {3 4} {
         place ${name}P $x [expr {[y1 ${name}N] + 0.4}] v
     }
     place RP$k [expr {$col($k) - [cw RP$k] / 2.0}] [expr {[y1 J${k}P] + 3.0}]
+}
+if {[x0 I3N] < $xv + 2.6 || [x0 I4N] < [x1 J3N] + 1.0} {
+    error "the band units lie too far west for their drivers"
 }
 
 # ROUTING
@@ -343,8 +366,9 @@ foreach {a b} [list [expr {[x1 C5 top] + 0.5}] [expr {$xcr - 0.5}] [expr {$xcr +
 }
 stack m2 m4 {*}[shrink [at M5 S] 0.1]
 rect m4 [x0 M5 S] [expr {$bus1 - 0.5}] [x1 M5 S] [y1 M5 S]
-# south tongue of C5's bottom plate, under the drivers
+# south tongue of C5's bottom plate, on to the drivers
 rect m3 [x0 C5 plate] 0 [x1 C5 plate] [expr {[y0 C5 plate] + 0.1}]
+rect m3 [expr {[x1 C5 plate] - 0.5}] 0 [expr {[x0 I3N] - 1.4}] 1.2
 foreach name {M6 M3 M4 M5} {
     lassign [shrink [at $name S] 0.1] sx0 sy0 sx1 sy1
     via via2 $sx0 $sy0 $sx1 $sy1
@@ -358,7 +382,8 @@ rect li [x0 M1 ring] [expr {[y1 M2 ring] - 0.17}] [expr {[x0 M1 ring] + 0.6}] [e
 # and a metal 5 strap north to the pin
 stack m2 m4 {*}[shrink [at M2 S] 0.1]
 stack m2 m4 {*}[shrink [at M6 D] 0.1]
-rect m4 [x0 M2 S] [expr {[y1 C5 top] - 2.0}] [x1 M6 D] [y1 M2 S]
+rect m4 [x0 M2 S] [expr {[y1 C5 top] - 2.0}] [expr {min([x1 M6 D], [x1 C5 top])}] [y1 M2 S]
+rect m4 [x0 M2 S] [y0 M2 S] [x1 M6 D] [y1 M2 S]
 rect m4 [x0 M6 D] [y0 M2 S] [x1 M6 D] [y1 M6 D]
 set xmid [xm M6 D]
 via via4 [expr {$xmid - 2.0}] [expr {[ym M6] - 2.0}] [expr {$xmid + 2.0}] [expr {[ym M6] + 2.0}]
@@ -378,7 +403,7 @@ stack m2 m5 {*}[shrink [at R2 A] 0.3]
 set xr [expr {[x1 C2] + 0.2}]
 rect m5 [x0 R2 A] [y0 R2 A] [expr {$xr + 1.7}] [y1 R2 A]
 rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xr + 1.7}] [y1 R2 A]
-rect m5 $xr [expr {$bus0 + 0.3}] [expr {$xcr + 2.3}] [expr {$bus1 - 0.3}]
+rect m5 [expr {min($xr, $xcr)}] [expr {$bus0 + 0.3}] [expr {max($xr + 1.7, $xcr + 2.3)}] [expr {$bus1 - 0.3}]
 rect m4 $xcr [expr {[y1 CR2 top] - 1.0}] [expr {$xcr + 2.2}] [expr {$bus1 - 0.3}]
 via via4 [expr {$xcr + 0.1}] [expr {$bus0 + 0.5}] [expr {$xcr + 2.1}] [expr {$bus1 - 0.5}]
 
@@ -411,7 +436,7 @@ foreach name {C3 C4 C6} {
 }
 
 # band units: switch drain up to its capacitor's bottom plate, and the pull
-# resistor and driver lines from under C5 with their jog below the bus
+# resistor and driver lines straight up from the drivers
 foreach k {3 4} {
     stack m2 m3 {*}[shrink [at M$k D] 0.1]
     rect m3 [x0 M$k D] [y0 M$k D] [x1 M$k D] [expr {[y0 C$k plate] + 0.5}]
@@ -419,13 +444,9 @@ foreach k {3 4} {
     set yt [ym C$k plate]
     rect m3 [expr {$us - 0.3}] [expr {$yt - 0.5}] [expr {[x0 C$k plate] + 0.5}] [expr {$yt + 0.5}]
     via via2 [expr {$us - 0.2}] [expr {$yt - 0.3}] [expr {$us + 0.2}] [expr {$yt + 0.3}]
-    # unit 4 turns below unit 3, so their lines never cross
-    set ys [expr {$bus0 - 2.0 - 2.0 * ($k - 3)}]
-    rect m2 [expr {$us - 0.2}] $ys [expr {$us + 0.2}] $yt
-    rect m2 [expr {$col($k) - 0.2}] [expr {$ys - 0.2}] [expr {$us + 0.2}] [expr {$ys + 0.2}]
-    rect m2 [expr {$col($k) - 0.2}] [y0 RP$k A] [expr {$col($k) + 0.2}] $ys
+    rect m2 [expr {$us - 0.2}] [y0 RP$k A] [expr {$us + 0.2}] $yt
     set gx [expr {[x1 J${k}N] + 0.5}]
-    set yg [expr {$ys - 1.0}]
+    set yg [expr {$bus0 - 3.0}]
     rect m2 [x0 M$k G] $yg [x1 M$k G] [expr {[y0 M$k G] + 0.3}]
     rect m2 [expr {$gx - 0.2}] [expr {$yg - 0.2}] [x1 M$k G] [expr {$yg + 0.2}]
     # inverters: drains and gates joined between n and p, gates on the west
@@ -443,13 +464,12 @@ foreach k {3 4} {
 # driver rails on metal 1 along the guard ring strips
 set xr0 [expr {[x0 I3N] - 2.0}]
 rect m1 $xr0 [expr {[y0 I3N ring] - 0.03}] [x1 J4N] [expr {[y0 I3N ring] + 0.2}]
-rect m1 [x0 I3P] [expr {[y1 I3P ring] - 0.2}] [expr {[x1 C5] + 1.4}] [expr {[y1 I3P ring] + 0.03}]
+rect m1 $xv [expr {[y1 I3P ring] - 0.2}] [x1 J4P] [expr {[y1 I3P ring] + 0.03}]
 via via1 [expr {$xr0 + 0.1}] [expr {[y0 I3N ring] - 0.03}] [expr {$xr0 + 0.5}] [expr {[y0 I3N ring] + 0.23}] y
 rect m2 [expr {$xr0 + 0.1}] 0.3 [expr {$xr0 + 0.5}] [y0 I3N ring]
 via via2 [expr {$xr0 + 0.1}] 0.5 [expr {$xr0 + 0.5}] 1.7
 
 # supply: vdd up the gap between C5 and the output column to CR2's bottom plate
-set xv [expr {[x1 C5] + 0.8}]
 rect m2 $xv 0 [expr {$xv + 0.6}] [expr {[ym CR2 strip] + 0.3}]
 rect m2 $xv [expr {[ym CR2 strip] - 0.3}] [x1 CR2 strip] [expr {[ym CR2 strip] + 0.3}]
 via via2 [expr {[x0 CR2 strip] + 0.02}] [expr {[ym CR2 strip] - 0.3}] [expr {[x1 CR2 strip] - 0.02}] [expr {[ym CR2 strip] + 0.3}]
@@ -503,52 +523,6 @@ set xs0 [expr {[x0 M5 S] + 0.1}]
 set xs1 [expr {min([x1 M5 S] - 0.1, $xl4 - 1.9)}]
 via via4 $xs0 [expr {$bus0 + 0.35}] $xs1 [expr {$bus1 - 0.35}]
 rect m5 $xs0 [expr {$bus0 + 0.2}] $xs1 [expr {$bus1 - 0.2}]
-
-# ROUTE RESISTANCE
-# The core is extracted with capacitance only (Magic's resistance extraction
-# lumps gate poly and diffusion contacts, several times their distributed
-# values), so the resistance of the RF and ground routes is counted here from
-# the drawn geometry and placed at the core's pins in the analog top.
-# sheet and cut resistance from the kit's Magic technology file, ohm per square and per cut
-array set sheet {m2 0.125 m3 0.047 m4 0.047 m5 0.029}
-array set cut {via2 3.41 via3 3.41 via4 0.38}
-array set pitch {via2 0.4 via3 0.4 via4 1.6}
-array set cutsize {via2 0.2 via3 0.2 via4 0.8}
-proc strap {layer length width} { expr {$::sheet($layer) * abs($length) / $width} }
-proc cutarray {type w h} {
-    set n 1
-    foreach side [list $w $h] {
-        set n [expr {$n * max(1, int(($side - $::cutsize($type)) / $::pitch($type)) + 1)}]
-    }
-    expr {$::cut($type) / $n}
-}
-proc parallel {a b} { expr {$a * $b / ($a + $b)} }
-proc barstack {name term} {
-    set w [expr {[x1 $name $term] - [x0 $name $term] - 0.2}]
-    set h [expr {[y1 $name $term] - [y0 $name $term] - 0.2}]
-    expr {[cutarray via2 $w $h] + [cutarray via3 $w $h]}
-}
-
-# rfin: metal 5 from the west pin to M1, via 4 onto metal 4, stack onto the source bar
-set wire(rfin) [expr {[strap m5 [xm M1 S] 3.5] + [cutarray via4 [expr {[x1 M1 S] - [x0 M1 S] + 1.2}] 3.2] + [barstack M1 S]}]
-# tank: M1's drain bar up metal 4 to the north line, along it to the pin
-set wire(tank) [expr {[barstack M1 D] + [strap m4 [expr {$height - [y1 M1 D]}] [expr {[x1 M1 D] - [x0 M1 D]}]] + [strap m4 [expr {$ux(4) - [xm M1 D]}] $tankw]}]
-# mid: metal 5 strap down to M6, via 4, metal 4 across to M2's source half way
-set wire(mid) [expr {[strap m5 [expr {$height - [ym M6]}] 4.3] + [cutarray via4 4.0 4.0] + [barstack M6 D] + [strap m4 [expr {([xm M6 D] - [xm M2 S]) / 2.0}] [expr {[y1 M2 S] - [y1 C5 top] + 2.0}]]}]
-# vss and the return of C5: along the bus from C5's east edge to the pin, metal 3 and 4 in parallel
-set wire(vss) [expr {[parallel [strap m3 [expr {$xs0 - [x1 C5]}] [expr {$bus1 - $bus0}]] [strap m4 [expr {$xs0 - [x1 C5]}] [expr {$bus1 - $bus0 - 0.4}]]] + [cutarray via4 [expr {$xs1 - $xs0}] [expr {$bus1 - $bus0 - 0.7}]]}]
-# l4: M5's drain bar up metal 4 to the pin
-set wire(l4) [expr {[barstack M5 D] + [strap m4 [expr {$height - [ym M5 D]}] [expr {[x1 M5 D] - [x0 M5 D]}]]}]
-# rfout: C8's bottom plate tongue to the east edge
-set wire(rfout) [strap m3 [expr {$width - [x1 C8 plate]}] 2.0]
-
-file mkdir build/layout
-set out [open build/layout/reuband_core_wires.spice w]
-puts $out "* Route resistance of the drawn core in ohm, generated by layout/reuband_core.tcl; do not edit"
-foreach net {rfin tank mid vss l4 rfout} {
-    puts $out [format ".param rw_%s=%.3f" $net $wire($net)]
-}
-close $out
 
 # PINS
 proc pin {name layer x0 y0 x1 y1} {

@@ -38,12 +38,13 @@ XN1 vb1 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VB6: M6 REPLICA, 72 uA AT TT
 XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.81 as=0.81 pd=6.18 ps=6.18    $ M6 over 57
+XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.81 as=0.81 pd=6.18 ps=6.18    $ M6 over 60, one of its fingers
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB5: M5 REPLICA, 100 uA
-XP5 vb5 vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, as long as M5
+* VB5: M5 REPLICA, 157 uA AT TT
+* Fed from the constant-gm line like M1 and M6, so M5's gm falls less at ss_hot.
+XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=4.06 ps=12.64
+XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, one of its fingers
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB2: MIDPOINT REPLICA, 180 uA AT TT
@@ -52,7 +53,7 @@ XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * over the resistor corners and rises with temperature, where M1 needs more overdrive.
 XP2A vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32     $ 75 uA
 XP2B vb2 nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06   $ 108 uA at tt
-XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43
+XD2 vb2 vb2 mr vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.81 as=1.62 pd=0.58 ps=6.76   $ M2 over 43, two of its fingers
 XR3 mr vss vss sky130_fd_pr__res_high_po_0p69 l=2.8          $ 1.75 kohm, splits the headroom between M1 and the feed at ss_hot
 XN2 vb2 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

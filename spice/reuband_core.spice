@@ -7,8 +7,8 @@ XRB1 vb1 g1 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm, gate line
 XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten times M1's gate
 
 * BOOST STAGE
-* 5.3 mA through 240 um keeps M2 near weak inversion, where its gm per mA is highest
-XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=39.6 as=41.05 pd=255.84 ps=266.42   $ 5 um fingers for a low gate resistance
+* 5.3 mA through 241 um, moderate inversion
+XM2 l2 g2 mid vss sky130_fd_pr__nfet_01v8 w=240.8 l=0.15 nf=86 ad=39.73 as=40.54 pd=269.18 ps=275.36   $ 2.8 um fingers as in its replica, gm/Id 11.2 at tt and 9.7 at ss_hot
 XC1 rfin g2 sky130_fd_pr__cap_mim_m3_1 w=45 l=45             $ 4 pF against M2's gate and Miller load
 XRB2 vb2 g2 vss sky130_fd_pr__res_high_po_0p69 l=3.5         $ 2.1 kohm, gate line near 12 ns with C1
 XR2 l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8          $ two in parallel, 145 ohm, the same poly as the bias resistor RG
@@ -16,16 +16,16 @@ XR2B l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
-XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86   $ 4.4 mA sink at tt, long for the same reason as M1
+XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.25 nf=60 ad=24.36 as=25.17 pd=185.4 ps=191.58   $ 4.4 mA sink at tt, sixty fingers of its replica
 XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the midpoint at AC ground against the tank current
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
-XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=9.55 l=9.55            $ 131 fF
-XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9   $ 10 ohm on, off capacitance within the tank budget
+XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19          $ 257 fF in the kit's model
+XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54   $ 6.3 ohm on at tt, 8.9 ohm at ss_hot and 1.62 V
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6            $ 173 fF
-XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=13.31 l=13.31          $ 362 fF, branch Q 14 at ss_hot against L3's 8.6
+XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * SWITCH DRIVERS
@@ -39,12 +39,12 @@ XJ4N g4 g4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
-* 4.9 mA; L = 0.2 um keeps its current within 7% of the replica's ratio at every corner
-XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   $ 5 um fingers
+* 5.7 mA at tt from the constant-gm line; L = 0.2 um keeps DIBL down
+XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.2 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ thirty-six fingers of its replica
 XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowest gate line sets the wake-up
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
-XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=37              $ 1.8 kohm, gain against S22
+XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=74              $ 3.6 kohm, raises the buffer's input resistance across the tank
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling
 
 .ends reuband_core
