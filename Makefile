@@ -41,9 +41,8 @@ logic-bench:
 	done
 
 # LAYOUT
-# The drawn core, from the kit's device generators. The script also writes the
-# resistance of the core's RF and ground routes. layout/ keeps a copy of that
-# file, which the analog top reads and sign-off compares with the one built.
+# The drawn core, from the kit's device generators. Sign-off extracts it with
+# resistance and capacitance, so the routes are counted from the drawing.
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/reuband_core.gds
@@ -60,11 +59,11 @@ flow:
 	$(PYTHON) python/flow_report.py --logs $(FLOW_RUN)/logs/$(FLOW_STEM) --reports $(FLOW_RUN)/reports/$(FLOW_STEM)
 
 # MAIN JOB
-# The whole macro with its sequencer, and the S-parameters, at one corner.
-sim: setup rtl
-	$(SIGNOFF) sim $(CONFIG) whole --corner $(CORNER) | tee build/sim_whole.txt
-	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNER) | tee build/sim_sparam.txt
-	$(PYTHON) python/summary.py build/sim_whole.txt build/sim_sparam.txt
+# The whole macro with its sequencer, and the S-parameters, at one corner and without the
+# mismatch samples. The table is read from the run's folder, since the printed line is cut short.
+sim: setup rtl layout
+	$(SIGNOFF) sim $(CONFIG) whole sparam --corner $(CORNER) --samples 0 --out build/sim
+	$(PYTHON) python/summary.py $(CONFIG) build/sim whole sparam
 
 # TESTS
 test: setup
@@ -90,11 +89,11 @@ check: test layout signoff pending
 
 # DESIGN-REVIEW RUNS
 # Each prints its figures; the results are copied into doc/design_review.rst.
-# The noise shares and the headroom read device names and operating points, which
-# the extracted core renumbers, so those two run on the schematic.
+# The noise shares and the headroom group the extracted core's pieces under the
+# schematic's device names, so both run on the extracted core.
 review: setup rtl layout
-	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt,ss_hot --schematic -j 2
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2
+	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt,ss_hot -j 2
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
@@ -103,14 +102,13 @@ review: setup rtl layout
 # CROSSING RUNS
 # Kept out of signoff/ so that CI's sign-off run never picks up the unlocked crossing corners.
 CROSSINGS := crossings/reuband_crossings.toml
-CROSSING_BENCHES := sparam noise wake startup testmode
+CROSSING_BENCHES := sparam noise wake startup testmode headroom
 CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow
+JOBS ?= 4
 
-# The headroom bench reads operating points by device name, so it runs on the schematic.
 crossings: setup rtl layout
 	mkdir -p build
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings | tee build/crossings.txt
-	$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(CROSSING_CORNERS) --schematic --samples 0 -j 4 --out build/crossings_headroom | tee build/crossings_headroom.txt
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.txt
 
 # DATASHEET
 # RUN is the out folder of a signoff run, and CORE_RUN that of the core's layout run (empty to leave the area out).

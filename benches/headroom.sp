@@ -29,6 +29,10 @@ Rmeter atest 0 1meg
 
 Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
+* KLU solves the extracted core's resistor network several times faster than the default
+* solver in a transient. The noise decks keep the default solver, which KLU breaks in .noise.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,10 +42,10 @@ set wr_vecnames
 * The op plot has no scale of its own, so a one-point scale is set before it is written.
 op
 let point = 0
-let vdsat_m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_m5 = @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_m6 = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+* The extracted core's devices are numbered pieces, not named ones, so the saturation voltage
+* of every MOSFET is written in ngspice's own table, and the post script groups the pieces
+* under the schematic device that each one is a finger of.
+show m : vdsat > headroom_vdsat.txt
 * The feed is two pfets in parallel, so the larger Vdsat of the two is taken.
 let vdsat_feed = abs(@m.xdut.xbias.xp2a.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_feedb = abs(@m.xdut.xbias.xp2b.msky130_fd_pr__pfet_01v8[vdsat])
@@ -53,7 +57,7 @@ let i_l2 = i(l.xdut.xl2.lmain)
 let i_l3 = i(l.xdut.xl3.lmain)
 let i_l4 = i(l.xdut.xl4.lmain)
 setscale point
-wrdata headroom_op.txt vdsat_m1 vdsat_m2 vdsat_m5 vdsat_m6 vdsat_feed i_l1 i_l2 i_l3 i_l4
+wrdata headroom_op.txt vdsat_feed i_l1 i_l2 i_l3 i_l4
 
 * BAND 0
 tran 2p 20n 16n 2p

@@ -25,6 +25,10 @@ Rmeter atest 0 1meg
 
 Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
+* KLU solves the extracted core's resistor network several times faster than the default
+* solver in a transient. The noise decks keep the default solver, which KLU breaks in .noise.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,6 +31,10 @@ Rmeter atest 0 1meg
 
 Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
+* KLU solves the extracted core's resistor network several times faster than the default
+* solver in a transient. The noise decks keep the default solver, which KLU breaks in .noise.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,25 +42,26 @@ set wr_vecnames
 let vsup = @vdd[dc]
 save v(atest)
 
-* Each band run steps at 5 ps at most and is written on a 0.5 ns grid. The ripple on atest
-* is under 0.03 mV, so the grid moves the window averages by a few uV.
+* Each band run steps at 10 ps at most, 22 points a period at 4.488 GHz as in the whole
+* bench, and is written on a 0.5 ns grid. The ripple on atest is under 0.03 mV, so the grid
+* moves the window averages by a few uV.
 
 * BAND 0
-tran 0.5n 800n 0 5p
+tran 0.5n 800n 0 10p
 linearize v(atest)
 wrdata testmode_band0.txt v(atest)
 
 * BAND 1
 alter @vlo[pwl] = [ 0 0 1 0 ]
 alter @vsig[sin] = [ 0 20m 3.96e9 480n ]
-tran 0.5n 800n 0 5p
+tran 0.5n 800n 0 10p
 linearize v(atest)
 wrdata testmode_band1.txt v(atest)
 
 * BAND 2
 alter @vmid[pwl] = [ 0 0 1 0 ]
 alter @vsig[sin] = [ 0 20m 4.488e9 480n ]
-tran 0.5n 800n 0 5p
+tran 0.5n 800n 0 10p
 linearize v(atest)
 wrdata testmode_band2.txt v(atest)
 

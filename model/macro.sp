@@ -31,30 +31,37 @@ Rmeter atest 0 1meg
 Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * BIAS POINT
+* The extracted core holds its own route resistance, so its rfin and vss pins are the macro's
+* rfin and ground, and ground is written as a vector of zeros beside the other nets.
 op
-wrdata op.txt v(xdut.vss_c) v(xdut.rfin_c) v(xdut.tank_c) v(xdut.mid_c) v(xdut.l2) v(xdut.l4_c) v(xdut.vb1) v(xdut.vb2) v(xdut.vb5) v(xdut.vb6)
+let vss = 0 * v(rfin)
+wrdata op.txt vss v(rfin) v(xdut.tank) v(xdut.mid) v(xdut.l2) v(xdut.l4) v(xdut.vb1) v(xdut.vb2) v(xdut.vb5) v(xdut.vb6)
 
 * BAND CODES 0, 1 AND 2
 * The grid steps by 24 MHz, so every band centre is a sweep point.
 sp lin 335 0.984e9 9e9
 wrdata sp_band0.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 335 0.984e9 9e9
-wrdata nodes_band0.txt v(p1) v(xdut.rfin_c) v(xdut.xcore.g1) v(xdut.tank_c) v(xdut.xcore.g2) v(xdut.mid_c) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4_c) v(xdut.vss_c)
+let vss = 0 * v(rfin)
+wrdata nodes_band0.txt v(p1) v(rfin) v(xdut.xcore.g1) v(xdut.tank) v(xdut.xcore.g2) v(xdut.mid) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4) vss
 
 alter vlo dc=0
 sp lin 335 0.984e9 9e9
 wrdata sp_band1.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 335 0.984e9 9e9
-wrdata nodes_band1.txt v(p1) v(xdut.rfin_c) v(xdut.xcore.g1) v(xdut.tank_c) v(xdut.xcore.g2) v(xdut.mid_c) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4_c) v(xdut.vss_c)
+let vss = 0 * v(rfin)
+wrdata nodes_band1.txt v(p1) v(rfin) v(xdut.xcore.g1) v(xdut.tank) v(xdut.xcore.g2) v(xdut.mid) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4) vss
 
 alter vmid dc=0
 sp lin 335 0.984e9 9e9
 wrdata sp_band2.txt s_1_1 s_2_1 s_1_2 s_2_2
 ac lin 335 0.984e9 9e9
-wrdata nodes_band2.txt v(p1) v(xdut.rfin_c) v(xdut.xcore.g1) v(xdut.tank_c) v(xdut.xcore.g2) v(xdut.mid_c) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4_c) v(xdut.vss_c)
+let vss = 0 * v(rfin)
+wrdata nodes_band2.txt v(p1) v(rfin) v(xdut.xcore.g1) v(xdut.tank) v(xdut.xcore.g2) v(xdut.mid) v(xdut.l2) v(xdut.xcore.g5) v(xdut.l4) vss
 .endc
 .end

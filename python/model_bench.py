@@ -20,24 +20,24 @@ POLE_PAIRS = 4
 SECTIONS = 4
 FUNCTIONS = {"y11": (0, 0), "y21": (1, 0), "y22": (1, 1)}
 S_COLUMNS = {name: wrdata.COMPLEX for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")}
-NODES = ["v(p1)", "v(xdut.rfin_c)", "v(xdut.xcore.g1)", "v(xdut.tank_c)", "v(xdut.xcore.g2)",
-         "v(xdut.mid_c)", "v(xdut.l2)", "v(xdut.xcore.g5)", "v(xdut.l4_c)", "v(xdut.vss_c)"]
-BIAS = ["v(xdut.vss_c)", "v(xdut.rfin_c)", "v(xdut.tank_c)", "v(xdut.mid_c)", "v(xdut.l2)",
-        "v(xdut.l4_c)", "v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.vb5)", "v(xdut.vb6)"]
+NODES = ["v(p1)", "v(rfin)", "v(xdut.xcore.g1)", "v(xdut.tank)", "v(xdut.xcore.g2)",
+         "v(xdut.mid)", "v(xdut.l2)", "v(xdut.xcore.g5)", "v(xdut.l4)", "vss"]
+BIAS = ["vss", "v(rfin)", "v(xdut.tank)", "v(xdut.mid)", "v(xdut.l2)",
+        "v(xdut.l4)", "v(xdut.vb1)", "v(xdut.vb2)", "v(xdut.vb5)", "v(xdut.vb6)"]
 
 # STAGES
 # For each stage: its gate, drain and source nets in the AC run, and its gate and drain pins,
 # their bias nets and its source net in the DC sweeps.
 STAGES = {
-    "m2": {"gate": "v(xdut.xcore.g2)", "drain": "v(xdut.l2)", "source": "v(xdut.mid_c)",
+    "m2": {"gate": "v(xdut.xcore.g2)", "drain": "v(xdut.l2)", "source": "v(xdut.mid)",
            "gate_pin": ("Vb2", "v(xdut.vb2)"), "drain_pin": ("Vl2", "v(xdut.l2)"),
-           "source_bias": "v(xdut.mid_c)"},
-    "m1": {"gate": "v(xdut.xcore.g1)", "drain": "v(xdut.tank_c)", "source": "v(xdut.rfin_c)",
-           "gate_pin": ("Vb1", "v(xdut.vb1)"), "drain_pin": ("Vtank", "v(xdut.tank_c)"),
-           "source_bias": "v(xdut.rfin_c)"},
-    "m5": {"gate": "v(xdut.xcore.g5)", "drain": "v(xdut.l4_c)", "source": "v(xdut.vss_c)",
-           "gate_pin": ("Vb5", "v(xdut.vb5)"), "drain_pin": ("Vl4", "v(xdut.l4_c)"),
-           "source_bias": "v(xdut.vss_c)"},
+           "source_bias": "v(xdut.mid)"},
+    "m1": {"gate": "v(xdut.xcore.g1)", "drain": "v(xdut.tank)", "source": "v(rfin)",
+           "gate_pin": ("Vb1", "v(xdut.vb1)"), "drain_pin": ("Vtank", "v(xdut.tank)"),
+           "source_bias": "v(rfin)"},
+    "m5": {"gate": "v(xdut.xcore.g5)", "drain": "v(xdut.l4)", "source": "vss",
+           "gate_pin": ("Vb5", "v(xdut.vb5)"), "drain_pin": ("Vl4", "v(xdut.l4)"),
+           "source_bias": "vss"},
 }
 GATE_SWEEP = (0.4, 0.01)    # half range and step, V
 DRAIN_SWEEP = (0.5, 0.025)
@@ -169,7 +169,7 @@ def sweep_grid(centre, half, step):
 
 
 def stage_sweeps(bias):
-    ground = bias["v(xdut.vss_c)"]
+    ground = bias["vss"]
     values = {}
     grids = {}
     for stage, nets in STAGES.items():
@@ -180,8 +180,8 @@ def stage_sweeps(bias):
         grids[stage] = (gate, drain)
         values[f"{stage.upper()}_GATE"] = f"{gate[0]:.6f} {gate[1]:.6f} {gate[2]:g}"
         values[f"{stage.upper()}_DRAIN"] = f"{drain[0]:.6f} {drain[1]:.6f} {drain[2]:g}"
-    for key, net in [("RFIN", "v(xdut.rfin_c)"), ("TANK", "v(xdut.tank_c)"), ("MID", "v(xdut.mid_c)"),
-                     ("L2", "v(xdut.l2)"), ("L4", "v(xdut.l4_c)"), ("VB1", "v(xdut.vb1)"),
+    for key, net in [("RFIN", "v(rfin)"), ("TANK", "v(xdut.tank)"), ("MID", "v(xdut.mid)"),
+                     ("L2", "v(xdut.l2)"), ("L4", "v(xdut.l4)"), ("VB1", "v(xdut.vb1)"),
                      ("VB2", "v(xdut.vb2)"), ("VB5", "v(xdut.vb5)"), ("VB6", "v(xdut.vb6)")]:
         values[key] = f"{bias[net] - ground:.6f}"
     return values, grids
@@ -208,7 +208,7 @@ def read_stage(folder, stage, grid, bias):
     if np.max(np.abs(table[:, 0] - expected)) > 1e-6:
         raise BenchError(f"{path}: the gate sweep does not follow its grid")
 
-    ground = bias["v(xdut.vss_c)"]
+    ground = bias["vss"]
     source = bias[STAGES[stage]["source_bias"]] - ground
     gate_bias = bias[STAGES[stage]["gate_pin"][1]] - ground
     drain_bias = bias[STAGES[stage]["drain_pin"][1]] - ground

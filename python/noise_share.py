@@ -7,6 +7,7 @@ import numpy as np
 from scipy.constants import k as BOLTZMANN
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import net_resistance as netlist  # noqa: E402
 import wrdata  # noqa: E402
 
 TOTAL = "onoise_spectrum"
@@ -15,6 +16,7 @@ SOURCE = "src"
 # sub-terms of a device whose own total is listed too
 PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$")
 DEVICE = re.compile(r"^onoise(\.m\.|_r\.|_r|\.)(.+)$")
+CORE = "xdut.xcore."
 
 
 def positive(text):
@@ -24,8 +26,32 @@ def positive(text):
     return value
 
 
-def label(name):
-    """onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 becomes core_xm1."""
+def core_instance(name):
+    """The core's own instance that a noise column belongs to, or None outside the core."""
+    body = DEVICE.match(name)[2]
+    return body[len(CORE):].split(".", 1)[0] if body.startswith(CORE) else None
+
+
+def core_groups(core, schematic):
+    """Group of every noisy element of the core: its schematic device, or wire_<net> for a wire."""
+    groups = netlist.assign(core, schematic)
+    for wire in core.wires():
+        nets = {netlist.net_of(node) for node in wire.nodes}
+        if len(nets) != 1:
+            core.fail(f"line {wire.line}: wire {wire.name} joins the nets {' and '.join(sorted(nets))}")
+        groups[wire.name] = "wire_" + nets.pop()
+    return groups
+
+
+def label(name, groups=None):
+    """onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 becomes core_xm1.
+
+    With groups from core_groups, every column of a core instance takes the label of its group,
+    so the fingers of an extracted device and the pieces of a wire add up under one name.
+    """
+    instance = core_instance(name)
+    if groups is not None and instance is not None:
+        return "core_" + re.sub(r"[^0-9A-Za-z]+", "_", groups[instance]).strip("_")
     body = DEVICE.match(name)[2]
     body = re.sub(r"\.[mr]sky130_fd_pr__\w+$", "", body)
     body = re.sub(r"\.x0\.rbody$", "", body)
@@ -42,6 +68,8 @@ def measure(argv=None):
     parser.add_argument("--least", type=positive, default=0.5, help="smallest share printed, in percent (default 0.5)")
     parser.add_argument("--rs", type=positive, default=50.0, help="source resistance in ohm (default 50)")
     parser.add_argument("--t0", type=positive, default=290.0, help="source temperature in K (default 290)")
+    parser.add_argument("--cells", default="cells.spice", help="netlists of the cells as simulated, in the run folder")
+    parser.add_argument("--schematic", default=str(netlist.SCHEMATIC), help="schematic of reuband_core")
     args = parser.parse_args(argv)
     folder = wrdata.run_folder(args)
 
@@ -59,7 +87,22 @@ def measure(argv=None):
     referred = power(INPUT)
     if output <= 0 or referred <= 0:
         table.fail(f"{TOTAL} or {INPUT} is not positive")
-    device_power = {label(name): power(name) for name in devices}
+
+    # CORE GROUPS
+    groups = None
+    inside = [name for name in devices if core_instance(name) is not None]
+    if inside:
+        core = netlist.read_subckt(folder / args.cells)
+        groups = core_groups(core, netlist.read_subckt(args.schematic))
+        for name in inside:
+            if core_instance(name) not in groups:
+                core.fail(f"noise column {name} belongs to {core_instance(name)}, "
+                          f"which is no device or wire of {core.name}")
+
+    device_power = {}
+    for name in devices:
+        group = label(name, groups)
+        device_power[group] = device_power.get(group, 0.0) + power(name)
 
     # The bench's source resistor is noiseless, so its 4 k T0 Rs is added here, carried to the
     # output by the gain onoise / inoise. A source that made noise in the run would count twice.
@@ -77,8 +120,14 @@ def measure(argv=None):
     if abs(summed - 100) > 2:
         table.fail(f"device shares add up to {summed:.1f} %, not 100 %")
 
-    figures = {f"share_{name}_pct": value for name, value in sorted(shares.items(), key=lambda item: -item[1])
-               if value >= args.least}
+    # Each device's term of F - 1 is its output noise power over the source's.
+    figures = {}
+    for name, value in sorted(shares.items(), key=lambda item: -item[1]):
+        if value < args.least:
+            continue
+        figures[f"share_{name}_pct"] = value
+        if name != SOURCE:
+            figures[f"term_{name}"] = device_power[name] / source
     figures["share_sum_pct"] = summed
     return figures
 

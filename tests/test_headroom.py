@@ -14,14 +14,18 @@ import headroom  # noqa: E402
 import wrdata  # noqa: E402
 
 SCRIPT = ROOT / "python" / "headroom.py"
+CASES = ROOT / "tests" / "cases"
 CENTRES = [3.432e9, 3.960e9, 4.488e9]
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 
 # Saturation voltages and inductor currents at the operating point. The pfet's is negative, as BSIM gives it.
-POINT = {
-    "vdsat_m1": 0.125, "vdsat_m2": 0.100, "vdsat_m5": 0.135, "vdsat_m6": 0.140, "vdsat_feed": -0.180,
-    "i_l1": 1.0e-3, "i_l2": 4.5e-3, "i_l3": -1.0e-3, "i_l4": 4.7e-3,
-}
+POINT = {"vdsat_feed": -0.180, "i_l1": 1.0e-3, "i_l2": 4.5e-3, "i_l3": -1.0e-3, "i_l4": 4.7e-3}
+# The stack nfets' largest vdsat over their pieces, and the pieces of the extracted case
+SATURATION = {"m1": 0.125, "m2": 0.100, "m5": 0.135, "m6": 0.140}
+GATE_NODES = [("g1", "g1__a_300_400t0"), ("g1", "g1__a_300_400t1"), ("g2", "g2__a_100_200t0"),
+              ("g2", "g2__a_100_200t1"), ("g2", "g2__a_100_200t2"), ("g5", "g5__a_500_600t0"),
+              ("g5", "g5__a_500_600t1")]
+PIECES = {"m1": ["x3", "x4"], "m2": ["x0", "x1", "x2"], "m5": ["x5", "x6"], "m6": ["x7", "x8"]}
 # DC level and tone amplitude of each drain-source voltage, in V, the same in every band unless changed
 SWING = {"m1": (0.40, 0.15), "m2": (1.30, 0.01), "m5": (1.80, 0.25), "m6": (0.42, 0.005), "feed": (0.52, 0.004)}
 HEADROOM = {"m1": 125.0, "m2": 1190.0, "m5": 1415.0, "m6": 275.0, "vb2_feed": 336.0}
@@ -37,10 +41,37 @@ def time_grid(start=16e-9, stop=20e-9, step=2e-12):
     return np.linspace(start, stop, int(round((stop - start) / step)) + 1)
 
 
+def show_table(values, per_block=3):
+    """vdsat of each device as ngspice's show command prints it, names cut to 21 characters."""
+    names = list(values)
+    lines = []
+    for start in range(0, len(names), per_block):
+        block = names[start:start + per_block]
+        lines += [" BSIM4v5: Berkeley Short Channel IGFET Model-4",
+                  "     device " + " ".join(f"{name[:21]:>21}" for name in block),
+                  "      model " + " ".join(f"{'nshort':>21}" for _ in block),
+                  "      vdsat " + " ".join(f"{values[name]:>21.6g}" for name in block), ""]
+    return "\n".join(lines) + "\n"
+
+
+def write_saturation(folder, saturation=SATURATION, cells=CASES / "headroom_split" / "cells.spice"):
+    """The extracted case's pieces, the largest of each device at its figure and the rest below it,
+    among devices of the bias and detector that the post script must pass over."""
+    values = {"m.xdut.xbias.xp2a.msky130_fd_pr__pfet_01v8": 0.19,
+              "m.xdut.xdet.xsquare.msky130_fd_pr__nfet_01v8": 0.5}
+    for device, pieces in PIECES.items():
+        for number, piece in enumerate(pieces):
+            values[f"m.xdut.xcore.{piece}.msky130_fd_pr__nfet_01v8"] = saturation[device] - 0.01 * number
+    (folder / "headroom_vdsat.txt").write_text(show_table(values))
+    (folder / "cells.spice").write_text(Path(cells).read_text())
+
+
 def write_point(folder, point=POINT, rows=1):
     folder.mkdir(parents=True, exist_ok=True)
     columns = {name: np.full(rows, value) for name, value in point.items()}
     wrdata.write(folder / "headroom_op.txt", "point", np.arange(rows, dtype=float), columns)
+    if not (folder / "headroom_vdsat.txt").exists():
+        write_saturation(folder)
     return folder
 
 
@@ -148,20 +179,40 @@ def test_cycles_argument(tmp_path):
 
 
 def test_operating_point_and_swing_from_ngspice(tmp_path):
-    # Sources stand in for the devices: M1's drain at 0.4 V with 0.15 V of 3.432 GHz swing over its
+    # Sources stand in for the swings: M1's drain at 0.4 V with 0.15 V of 3.432 GHz swing over its
     # source, the rest still, and the op written through a one-point scale as the bench writes it.
+    # The extracted case's pieces sit biased in xdut.xcore, and ngspice's own show table gives their
+    # vdsat, which the deck also writes piece by piece for the expected figures.
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    cells = CASES / "headroom_split" / "cells.spice"
+    (tmp_path / "cells.spice").write_text(cells.read_text())
+    pins = "rfin l2 tank mid l4 rfout vb1 vb2 vb5 vb6 sw_mid sw_lo vdd vss"
+    bias = {"rfin": 0.3, "l2": 1.6, "tank": 0.9, "mid": 0.5, "l4": 1.6, "vb6": 0.7, "vdd": 1.8,
+            "g1": 1.1, "g2": 1.2, "g5": 0.75}
     deck = tmp_path / "headroom.sp"
     lines = ["headroom known answer",
+             f".lib {pdk}/libs.tech/ngspice/sky130.lib.spice tt",
+             ".include cells.spice",
+             f".subckt dut {pins} g1 g2 g5",
+             f"xcore {pins} reuband_core",
+             # the case's gate nodes are inside the core, so each is reached by its hierarchical name
+             *[f"rg{number} {net} xcore.{node} 1" for number, (net, node) in enumerate(GATE_NODES)], ".ends",
              "Vd d 0 sin(0.4 0.15 3.432e9 0)",
-             "Vs s 0 0",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "op",
-             "let point = 0"]
+             "Vs s 0 0"]
+    lines += [f"V{net} n{net} 0 {value}" for net, value in bias.items()]
+    lines += [f"xdut {' '.join('n' + net if net in bias else '0' for net in pins.split())} ng1 ng2 ng5 dut"]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "op",
+              "show m : vdsat > headroom_vdsat.txt",
+              "let point = 0"]
+    pieces = [piece for group in PIECES.values() for piece in group]
+    lines += [f"let vdsat_{piece} = @m.xdut.xcore.{piece}.msky130_fd_pr__nfet_01v8[vdsat]" for piece in pieces]
     lines += [f"let {name} = {value}" for name, value in POINT.items()]
-    lines += ["setscale point", "wrdata headroom_op.txt " + " ".join(POINT)]
+    lines += ["setscale point", "wrdata headroom_op.txt " + " ".join(POINT),
+              "wrdata pieces.txt " + " ".join(f"vdsat_{piece}" for piece in pieces)]
     for band, centre in enumerate(CENTRES):
         lines += [f"alter @vd[sin] = [ 0.4 0.15 {centre:g} 0 ]",
                   "tran 2p 20n 16n 2p",
@@ -171,10 +222,18 @@ def test_operating_point_and_swing_from_ngspice(tmp_path):
     lines += [".endc", ".end", ""]
     deck.write_text("\n".join(lines))
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=120, check=True)
+
+    table = wrdata.read(tmp_path / "pieces.txt", "point", {f"vdsat_{piece}": wrdata.REAL for piece in pieces},
+                        min_rows=1)
+    largest = {device: max(float(table[f"vdsat_{piece}"][0]) for piece in group) for device, group in PIECES.items()}
+    assert all(value > 0.02 for value in largest.values())
+    # The case leaves some pieces' drain and source nodes unjoined to their nets, so the pieces
+    # of one device sit at different operating points and the largest vdsat must be taken.
     figures = headroom.measure([str(tmp_path)])
-    assert figures["headroom_m1_mv"] == pytest.approx(125.0, abs=0.1)
-    assert figures["headroom_m6_mv"] == pytest.approx(280.0, abs=1e-6)
-    assert figures["headroom_min_mv"] == pytest.approx(125.0, abs=0.1)
+    assert figures["headroom_m1_mv"] == pytest.approx((0.25 - largest["m1"]) * 1e3, abs=0.1)
+    assert figures["headroom_m6_mv"] == pytest.approx((SWING["m6"][0] - largest["m6"]) * 1e3, abs=1e-3)
+    assert figures["headroom_m2_mv"] == pytest.approx((SWING["m2"][0] - largest["m2"]) * 1e3, abs=1e-3)
+    assert figures["headroom_m5_mv"] == pytest.approx((SWING["m5"][0] - largest["m5"]) * 1e3, abs=1e-3)
     assert figures["current_m6_ma"] == pytest.approx(3.5, abs=1e-9)
 
 

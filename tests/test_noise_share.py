@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -13,16 +14,18 @@ import noise_share  # noqa: E402
 import wrdata  # noqa: E402
 
 SCRIPT = ROOT / "python" / "noise_share.py"
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "spice" / "reuband_core.spice"
 SOURCE = "onoise_rsrc"
 M1 = "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8"
 L3 = "onoise_r.xdut.xl3.rloss"
 
 
-def write(folder, shares, source_pct, rs=50.0, t0=290.0, extra=None, drop=()):
+def write(folder, shares, source_pct, rs=50.0, t0=290.0, extra=None, drop=(), cells=SCHEMATIC):
     """noise1 plot of three points, from a bench whose source resistor is noiseless.
 
     Each device's output power and the source's 4 k T0 Rs, carried by the gain onoise / inoise,
-    are the given shares of their sum.
+    are the given shares of their sum. cells is copied to the run folder as cells.spice.
     """
     frequency = np.array([3.428e9, 3.432e9, 3.436e9])
     total = 4e-18
@@ -43,6 +46,8 @@ def write(folder, shares, source_pct, rs=50.0, t0=290.0, extra=None, drop=()):
         del columns[name]
     folder.mkdir(parents=True, exist_ok=True)
     wrdata.write(folder / "noise_share.txt", "frequency", frequency, columns)
+    if cells is not None:
+        shutil.copyfile(cells, folder / "cells.spice")
     return folder
 
 
@@ -117,7 +122,7 @@ wrdata noise_share.txt all
 .endc
 .end
 """)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
     # Rseries at 290 K gives 4 k T 30 (50 / 80)^2 at the output, against 4 k T 50 (1/2)^2 100 (50 / 80)^2
@@ -134,8 +139,9 @@ wrdata noise_share.txt all
 # BROKEN INPUTS
 
 def run(folder, *arguments):
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", OPENBLAS_NUM_THREADS="1")
     done = subprocess.run([sys.executable, str(SCRIPT), str(folder), *arguments],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, env=environment)
     return done.returncode, done.stdout, done.stderr
 
 
@@ -180,3 +186,143 @@ def test_intact_control_passes(tmp_path):
 def test_frequency_off_the_sweep_fails(tmp_path):
     code, stdout, _ = run(write(tmp_path, {M1: 50.0}, 50.0), "--frequency", "4.488e9")
     assert code != 0 and " = " not in stdout
+
+
+# EXTRACTED CORE
+
+def finger(instance):
+    return f"onoise.m.xdut.xcore.{instance}.msky130_fd_pr__nfet_01v8"
+
+
+def piece(instance, part="rbody"):
+    return f"onoise_r.xdut.xcore.{instance}.x0.{part}"
+
+
+def wire(name):
+    return f"onoise_r.xdut.xcore.{name}"
+
+
+SPLIT = {  # noise column: share in percent
+    finger("x0"): 10.0,
+    finger("x1"): 8.0,
+    finger("x2"): 6.0,
+    finger("x3"): 9.0,
+    finger("x4"): 9.0,
+    piece("x5"): 2.0,
+    piece("x5", "rhead"): 0.5,
+    piece("x6"): 2.0,
+    piece("x8"): 1.5,
+    wire("rw0"): 1.0,
+    wire("rw1"): 1.0,
+    wire("rw2"): 1.0,
+    wire("rw3"): 1.0,
+    wire("rw4"): 1.0,
+    wire("rw5"): 1.0,
+    wire("rw6"): 0.5,
+    wire("rw7"): 0.5,
+    L3: 10.0,
+    "onoise_r.xdut.rwtank": 1.0,
+}
+SPLIT_SOURCE = 34.0
+SPLIT_GROUPS = {  # label: share in percent
+    "core_xm2": 24.0,
+    "core_xm1": 18.0,
+    "core_xr2_xr2b": 4.5,
+    "core_xrb2": 1.5,
+    "core_wire_g2": 4.0,
+    "core_wire_mid": 2.0,
+    "core_wire_rfin": 1.0,
+    "xl3_rloss": 10.0,
+    "rwtank": 1.0,
+}
+
+
+def test_split_devices_group_under_schematic_names(tmp_path):
+    folder = write(tmp_path, SPLIT, SPLIT_SOURCE, cells=CASES / "noise_share_split" / "cells.spice")
+    figures = noise_share.measure([str(folder), "--least", "0.1"])
+    shares = {name[len("share_"):-len("_pct")]: value for name, value in figures.items()
+              if name.startswith("share_") and name != "share_sum_pct"}
+    assert shares == pytest.approx({**SPLIT_GROUPS, "src": SPLIT_SOURCE})
+    for name, share in SPLIT_GROUPS.items():
+        assert figures[f"term_{name}"] == pytest.approx(share / SPLIT_SOURCE)
+    assert "term_src" not in figures
+    assert figures["share_sum_pct"] == pytest.approx(100.0)
+
+
+def test_terms_follow_their_shares(tmp_path):
+    folder = write(tmp_path, SPLIT, SPLIT_SOURCE, cells=CASES / "noise_share_split" / "cells.spice")
+    names = list(noise_share.measure([str(folder), "--least", "5"]))
+    assert names == ["share_src_pct", "share_core_xm2_pct", "term_core_xm2", "share_core_xm1_pct", "term_core_xm1",
+                     "share_xl3_rloss_pct", "term_xl3_rloss", "share_sum_pct"]
+
+
+def test_swapped_drain_and_source_join_their_device(tmp_path):
+    # x1 and x4 list their drain and source the other way round from the schematic
+    shares = {finger("x0"): 30.0, finger("x1"): 20.0, finger("x3"): 15.0, finger("x4"): 15.0}
+    folder = write(tmp_path, shares, 20.0, cells=CASES / "noise_share_split" / "cells.spice")
+    figures = noise_share.measure([str(folder)])
+    assert figures["share_core_xm2_pct"] == pytest.approx(50.0)
+    assert figures["share_core_xm1_pct"] == pytest.approx(30.0)
+    assert figures["term_core_xm2"] == pytest.approx(2.5)
+    assert figures["term_core_xm1"] == pytest.approx(1.5)
+
+
+def test_schematic_core_keeps_its_names(tmp_path):
+    shares = {
+        M1: 20.0,
+        finger("xm2"): 25.0,
+        "onoise_r.xdut.xcore.xr2.x0.rbody": 3.0,
+        "onoise_r.xdut.xcore.xr2b.x0.rbody": 3.0,
+        "onoise_r.xdut.xcore.xrb1.x0.rbody": 2.0,
+        "onoise_r.xdut.xcore.xrb1.x0.rhead": 1.0,
+        L3: 6.0,
+    }
+    figures = noise_share.measure([str(write(tmp_path, shares, 40.0))])
+    assert figures["share_core_xm1_pct"] == pytest.approx(20.0)
+    assert figures["share_core_xm2_pct"] == pytest.approx(25.0)
+    assert figures["share_core_xr2_pct"] == pytest.approx(3.0)
+    assert figures["share_core_xr2b_pct"] == pytest.approx(3.0)
+    assert figures["share_core_xrb1_pct"] == pytest.approx(3.0)
+    assert figures["term_core_xm2"] == pytest.approx(25.0 / 40.0)
+
+
+def fails_with(folder, *words, arguments=()):
+    code, stdout, stderr = run(folder, *arguments)
+    assert code != 0
+    assert " = " not in stdout
+    for word in words:
+        assert word in stderr, stderr
+
+
+def test_unmatched_instance_fails(tmp_path):
+    shares = {finger("x0"): 30.0, finger("x1"): 20.0, finger("x2"): 10.0}
+    folder = write(tmp_path, shares, 40.0, cells=CASES / "noise_share_unmatched" / "cells.spice")
+    fails_with(folder, "x2", "matches no device")
+
+
+def test_instance_matching_two_devices_fails(tmp_path):
+    case = CASES / "noise_share_ambiguous"
+    shares = {piece("x0"): 30.0, piece("x1"): 30.0}
+    folder = write(tmp_path, shares, 40.0, cells=case / "cells.spice")
+    fails_with(folder, "x0", "xr2 and xr2b", arguments=["--schematic", str(case / "schematic.spice")])
+
+
+def test_wire_across_two_nets_fails(tmp_path):
+    shares = {finger("x0"): 30.0, finger("x1"): 20.0, wire("rw1"): 10.0}
+    folder = write(tmp_path, shares, 40.0, cells=CASES / "noise_share_bridge" / "cells.spice")
+    fails_with(folder, "rw1", "g2 and mid")
+
+
+def test_missing_cells_file_fails(tmp_path):
+    fails_with(write(tmp_path, {M1: 60.0}, 40.0, cells=None), "cells.spice", "not found")
+
+
+def test_cells_without_core_fail(tmp_path):
+    folder = write(tmp_path, {M1: 60.0}, 40.0, cells=CASES / "noise_share_no_core" / "cells.spice")
+    fails_with(folder, "no .subckt reuband_core")
+
+
+def test_column_of_an_instance_not_in_the_cells_fails(tmp_path):
+    shares = {finger("x0"): 30.0, finger("x99"): 30.0}
+    folder = write(tmp_path, shares, 40.0, cells=CASES / "noise_share_split" / "cells.spice")
+    fails_with(folder, "x99")

@@ -1,0 +1,7 @@
+* reuband_core as extracted, with a wire resistor from g2 to mid
+.subckt reuband_core rfin l2 tank mid l4 rfout vb1 vb2 vb5 vb6 sw_mid sw_lo vdd vss
+X0 l2__label4xt1 g2__a_100_200t0 mid__label5xt1 vss__label6xt1 sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 mid__label5xt2 g2__a_100_200t1 l2__label4xt2 vss__label6xt2 sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+Rw0 g2__a_100_200t0 g2__a_100_200t1 3.0
+Rw1 g2__a_100_200t1 mid__label5xt2 3.0
+.ends reuband_core
