@@ -119,6 +119,44 @@ Findings on the first release
      - The power, testmode and headroom decks write vectors, measured by python/power.py, python/testmode.py and python/headroom.py. Control pins are driven through 1 kohm with 200 ps edges, and in the whole bench through a sky130_fd_sc_hd__buf_2 at transistor level.
      - pytest: known answers, both orders of each worst, and missing or garbled inputs. Every bench.
 
+Findings on the third release
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R19
+     - NF at ss_hot and 1.62 V was 5.62 dB with F - 1 spread over M2, M5, M1, L3 and the band switches, whose on-resistance (15.8 ohm at tt, 23.3 ohm at ss_hot) left the C4 branch's Q below L3's.
+     - serious
+     - In order, each recorded with its table of terms (design notes, Noise figure with resistance extracted): the band switches widened to 120 um and the tank retuned (kept); M2 moved towards weak inversion (dropped, S11 failed at ff_hot); M5's replica fed from the constant-gm line (kept); then R1 raised to 3.6 kohm for S21 at ss_hot.
+     - noise and noise_share benches on the core extracted with resistance, noise_share grouping each extracted device's pieces under its schematic name (pytest case with split devices). ``signoff sim signoff/reuband.toml sparam noise noise_share --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``: NF at ss_hot and 1.62 V is 6.59, 6.34 and 6.64 dB, with terms M2 0.71, M1 0.62, M5 0.59 and L3 0.50 (sum 3.56). The rows stay unmet in signoff/pending; the rise from 5.62 dB is the gate and contact resistance that the capacitance-only extraction left out (R21).
+   * - R20
+     - core_k_min was pending as a tool item, though the row can be judged on the extracted core when the bench pulls the undrawn blocks in by .include.
+     - moderate
+     - signoff/reuband_core.toml lists only reuband_core, benches/sparam.sp includes the bias, detector and inductor netlists, and the tool row is gone.
+     - signoff run of signoff/reuband_core.toml: core_k_min judged on the extracted core, K 10.04 to 11.21 over the five corners.
+   * - R21
+     - The capacitance-only extraction gave every gate zero resistance, and the gates were drawn with 0.18 um poly straps and single contacts (M1 62.9, M2 16.9, M5 33.4 ohm as Magic extracts them).
+     - serious
+     - Metal straps along both finger ends with contact rows, shorter fingers on M2, M5 and M6, and the core extracted with resistance in both configurations; the route file is gone. Magic still joins each finger at its middle, which stays a tool item in signoff/pending with its figure.
+     - python/net_resistance.py on the extracted netlist: M1 49.7, M2 7.87 and M5 9.18 ohm, against 26.3, 6.13 and 6.73 ohm distributed; the excess is worth 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz (tt and ss_hot). With the first layout, resistance took S21 at ss_hot from 11.81 to 9.16 dB and NF from 5.62 to 7.25 dB against capacitance only (design notes, Gate resistance of the first layout).
+   * - R22
+     - The model's only figure held by CI is its fit residual, and its comparison with the transistors runs at tt only.
+     - serious
+     - Not built yet.
+     - Open: listed in signoff/pending.
+   * - R23
+     - The model's linear part is twelve fitted sections, and the compiled Verilog-A has no known-answer test.
+     - moderate
+     - Not built yet.
+     - Open: listed in signoff/pending.
+
 Cases from a second review
 --------------------------
 
@@ -153,11 +191,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
    * - c6_unit
      - C6 sized for 0.97 fF instead of 0.97 pF, in the schematic and the layout's size table, so LVS still matches.
      - s21_3960
-     - S21 about -10 dB at 3.960 GHz on the extracted core.
+     - S21 about -10 dB at 3.960 GHz on the extracted core. With the fourth release's layout and the core extracted with resistance, the patch was refreshed for the new layout script and gives -11.78 dB at 3.960 GHz.
    * - buffer_bias
      - The buffer's replica XD5 entered 22 um wide instead of 2.2 um, so the mirror ratio to M5 is 3.6 where 36 was meant and M5 draws 0.63 mA.
      - s21_3432
-     - S21 5.59 dB at 3.432 GHz (transistors). The model's deviation at -25 dBm falls from 0.26 to 0.14 dB, and the extracted macro's rises from 0.22 to 0.31 dB, so large_signal_gain cannot catch it. Two other ways of starving the buffer were tried and also stayed below 1 dB (signoff/pending).
+     - S21 5.59 dB at 3.432 GHz (transistors); with the fourth release's bias (XP5 from the constant-gm line) and the core extracted with resistance, the refreshed patch gives 4.45 dB. The model's deviation at -25 dBm falls from 0.26 to 0.14 dB, and the extracted macro's rises from 0.22 to 0.31 dB, so large_signal_gain cannot catch it. Two other ways of starving the buffer were tried and also stayed below 1 dB (signoff/pending).
    * - layout_switch
      - The layout script leaves out the metal 3 wire from M3's drain to C3's bottom plate, so the band switch drain is unconnected.
      - LVS of signoff/reuband_core.toml

@@ -27,7 +27,7 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 | reuband_bias | spice/reuband_bias.spice | constant-gm reference with its start-up for vb1, vb6 and half of vb2, iref mirrors for vb5, vbd and the other half of vb2, power-down pull-downs, branch monitor |
 | reuband_det | spice/reuband_det.spice | squaring nfet detector, RC filter, transmission-gate test mux |
 | reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
-| reuband | spice/reuband.spice | analog top: the blocks, the four inductors, the pad loads and the core's route resistance (layout/reuband_core_wires.spice) |
+| reuband | spice/reuband.spice | analog top: the blocks, the four inductors and the pad loads |
 | reuband_seq | rtl/reuband_seq.sv | test sequencer, run in the whole bench under Icarus through d_cosim |
 | model | model/reuband.va | Verilog-A model for one band code, fitted at each corner by the model bench (python/model_bench.py with model/*.sp) |
 | sequencer testbench | tb/ | self-checking testbench around a behavioural model of the macro, and the reset test |
@@ -90,7 +90,16 @@ signoff run signoff/reuband_core.toml
 $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 ```
 
-The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with capacitance, and simulates the sparam bench with the extracted core at every corner. Magic's resistance extraction was found to overstate the device terminals, so the layout script counts the resistance of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry into build/layout/reuband_core_wires.spice. layout/reuband_core_wires.spice is its committed copy, which the analog top places at the core's pins and which the rebuilt check compares with the one built. The planted fault tests/faults/layout_switch.patch must fail LVS there, and tests/faults/c6_unit.patch (C6 sized in femtofarads) must fail S21 in signoff/reuband.toml.
+The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, about 11,900 resistors in all.
+
+Every RF gate is strapped in metal 1 along both ends of its fingers, with a row of poly contacts at each end. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 49.7, 7.87 and 9.18 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.07, 5.12, 1.08, 2.45 and 0.78 ohm (run `signoff sim signoff/reuband.toml headroom --corner tt`, extracted). What the extraction leaves out or overstates:
+
+- Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Its gate networks are 23.4, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (26.3, 6.13 and 6.73 ohm). That excess costs 0.07 to 0.08 dB of S21 and adds 0.14 dB of NF at 3.432 GHz at tt and ss_hot, so the extracted figures are that much pessimistic (tool item in signoff/pending).
+- Magic gives 185 ohm to each diffusion contact. The stage currents on the extracted core are 3 to 9% below the schematic's at tt (M2 4.88 against 5.29 mA).
+- Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model (tool item in signoff/pending).
+- The inductors are lumped models outside the core, and the bias, detector and test mux are simulated from their schematics, with no wiring of their own.
+
+The planted fault tests/faults/layout_switch.patch must fail LVS there, and tests/faults/c6_unit.patch (C6 sized in femtofarads) must fail S21 in signoff/reuband.toml.
 
 ## Tools
 
@@ -119,11 +128,11 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`), with a short table |
+| `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`) with no mismatch samples, and a short table read from each run's own logs and checked against the run's spec/values.csv (python/summary.py) |
 | `make test` | the pytest cases alone |
-| `make review` | the design-review runs (noise by device and headroom on the schematic at the five corners, start-up, power-down, wake-up, test mode) |
+| `make review` | the design-review runs (noise by device and headroom on the extracted core at the five corners, start-up, power-down, wake-up, test mode) |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
-| `make layout` | draws the core into build/layout/reuband_core.gds and writes its route resistance |
+| `make layout` | draws the core into build/layout/reuband_core.gds |
 | `make logic-bench` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow/, with its violations and slacks |
 | `make datasheet` | fills doc/datasheet.md from doc/datasheet.template.md and draws its plots, from the run in `RUN` (build/signoff/reuband) and the core's layout run in `CORE_RUN` (build/signoff/reuband_core) |
@@ -140,8 +149,8 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
 | testmode | transient per band, no tone then a -30 dBm tone, meter on atest; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
 | whole | transient of the macro with the sequencer in Icarus at 50 MHz, three tones, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level | gain per band step, gain_min_db |
-| noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise |
-| headroom | operating point, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 and the vb2 feed, least over the bands, and each stage's DC current |
+| noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
+| headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
 | model | command: operating point, .sp and node AC of the macro per band code, DC sweeps of M1, M2 and M5 in the core, the fit, OpenVAF, then the model's .sp, one tone at -55 and -25 dBm and two tones at -35 dBm; at tt also the -25 dBm tone through the extracted macro | gain_error_db, gain_deviation_db, iip3_dbm, transistor_gain_deviation_db, each band's model S21, each stage's bias and the fit error |
 | logic | command, no corner: tb/reuband_seq_tb.sv and tb/reuband_seq_reset_tb.sv in Icarus | failures, reset_unknowns |
@@ -151,7 +160,7 @@ The whole bench runs the sequencer's RTL, rtl/reuband_seq.sv compiled by Icarus 
 
 In every bench but the whole one each control pin (pd_int, sw_mid, sw_lo, det_en and tsel) is driven through 1 kohm, with 200 ps edges where it switches. In the whole bench the sequencer's bridge drives each pin through a kit buffer.
 
-The measurement scripts are in python/, with pytest cases in tests/ and their written inputs in tests/cases/. The .txt and .sp cases there are generated by tests/cases/make_cases.py, and the flow and datasheet cases are hand-written.
+The measurement scripts are in python/, with pytest cases in tests/ and their written inputs in tests/cases/. The .txt and .sp cases there are generated by tests/cases/make_cases.py, and the flow, datasheet and summary cases and the netlist cases (.spice) are hand-written.
 
 ## Open items
 

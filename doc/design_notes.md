@@ -93,6 +93,7 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 - Seen: core_k_min fails in signoff with "reuband_bias, reuband_det, reuband_ind has no layout yet".
 - Cause: signoff judges a row on the extracted netlists only when every cell of the bench has a layout, and the inductor model has none.
 - Open: with the final core, K is at least 6.07 at every corner on the extracted core (least at ff_cold, `signoff run signoff/reuband.toml`). The row is listed in signoff/pending as a tool item, since the inductor model will never have a layout.
+- Superseded: the row is now judged on the extracted core with the other blocks read by .include (Fourth release, K row judged on the extracted core).
 
 ### Shorts and spacing after the final sizes
 - Seen: with 5 um fingers on M2, M5 and M1, LVS found l2 shorted to mid, and DRC found licon.2 errors where M2 and M6 share a guard ring, an m5.2 error between R2's pads, and a capm.11 error at C7.
@@ -102,6 +103,7 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
 ### Capacitance-only extraction with the route resistance counted by the script
 - Seen: after the fixes above, S21 at tt with Magic's resistance extraction was 11.9, 14.6 and 16.1 dB against 15.0, 17.5 and 19.1 dB with capacitance only, on the same tuning. Shorting one net's extracted resistors at a time gave vss 1.2 dB, the gates of M5 and M2 0.3 to 1.0 dB each, the midpoint 0.5 dB and rfin 0.2 dB. Most of that resistance sits in the device terminals (diffusion contacts, local interconnect and lumped gate poly), as found above.
 - Decision: the core is extracted with capacitance (signoff's default), and layout/reuband_core.tcl counts the squares and cuts of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry. It writes them to build/layout/reuband_core_wires.spice, which is committed as layout/reuband_core_wires.spice (the rebuilt check of signoff/reuband_core.toml compares the two), and the analog top places them in series at the core's pins. The figures with Magic's resistance extraction are kept here as the pessimistic bound. The case is listed in signoff/pending as a tool item.
+- Superseded: the fourth release draws the gates for low resistance and extracts the core with resistance in both configurations, and the route file is gone (Fourth release, Gate resistance of the first layout).
 
 ### vss pin at the far corner
 - Seen: 6.0 ohm from the vss pin to M5's sources and 7.2 ohm to the band switches' sources in the resistance extraction.
@@ -130,6 +132,7 @@ Figures in this section are from `signoff run signoff/reuband_core.toml` and `si
   3. RG of 1.2 um (kept): 5.56, 5.14 and 5.20 dB at ss_hot and 1.62 V, and 5.15 dB at ff_hot and 1.62 V; S11 at worst -7.24 dB (ff_cold). After R3 was lowered for the headroom (Stack headroom, below), `signoff run` gives 5.62, 5.22 and 5.28 dB at ss_hot and 1.62 V.
   4. RG of 1.0 um: 5.34 dB, but S11 -6.44 dB at ff_cold.
 - Open: the NF rows miss at ss_hot (every supply at 3.432 GHz, 1.62 V at 3.960 GHz, 1.62 and 1.8 V at 4.488 GHz) and at ff_hot, 1.62 V, 3.432 GHz, and stand in signoff/pending with these figures. The input conductance cannot rise further without losing S11 at ff_cold, so the next step is a tank with less fixed capacitance (the buffer's input through C6 and C6's bottom plate) or an inductor model with a higher Q, both outside this release.
+- Superseded: these figures left out the gate and contact resistance. With the core extracted with resistance, NF and its attempts are under Fourth release, Noise figure with resistance extracted.
 
 ## Benches and tools
 
@@ -265,6 +268,66 @@ The model figures are from `signoff sim signoff/reuband.toml model --corner tt,s
 - Seen: the logic and flow commands first printed logic.failures and flow.setup_slack_ns, and signoff found no value for their rows.
 - Cause: signoff adds the bench's name to every figure that a command prints.
 - Fix: the commands print bare names (failures, setup_slack_ns), as the model bench does.
+
+## Fourth release: gate resistance, resistance extraction and noise
+
+Figures in this section are from the core extracted by signoff with resistance and capacitance (`parasitics = "rc"`), with the bias, detector and inductors from their schematics, through `signoff sim signoff/reuband.toml sparam noise noise_share --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` unless another run is named. NF is at 1.62 V where no supply is named. Gate and route resistances are from python/net_resistance.py on the run's cells.spice: the resistance of a net's extracted wires from its driving terminal (the coupling capacitor of a gate, the pin of a port net) to all its device terminals shorted together.
+
+### Gate resistance of the first layout
+- Seen: with the first layout extracted with resistance, the gate networks of M1, M2 and M5 came out at 62.85, 16.88 and 33.38 ohm. Against capacitance only, S21 at 3.432 GHz fell from 13.74 to 10.94 dB at tt and from 11.81 to 9.16 dB at ss_hot, and NF rose from 4.66 to 6.20 dB at tt and from 5.62 to 7.25 dB at ss_hot (both at 1.62 V).
+- Cause: each finger was contacted through a 0.18 um poly strap with one poly contact, and M2's gate sits in series with the input through C1. Shorting one net's extracted resistors at a time at ss_hot gave back 1.08 dB of S21 on vss, 0.52 dB on the midpoint, 0.26 and 0.14 dB on the switch nodes s4 and s3, 0.22 dB on l4, 0.19 dB on rfin, 0.16 dB on M2's gate and 0.12 dB on rfout; all of them together 2.57 dB.
+- Fix: layout/reuband_core.tcl draws metal 1 straps along both ends of every RF finger with a row of poly contacts, in place of the poly straps and single contacts. M2 has 86 fingers of 2.8 um (5 um before), M5 36 of 2.2 um and M6 60 of 2.8 um, and each bias replica is one or two fingers of the same width (narrower fingers lowered the currents through the narrow-width effect until the replicas followed). The core is now extracted with resistance in both configurations; the layout script's route file and its rebuilt check are gone, since Magic counts the routes.
+- Result, final layout: M1 49.7 ohm, M2 7.87 ohm, M5 9.18 ohm; rfin 4.07, tank 5.12, midpoint 1.08, l4 2.45 and vss 0.78 ohm.
+
+### Gate resistance as Magic extracts it
+- Seen: the distributed estimate of the final gates, a count of poly squares and contacts with each finger driven from both ends (R/12 of a finger's own poly), is 26.3 ohm for M1, 6.13 ohm for M2 and 6.73 ohm for M5, against Magic's 49.7, 7.87 and 9.18 ohm.
+- Cause: Magic joins each finger's gate at one node in its middle, which gives R/4 of the finger's poly, three times the distributed R/12. M1's eight fingers of 5.84 um carry most of that excess.
+- Cost: shorting the excess (23.4, 1.7 and 2.5 ohm in series with each gate network) raised S21 by 0.07 to 0.08 dB and lowered NF by 0.14 dB at 3.432 GHz, at tt and at ss_hot. The extracted figures carry that pessimism, and it stays as a tool item in signoff/pending.
+- Also seen: Magic gives 185 ohm to each diffusion contact and 152 ohm to each poly contact. With the sources' contacts in series with each finger, the stage currents at tt are lower on the extracted core than on the schematic: M1 0.877 against 0.903 mA, M2 4.88 against 5.29 mA, M6 4.00 against 4.39 mA and M5 5.24 against 5.66 mA (`signoff sim signoff/reuband.toml headroom --corner tt`, with and without `--schematic`).
+
+### K row judged on the extracted core
+- Seen: core_k_min was pending as a tool item, because signoff judges a row on extracted netlists only when every cell of the bench has a layout.
+- Fix: signoff/reuband_core.toml lists only reuband_core as a cell, and benches/sparam.sp reads the bias, detector and inductor netlists by .include, so the row is judged with the core extracted. K is 10.04 to 11.21 over the five corners (10.82 at tt) with the final layout.
+
+### Noise figure with resistance extracted
+- Seen: with the gates drawn down and the tank retuned on the resistance extraction (L3 2.294 nH, C3 9.87 and C4 12.01 um), NF at ss_hot was 6.91, 6.60 and 6.36 dB at 1.62, 1.8 and 1.98 V at 3.432 GHz, with S21 at ss_hot 8.79, 12.52 and 15.41 dB in the three bands, below the 10 dB row in band 0. S11 was -8.64 dB at ff_cold and -7.70 dB at ff_hot. NF at 3.432 GHz over the corners:
+
+  | corner | 1.62 V | 1.8 V | 1.98 V |
+  |---|---|---|---|
+  | tt | 5.72 | 5.43 | 5.21 |
+  | ss_cold | 5.50 | 5.17 | 4.93 |
+  | ss_hot | 6.91 | 6.60 | 6.36 |
+  | ff_cold | 5.46 | 5.10 | 4.83 |
+  | ff_hot | 6.14 | 5.87 | 5.67 |
+
+  noise_share at ss_hot and 1.62 V gives each device's term of F - 1 (its output noise power over the source's); their sum is 3.91:
+
+  | device | M5 | M2 | M1 | L3 | M4 | M2's gate wires | vss wires | L1 | M3 |
+  |---|---|---|---|---|---|---|---|---|---|
+  | term | 0.77 | 0.72 | 0.61 | 0.43 | 0.21 | 0.20 | 0.12 | 0.11 | 0.10 |
+
+- Cause: no one device dominates. The buffer (M5), the boost stage (M2) and the input (M1) each add 0.6 to 0.8 at ss_hot, where their gm falls, and L3's loss and the on switch M4 follow. A switch branch's Q (of C4 with M4's on-resistance) was below L3's at ss_hot.
+- Attempts, each with `signoff sim signoff/reuband.toml sparam noise noise_share` at the five corners and kept or dropped on its figures. The runs printed NF at every corner and supply; these notes keep the worst NF at ss_hot, the terms at ss_hot and 1.62 V, S11 at the ff corners and S21 at ss_hot, and the run folders of attempts 1 to 3 were lost with the machine they ran on, so their full corner tables are not here.
+  1. Band switch widening (kept). M3 and M4 at 120 um in 12 fingers, for 6.3 ohm on at tt and 8.9 ohm at ss_hot, so a branch's Q (14 with C4 at ss_hot) stays above L3's 8.6. The tank was retuned with L3 2.027 nH, C3 11.14 and C4 13.24 um. NF at ss_hot 6.69, 6.42 and 6.70 dB in the three bands (1.62 V, worst 6.70 dB); S11 -7.46 dB at ff_hot; S21 at ss_hot 9.35, 12.47 and 14.44 dB. Terms at ss_hot, sum 3.67:
+
+     | device | M2 | M5 | M1 | L3 | M2's gate wires | M4 |
+     |---|---|---|---|---|---|---|
+     | term | 0.71 | 0.66 | 0.62 | 0.50 | 0.20 | 0.11 |
+
+  2. M2 towards weak inversion (dropped). M2 at 361 um in 129 fingers with the same current, C1 at 55 um and the midpoint replica XD2 in three fingers, with L3 2.042 nH, C3 10.88 and C4 13.04 um. NF at ss_hot 7.06, 7.11 and 7.65 dB; S11 -6.68 dB at ff_hot, which fails; S21 at ss_hot 8.94 dB. M1's term rose to 0.96 (sum 4.08), because the larger gate and Miller capacitance of M2 loads the input and C1 takes more of the input's current.
+  3. gm held over the corners (kept). M5's replica is fed from the constant-gm line like M1's and M6's (XP5 56 um in 14 fingers from nb), so M5 carries 5.66 mA at tt and 5.29 mA at ss_hot against 4.14 mA at ss_cold and about 8.4 mA at ff_hot (schematic bias); supply power at tt is 19.98 mW against 22 mW. NF at ss_hot 6.65, 6.40 and 6.69 dB (worst 6.69 dB); S21 at ss_hot 9.64 dB in band 0. Terms at ss_hot sum 3.63, M5's down to 0.59.
+- Then R1, the buffer's feedback resistor, was raised in two steps to lift S21 at ss_hot over its row: 2.7 kohm (L3 2.019 nH, C3 11.16, C4 13.29 um) gave S21 9.93 dB at ss_hot and NF at worst 6.66 dB, and 3.6 kohm (l = 74 um; L3 2.011 nH, C3 11.19, C4 13.31 um) is the final design. S21 at tt is 13.20, 15.80 and 17.06 dB and at ss_hot 10.07, 13.35 and 15.45 dB; S11 is -7.42 dB at worst (ff_hot); NF at ss_hot and 1.62 V is 6.59, 6.34 and 6.64 dB. Terms at ss_hot, sum 3.56:
+
+  | device | M2 | M1 | M5 | L3 | M2's gate wires | M4 | L1 | midpoint wires | vss wires |
+  |---|---|---|---|---|---|---|---|---|---|
+  | term | 0.71 | 0.62 | 0.59 | 0.50 | 0.20 | 0.11 | 0.11 | 0.10 | 0.10 |
+
+- Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at most corners at 1.62 V. The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
+
+### Test-mode and whole-macro run time with resistance
+- Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt and the whole-macro bench about 24 min a corner.
+- Fix: the transient benches solve with KLU (`.options klu`), which took the wake bench to 130 s; the noise benches keep the default solver, since KLU breaks ngspice's .noise here. The test-mode bench steps at 10 ps at most instead of 5 ps.
+- Open: CI with the core extracted with resistance takes longer than the 30 minutes aimed at on 8 cores (README).
 
 ## Open against the plan's budgets
 
