@@ -91,9 +91,10 @@ check: test layout signoff pending
 # Each prints its figures; the results are copied into doc/design_review.rst.
 # The noise shares and the headroom group the extracted core's pieces under the
 # schematic's device names, so both run on the extracted core.
+REVIEW := review/reuband_review.toml
 review: setup rtl layout
-	$(SIGNOFF) sim $(CONFIG) noise_share --corner tt,ss_hot -j 2
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+	$(SIGNOFF) sim $(REVIEW) noise_share --corner tt,ss_hot -j 2
+	$(SIGNOFF) sim $(REVIEW) headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
 	$(SIGNOFF) sim $(CONFIG) power --corner ff_hot
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt

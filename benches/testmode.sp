@@ -7,12 +7,14 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-* Every pin is driven through 1 kohm with 200 ps edges.
-* Each run leaves power-down at 2 ns into its band step. The tone starts at 480 ns.
-Vpd pd_drive 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-Vmid sw_mid_drive 0 pwl(0 0 2n 0 2.2n {vdd})
-Vlo sw_lo_drive 0 pwl(0 0 2n 0 2.2n {vdd})
-Vdet det_en_drive 0 pwl(0 0 2n 0 2.2n {vdd})
+* Every pin is driven through 1 kohm. Each band run starts from the operating point of its
+* band step, with power-down released and the detector enabled, and the tone starts at 20 ns.
+* The release from power-down is the wake bench's; the monitor run below switches the pins
+* with 200 ps edges.
+Vpd pd_drive 0 pwl(0 0 1 0)
+Vmid sw_mid_drive 0 pwl(0 {vdd} 1 {vdd})
+Vlo sw_lo_drive 0 pwl(0 {vdd} 1 {vdd})
+Vdet det_en_drive 0 pwl(0 {vdd} 1 {vdd})
 Vtsel tsel_drive 0 0
 Rpd pd_drive pd_int 1k
 Rmid sw_mid_drive sw_mid 1k
@@ -22,7 +24,7 @@ Rtsel tsel_drive tsel 1k
 
 * TONE SOURCE AND METER
 * 20 mV peak behind 50 ohm is -30 dBm available.
-Vsig sig 0 sin(0 20m 3.432e9 480n)
+Vsig sig 0 sin(0 20m 3.432e9 20n)
 Rsrc sig src 50
 Cblk1 src rfin 100p
 Rload rfout 0 50
@@ -44,24 +46,25 @@ save v(atest)
 
 * Each band run steps at 10 ps at most, 22 points a period at 4.488 GHz as in the whole
 * bench, and is written on a 0.5 ns grid. The ripple on atest is under 0.03 mV, so the grid
-* moves the window averages by a few uV.
+* moves the window averages by a few uV. The quiet window is the 10 ns before the tone, and
+* the detector settles to within 0.01 mV of its tone level 270 ns after the tone starts.
 
 * BAND 0
-tran 0.5n 800n 0 10p
+tran 0.5n 320n 0 10p
 linearize v(atest)
 wrdata testmode_band0.txt v(atest)
 
 * BAND 1
 alter @vlo[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 3.96e9 480n ]
-tran 0.5n 800n 0 10p
+alter @vsig[sin] = [ 0 20m 3.96e9 20n ]
+tran 0.5n 320n 0 10p
 linearize v(atest)
 wrdata testmode_band1.txt v(atest)
 
 * BAND 2
 alter @vmid[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 4.488e9 480n ]
-tran 0.5n 800n 0 10p
+alter @vsig[sin] = [ 0 20m 4.488e9 20n ]
+tran 0.5n 320n 0 10p
 linearize v(atest)
 wrdata testmode_band2.txt v(atest)
 
