@@ -135,12 +135,12 @@ Findings on the third release
      - NF at ss_hot and 1.62 V was 5.62 dB with F - 1 spread over M2, M5, M1, L3 and the band switches, whose on-resistance (15.8 ohm at tt, 23.3 ohm at ss_hot) left the C4 branch's Q below L3's.
      - serious
      - In order, each recorded with its table of terms (design notes, Noise figure with resistance extracted): the band switches widened to 120 um and the tank retuned (kept); M2 moved towards weak inversion (dropped, S11 failed at ff_hot); M5's replica fed from the constant-gm line (kept); then R1 raised to 3.6 kohm for S21 at ss_hot.
-     - noise and noise_share benches on the core extracted with resistance, noise_share grouping each extracted device's pieces under its schematic name (pytest case with split devices). ``signoff sim signoff/reuband.toml sparam noise noise_share --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``: NF at ss_hot and 1.62 V is 6.59, 6.34 and 6.64 dB, with terms M2 0.71, M1 0.62, M5 0.59 and L3 0.50 (sum 3.56). The rows stay unmet in signoff/pending; the rise from 5.62 dB is the gate and contact resistance that the capacitance-only extraction left out (R21).
+     - noise bench (signoff run) and noise_share bench (make review, from review/reuband_review.toml) on the core extracted with resistance, noise_share grouping each extracted device's pieces under its schematic name (pytest case with split devices). ``signoff sim signoff/reuband.toml sparam noise noise_share --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``: NF at ss_hot and 1.62 V is 6.59, 6.34 and 6.64 dB, with terms M2 0.71, M1 0.62, M5 0.59 and L3 0.50 (sum 3.56). The rows stay unmet in signoff/pending; the rise from 5.62 dB is the gate and contact resistance that the capacitance-only extraction left out (R21).
    * - R20
      - core_k_min was pending as a tool item, though the row can be judged on the extracted core when the bench pulls the undrawn blocks in by .include.
      - moderate
      - signoff/reuband_core.toml lists only reuband_core, benches/sparam.sp includes the bias, detector and inductor netlists, and the tool row is gone.
-     - signoff run of signoff/reuband_core.toml: core_k_min judged on the extracted core, K 10.04 to 11.21 over the five corners.
+     - ``signoff run signoff/reuband_core.toml`` on the final layout (SIGNOFF PASS): core_k_min judged on the core extracted with resistance, K 10.22 (ss_cold) to 14.15 (ff_hot), 12.29 at tt.
    * - R21
      - The capacitance-only extraction gave every gate zero resistance, and the gates were drawn with 0.18 um poly straps and single contacts (M1 62.9, M2 16.9, M5 33.4 ohm as Magic extracts them).
      - serious

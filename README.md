@@ -51,38 +51,48 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-The extracted column comes from the run `signoff run signoff/reuband.toml` of commit a9b378f, with the core extracted from its layout (capacitance, and the route resistance that the layout script counts) and the bias, detector and inductors from their schematics. Its table is written to build/signoff/reuband/spec/table.md, and doc/datasheet.md quotes it through `make datasheet`. The model column comes from the same run: the model bench fits model/reuband.va to the extracted core at each corner and runs it. The schematic column comes from `signoff sim signoff/reuband.toml sparam noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0` of the second release. Its tank lacks the layout's capacitance (about 100 fF), so it peaks 5 to 15% high and its S21 at the centres is lower in bands 1 and 2. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt.
+The extracted figures below are from the final design with the core extracted with resistance and capacitance and the bias, detector and inductors from their schematics. No `signoff run` of the final files ran to its end (see Testing), so each figure names its run:
 
-| Figure | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst (corner) | Model tt / worst (corner) |
-|---|---|---|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 14.6 / 16.1 / 15.8 dB | 12.7 dB | 14.5 / 17.1 / 18.9 dB | 11.8 dB (ss_hot, 3.432 GHz) | 14.4 / 17.1 / 18.9 dB, 11.8 dB (ss_hot) |
-| Model gain against the extracted core at the centres | at most 1 dB | | | | | 0.04 / 0.07 dB (ff_hot) |
-| S21 peak, band codes 0 / 1 / 2 | | 3.61 / 4.31 / 5.15 GHz | | 3.428 / 3.958 / 4.490 GHz | | |
-| S21, least of the centres, 20 mismatch samples | at least 10 dB | | | 13.8 dB least | | |
-| S11 across each band | at most -7 dB | -7.6 dB | -6.94 dB (ff_cold) | -8.1 dB | -7.30 dB (ff_hot, band 0) | |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 4.21 / 3.95 / 4.04 dB | 5.27 dB (ss_hot, 1.62 V) | 4.40 / 4.16 / 4.26 dB | 5.62 dB (ss_hot, 1.62 V), missed | |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 8.7 | 6.8 (ff_cold) | 7.4 | 6.1 (ff_cold) | |
-| Determinant magnitude, same span | below 1 | | | 0.93 | 0.93 (ss_hot) | |
-| Gain deviation at a -25 dBm tone, 3.960 GHz | at most 1 dB | | | 0.22 dB (transient, no row) | | 0.26 / 0.26 dB (tt) |
-| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | | | | | -9.9 / -9.9 dBm (tt) |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | | | 20.0 mW | | |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | | | 109 ns | 138 ns (ss_hot) | |
-| Test output rise, -30 dBm tone | at least 10 mV | | | 48.8 mV | 24.4 mV (ss_hot) | |
-| Test output rise, 8 mismatch samples | at least 10 mV | | | 39.9 mV least | | |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | | | 14.3 dB | 11.6 dB (ss_hot) | |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | | | 0.29 uA (ff_hot) | |
+- run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files.
+- run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, on the final core.
+- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck.
+- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`; the whole bench at tt is from the earlier session's run on the same core, recorded in doc/design_notes.md.
 
-NF misses the row at ss_hot (5.62, 5.22 and 5.28 dB at 1.62 V, 5.35 dB at 1.8 V and 5.14 dB at 1.98 V at 3.432 GHz) and at ff_hot and 1.62 V (5.16 dB at 3.432 GHz). These rows stand in signoff/pending, and doc/design_notes.md records the attempts. On the schematic the worst was 4.71 dB before the tank was retuned for the layout's capacitance.
+NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
 
-The sequencer's rows come from the same run. Its logic bench reports 0 failed checks and its reset test 0 unknown outputs (RTL in Icarus). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, the routed sequencer has 0 routing and antenna violations, and a worst setup slack of 9.75 ns and hold slack of 0.15 ns over the slow and fast corners.
+| Figure | Limit | Extracted tt | Extracted worst (corner) | Run |
+|---|---|---|---|---|
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 13.19 / 15.79 / 17.06 dB | 10.07 dB (ss_hot, 3.432 GHz) | A |
+| S21 peak, band codes 0 / 1 / 2 | | 3.431 / 3.959 / 4.487 GHz | | A |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | | 12.37 dB least | A |
+| S11 across each band | at most -7 dB | -8.42 dB | -7.42 dB (ff_hot, band 0) | A |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.26 / 5.16 / 5.45 dB, missed | 6.64 dB (ss_hot, 1.62 V, 4.488 GHz), missed | A |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 12.35 | 10.29 (ss_cold) | A |
+| Determinant magnitude, same span | below 1 | 0.863 | 0.866 (ff_cold) | A |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 19.98 mW | | A |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | A |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 105.1 ns | 138.2 ns (ss_cold) | A |
+| Model gain against the extracted core at the centres | at most 1 dB | 0.061 dB | | B |
+| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.219 / 0.211 dB | | B |
+| IIP3, two tones 10 MHz apart at 3.960 GHz, model (stretch) | at least -12 dBm | -9.52 dBm | | B |
+| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 35.21 / 63.43 / 84.75 mV | | C |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.05 dB | WHOLE_WORST | D |
 
-All four planted faults are caught in the run: C6 in femtofarads fails S21 at 3.960 GHz, the starved buffer bias fails S21 at 3.432 GHz, the cut band-switch wire fails LVS of signoff/reuband_core.toml, and the sequencer that skips B1 fails the logic bench. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+NF misses the row at every corner at 1.62 V and at tt, ss_hot and ff_hot at 1.8 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). The test-output rise at the other corners and its mismatch samples, and the whole macro at ff_cold and ff_hot, were not run on the final files in this session.
 
-S22 is not a row. On the extracted core it lies between -5.0 dB (ss_hot and ff_hot, 4.488 GHz) and -9.9 dB (ff_cold, 3.432 GHz). The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py build/signoff/reuband/spec/sparam/tt --plot doc/sparam_tt.png` from the extracted run, and the datasheet's plots are drawn from the same run by `make datasheet`.
+S22 is not a row. At tt it is -6.88 dB at 3.432 GHz and -2.23 dB at 4.488 GHz (run A).
+
+doc/datasheet.md and its plots are still those of the earlier release run (commit a9b378f, core extracted with capacitance and the layout script's route resistance): `make datasheet` needs a whole `signoff run` of the final files, which did not run to its end in this session. doc/datasheet.template.md already carries the final extraction's notes.
+
+The sequencer's rows come from the earlier release run (commit a9b378f); the sequencer and its benches are unchanged since. Its logic bench reports 0 failed checks and its reset test 0 unknown outputs (RTL in Icarus). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, the routed sequencer has 0 routing and antenna violations, and a worst setup slack of 9.75 ns and hold slack of 0.15 ns over the slow and fast corners.
+
+All four planted faults were caught in the earlier release run (commit a9b378f). On the final files the c6_unit and buffer_bias patches, refreshed for the new layout script and bias, were run at tt on patched copies with the sparam bench: C6 in femtofarads gives S21 -11.78 dB at 3.960 GHz and the starved buffer 4.45 dB at 3.432 GHz, both against the 10 dB row. The layout_switch fault fails LVS in the final core's sign-off run; logic_skip was not re-run in this session. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+
+The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run A.
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 194.8 by 192.2 um, an area of 37,448 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml`). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 241.4 by 192.2 um, an area of 46,401 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` on the final layout, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 10.22 at ss_cold to 14.15 at ff_hot and 12.29 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
@@ -92,7 +102,7 @@ $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 
 The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, about 11,900 resistors in all.
 
-Every RF gate is strapped in metal 1 along both ends of its fingers, with a row of poly contacts at each end. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 49.7, 7.87 and 9.18 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.07, 5.12, 1.08, 2.45 and 0.78 ohm (run `signoff sim signoff/reuband.toml headroom --corner tt`, extracted). What the extraction leaves out or overstates:
+Every RF gate is strapped in metal 1 along both ends of its fingers, with a row of poly contacts at each end. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 49.7, 7.87 and 9.18 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.07, 5.12, 1.08, 2.45 and 0.78 ohm (on the cells.spice of a headroom run at tt, extracted). What the extraction leaves out or overstates:
 
 - Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Its gate networks are 23.4, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (26.3, 6.13 and 6.73 ohm). That excess costs 0.07 to 0.08 dB of S21 and adds 0.14 dB of NF at 3.432 GHz at tt and ss_hot, so the extracted figures are that much pessimistic (tool item in signoff/pending).
 - Magic gives 185 ohm to each diffusion contact. The stage currents on the extracted core are 3 to 9% below the schematic's at tt (M2 4.88 against 5.29 mA).
@@ -122,7 +132,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it. On 8 cores `.ci/run` took 21 min 42 s on a clean clone with an empty HOME, most of it in the simulations of signoff/reuband.toml.
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. With the core extracted with resistance, `.ci/run` was not run to its end on the final files. A run on a clean clone of commit c740886 with an empty HOME was stopped after 55 minutes: each of its 13 test-mode runs took about 50 minutes with eight side by side, and it would have taken over two hours. The test-mode bench now runs 320 ns a band instead of 800 ns, about 2.5 times less, and noise_share and headroom moved out of CI, but the CI time of the final files is not measured, and it may still exceed both the 30 minutes aimed at and the 120 minutes that a landing allows (doc/design_notes.md, Test-mode and whole-macro run time with resistance).
 
 Other targets:
 
@@ -130,7 +140,7 @@ Other targets:
 |---|---|
 | `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`) with no mismatch samples, and a short table read from each run's own logs and checked against the run's spec/values.csv (python/summary.py) |
 | `make test` | the pytest cases alone |
-| `make review` | the design-review runs (noise by device and headroom on the extracted core at the five corners, start-up, power-down, wake-up, test mode) |
+| `make review` | the design-review runs: noise by device and headroom on the extracted core from review/reuband_review.toml, which CI does not run, and start-up, power-down, wake-up and test mode from signoff/reuband.toml |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
 | `make layout` | draws the core into build/layout/reuband_core.gds |
 | `make logic-bench` | the sequencer's testbench and reset test in Icarus |
@@ -147,7 +157,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | noise | .noise at each band centre with a noiseless source and load; python/noise.py adds the source's 4kT0Rs at 290 K | nf at each centre |
 | power | transient through normal mode, test mode and three power-down states, Gear integration; python/power.py averages v(vdd) and i(vdd) over windows | normal_mw, test_mw, supply_mw, pd_ua and each state's current |
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
-| testmode | transient per band, no tone then a -30 dBm tone, meter on atest; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
+| testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 20 ns, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
 | whole | transient of the macro with the sequencer in Icarus at 50 MHz, three tones, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level | gain per band step, gain_min_db |
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
 | headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
@@ -155,6 +165,8 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | model | command: operating point, .sp and node AC of the macro per band code, DC sweeps of M1, M2 and M5 in the core, the fit, OpenVAF, then the model's .sp, one tone at -55 and -25 dBm and two tones at -35 dBm; at tt also the -25 dBm tone through the extracted macro | gain_error_db, gain_deviation_db, iip3_dbm, transistor_gain_deviation_db, each band's model S21, each stage's bias and the fit error |
 | logic | command, no corner: tb/reuband_seq_tb.sv and tb/reuband_seq_reset_tb.sv in Icarus | failures, reset_unknowns |
 | flow | command, no corner: flow/run.sh, then python/flow_report.py on the flow's reports | violations, setup_slack_ns, hold_slack_ns |
+
+The noise_share and headroom benches gate no row, so they stand in review/reuband_review.toml, outside signoff/ and CI, and `make review` runs them at the specification's corners.
 
 The whole bench runs the sequencer's RTL, rtl/reuband_seq.sv compiled by Icarus into build/rtl/reuband_seq.vvp, through d_cosim. It does not run the flow's synthesised netlist (build/flow/results/sky130hd/reuband_seq/base/1_2_yosys.v) or its routed one.
 
@@ -164,9 +176,10 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 ## Open items
 
-signoff/pending lists every row not met, and CI prints it. Nothing in it is unbuilt. It holds:
+signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
-- the noise figure on the extracted core at 85 C and 1.62 V, with its best figures and the attempts recorded in doc/design_notes.md;
+- the noise figure on the core extracted with resistance, missed at most corners at 1.62 V and at ss_hot and ff_hot at every supply, with its best figures and the three recorded attempts in doc/design_notes.md;
 - the misses at the crossing corners (doc/crossings.md);
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
-- three tool items: the core's K row held to the undrawn blocks, Magic's resistance extraction, and Magic's MIM capacitance counted twice.
+- two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);
+- two tool items: Magic's gate resistance with each finger lumped at its middle, and Magic's MIM capacitance counted twice.

@@ -1,6 +1,6 @@
 # Crossing runs
 
-The locked corners of the specification pair each process with one supply, one temperature and one passives corner. Slow transistors always meet high passives at 1.62 V, and fast transistors meet 1.98 V. The specification's ranges allow other crossings, such as slow transistors with low passives or fast transistors at the lowest supply, and each block's shortest bench must be run once at them before the corners count as closed. We ran these benches at the seven corners below, with the core extracted from its layout (capacitance, and the layout script's route resistance at the core's pins) and the bias, detector and inductors from their schematics.
+The locked corners of the specification pair each process with one supply, one temperature and one passives corner. Slow transistors always meet high passives at 1.62 V, and fast transistors meet 1.98 V. The specification's ranges allow other crossings, such as slow transistors with low passives or fast transistors at the lowest supply, and each block's shortest bench must be run once at them before the corners count as closed. These benches were run at the seven corners below, with the core extracted from its layout with resistance and capacitance and the bias, detector and inductors from their schematics.
 
 | Corner | Process | Temperature | Supply | Passives (res and cap) |
 |---|---|---|---|---|
@@ -21,20 +21,17 @@ The crossing corners are not locked, so they are kept out of the sign-off run th
 | reuband_core | sparam, noise |
 | reuband_bias | wake, startup |
 | reuband_det | testmode |
-| stack | headroom (schematic) |
+| stack | headroom |
 
-`make crossings` runs these two commands and copies their output to build/crossings.txt and build/crossings_headroom.txt:
+`make crossings` runs this command and copies its output to build/crossings.txt:
 
 ```
-signoff sim crossings/reuband_crossings.toml sparam noise wake startup testmode \
+signoff sim crossings/reuband_crossings.toml sparam noise wake startup testmode headroom \
   --corner ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow \
   --samples 0 -j 4 --out build/crossings
-signoff sim crossings/reuband_crossings.toml headroom --schematic \
-  --corner ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow \
-  --samples 0 -j 4 --out build/crossings_headroom
 ```
 
-The headroom bench reads each device's operating point by name, which the extracted core renumbers, so it runs on the schematic. It is not part of `make check`. The tables below were written from the output of one such run of the current design. A miss is marked **MISS**.
+It is not part of `make check`. With the core extracted with resistance a test-mode run takes about 40 minutes a corner, so the tables below come from two runs of the final design: the sparam, noise, wake and startup tables from `make crossings JOBS=3`, whose test-mode runs were stopped before they ended, and the test-mode and headroom tables from the same command with only `testmode headroom`, run beside the sign-off run at low priority. A miss is marked **MISS**.
 
 ## Core
 
@@ -43,26 +40,28 @@ S-parameters from the sparam bench, in dB. S11 is the worst across each 528 MHz 
 | Corner | S21 3.432 GHz | S21 3.960 GHz | S21 4.488 GHz | S11 band 0 | S11 band 1 | S11 band 2 | K least | Determinant greatest |
 |---|---|---|---|---|---|---|---|---|
 | Limit | at least 10 | at least 10 | at least 10 | at most -7 | at most -7 | at most -7 | above 1 | below 1 |
-| ss_cold_rclow | 14.41 | 16.77 | 18.23 | -8.17 | -8.35 | -9.29 | 8.5 | 0.924 |
-| ss_hot_rclow | 12.88 | 15.56 | 17.41 | -7.94 | -8.15 | -9.10 | 8.1 | 0.926 |
-| ff_hot_1v62_rclow | 13.25 | 15.82 | 17.55 | -9.24 | -9.34 | -10.13 | 7.9 | 0.925 |
-| ff_hot_1v62 | 13.06 | 15.91 | 17.92 | -9.63 | -9.69 | -10.58 | 7.4 | 0.929 |
-| ff_cold_rcnom | 16.70 | 18.95 | 20.26 | **-6.68 MISS** | **-6.86 MISS** | -7.50 | 7.0 | 0.927 |
-| tt_rchigh | 13.57 | 16.76 | 19.10 | -8.70 | -8.81 | -9.75 | 6.7 | 0.932 |
-| tt_rclow | 14.69 | 17.06 | 18.56 | -7.57 | -7.75 | -8.49 | 8.1 | 0.924 |
+| ss_cold_rclow | 13.36 | 15.79 | 16.88 | -8.75 | -9.37 | -10.29 | 12.5 | 0.859 |
+| ss_hot_rclow | 12.25 | 14.81 | 16.08 | -9.08 | -9.70 | -10.75 | 10.6 | 0.861 |
+| ff_hot_1v62_rclow | 12.68 | 15.18 | 16.46 | -9.10 | -9.74 | -10.58 | 10.6 | 0.864 |
+| ff_hot_1v62 | 12.08 | 14.77 | 16.14 | -9.67 | -10.26 | -11.33 | 10.2 | 0.866 |
+| ff_cold_rcnom | 14.67 | 17.10 | 18.12 | -7.64 | -8.19 | -9.00 | 13.5 | 0.864 |
+| tt_rchigh | 11.47 | 14.72 | 16.59 | -9.08 | -9.54 | -10.73 | 10.6 | 0.865 |
+| tt_rclow | 13.85 | 16.30 | 17.47 | -7.86 | -8.49 | -9.20 | 13.5 | 0.862 |
+
+Every S-parameter row is met at the crossings.
 
 Noise figure from the noise bench at each corner's own supply, in dB.
 
 | Corner | Supply | NF 3.432 GHz | NF 3.960 GHz | NF 4.488 GHz |
 |---|---|---|---|---|
 | Limit | | at most 5.0 | at most 5.0 | at most 5.0 |
-| ss_cold_rclow | 1.62 V | 3.99 | 3.77 | 3.83 |
-| ss_hot_rclow | 1.62 V | **5.15 MISS** | 4.81 | 4.83 |
-| ff_hot_1v62_rclow | 1.62 V | **5.16 MISS** | 4.82 | 4.85 |
-| ff_hot_1v62 | 1.62 V | **5.31 MISS** | 4.98 | **5.06 MISS** |
-| ff_cold_rcnom | 1.98 V | 3.31 | 3.19 | 3.33 |
-| tt_rchigh | 1.8 V | 4.63 | 4.35 | 4.48 |
-| tt_rclow | 1.8 V | 4.24 | 3.99 | 4.04 |
+| ss_cold_rclow | 1.62 V | 4.82 | 4.69 | 4.91 |
+| ss_hot_rclow | 1.62 V | **6.05 MISS** | **5.87 MISS** | **6.10 MISS** |
+| ff_hot_1v62_rclow | 1.62 V | **5.94 MISS** | **5.80 MISS** | **6.04 MISS** |
+| ff_hot_1v62 | 1.62 V | **6.13 MISS** | **6.01 MISS** | **6.33 MISS** |
+| ff_cold_rcnom | 1.98 V | 4.40 | 4.36 | 4.66 |
+| tt_rchigh | 1.8 V | **5.56 MISS** | **5.38 MISS** | **5.70 MISS** |
+| tt_rclow | 1.8 V | **5.09 MISS** | 4.96 | **5.18 MISS** |
 
 ## Bias
 
@@ -71,13 +70,13 @@ The wake figure is the time after power-down release until every stage's current
 | Corner | Wake (ns) | Start-up M1 (ns) | Start-up M2 (ns) | Start-up M6 (ns) | Start-up M5 (ns) |
 |---|---|---|---|---|---|
 | Limit | at most 200 | | | | |
-| ss_cold_rclow | 89 | 2002 | 1963 | 1970 | 1903 |
-| ss_hot_rclow | 90 | 1937 | 1963 | 1968 | 2001 |
-| ff_hot_1v62_rclow | 92 | 2001 | 1954 | 1962 | 2002 |
-| ff_hot_1v62 | 115 | 2006 | 1945 | 1958 | 2006 |
-| ff_cold_rcnom | 106 | 2010 | 1941 | 1961 | 2006 |
-| tt_rchigh | 134 | 2012 | 1934 | 1957 | 2009 |
-| tt_rclow | 87 | 2002 | 1952 | 1962 | 2001 |
+| ss_cold_rclow | 85 | 2002 | 1961 | 1969 | 1952 |
+| ss_hot_rclow | 77 | 1937 | 1962 | 1967 | 1952 |
+| ff_hot_1v62_rclow | 82 | 2001 | 1953 | 1961 | 1945 |
+| ff_hot_1v62 | 107 | 2006 | 1943 | 1957 | 1930 |
+| ff_cold_rcnom | 106 | 2010 | 1939 | 1959 | 2006 |
+| tt_rchigh | 133 | 2012 | 1931 | 1954 | 2009 |
+| tt_rclow | 80 | 2002 | 1950 | 1960 | 1941 |
 
 Every wake is within the limit, and the constant-gm reference started at every crossing.
 
@@ -100,23 +99,23 @@ Every rise is met.
 
 ## Stack headroom
 
-VDS - Vdsat from the headroom bench on the schematic, least over the last cycles of a -25 dBm tone at each band centre and over the three bands, in mV, with each stage's DC current in mA. The budget is 100 mV on every device. It is not a row of the specification table.
+VDS - Vdsat from the headroom bench on the extracted core, least over the last cycles of a -25 dBm tone at each band centre and over the three bands, in mV, with each stage's DC current in mA. For M1, M2, M5 and M6 the Vdsat is the largest over the device's extracted fingers. The budget is 100 mV on every device. It is not a row of the specification table.
 
 | Corner | M1 | M2 | M5 | M6 | vb2 feed | Least | I(M1) | I(M2) | I(M6) | I(M5) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Budget | 100 | 100 | 100 | 100 | 100 | 100 | | | | |
-| ss_cold_rclow | 101 | 1077 | 1298 | 178 | 192 | 101 | 0.90 | 5.35 | 4.45 | 4.61 |
-| ss_hot_rclow | **85 MISS** | 911 | 1256 | 159 | **18 MISS** | **18 MISS** | 1.37 | 8.07 | 6.70 | 4.45 |
-| ff_hot_1v62_rclow | 131 | 960 | 1283 | 200 | 158 | 131 | 1.15 | 6.71 | 5.56 | 4.13 |
-| ff_hot_1v62 | 148 | 977 | 1280 | 222 | 198 | 148 | 0.92 | 5.38 | 4.45 | 4.14 |
-| ff_cold_rcnom | 200 | 1389 | 1633 | 296 | 611 | 200 | 0.73 | 4.25 | 3.52 | 5.29 |
-| tt_rchigh | 160 | 1189 | 1444 | 250 | 362 | 160 | 0.76 | 4.42 | 3.66 | 4.90 |
-| tt_rclow | 136 | 1161 | 1455 | 214 | 307 | 136 | 1.14 | 6.70 | 5.56 | 4.88 |
+| ss_cold_rclow | **71 MISS** | 1100 | 1254 | 169 | 193 | **71 MISS** | 0.87 | 4.87 | 4.00 | 5.17 |
+| ss_hot_rclow | **62 MISS** | 934 | 1158 | 157 | **18 MISS** | **18 MISS** | 1.32 | 7.26 | 5.94 | 7.31 |
+| ff_hot_1v62_rclow | **82 MISS** | 979 | 1204 | 180 | 159 | **82 MISS** | 1.12 | 6.20 | 5.08 | 6.48 |
+| ff_hot_1v62 | 104 | 995 | 1236 | 204 | 199 | 104 | 0.91 | 4.97 | 4.07 | 5.25 |
+| ff_cold_rcnom | 139 | 1423 | 1625 | 251 | 612 | 139 | 0.71 | 4.11 | 3.40 | 4.87 |
+| tt_rchigh | 135 | 1206 | 1443 | 242 | 362 | 135 | 0.74 | 4.07 | 3.33 | 4.41 |
+| tt_rclow | **96 MISS** | 1180 | 1381 | 202 | 308 | **96 MISS** | 1.10 | 6.15 | 5.05 | 6.52 |
 
 ## Misses
 
-- S11 at ff_cold_rcnom (fast, -20 C, 1.98 V, nominal passives): -6.68 dB in band 0 and -6.86 dB in band 1. The locked ff_cold corner has high passives, whose higher RG lowers the input conductance. With nominal passives the conductance is higher, and the same trade against NF as at the locked corners applies (Design notes, NF of the extracted core).
-- NF at 85 C and 1.62 V: 5.31 dB at ff_hot_1v62, 5.16 dB at ff_hot_1v62_rclow and 5.15 dB at ss_hot_rclow, all at 3.432 GHz. These are the same cases as the locked NF rows that stand in signoff/pending.
-- Headroom at ss_hot_rclow (schematic): 18 mV on the vb2 feed and 85 mV on M1. With low passives the constant-gm reference raises every stack current (M1 1.37 mA and M2 8.07 mA, against 0.90 and 5.30 mA at tt), and 1.62 V at 85 C leaves too little for both.
+- NF at 1.62 V and 85 C: 6.05, 5.87 and 6.10 dB at ss_hot_rclow, 5.94 to 6.04 dB at ff_hot_1v62_rclow and 6.01 to 6.33 dB at ff_hot_1v62. At tt and 1.8 V it misses with high passives (5.38 to 5.70 dB) and at 3.432 and 4.488 GHz with low passives (5.09 and 5.18 dB). These are the same cause as the locked NF rows that stand in signoff/pending (Design notes, Noise figure with resistance extracted).
+- Headroom with low passives: the constant-gm reference raises the stack currents (M1 1.32 mA and M2 7.26 mA at ss_hot_rclow, against 0.88 and 4.88 mA at tt), so M1 keeps 62 to 96 mV at four crossings and the vb2 feed 18 mV at ss_hot_rclow.
+- S11, which missed at ff_cold_rcnom in the previous release, is met at every crossing with the final design and the core extracted with resistance (-7.64 dB at worst, ff_cold_rcnom, band 0).
 
 These cases stand in signoff/pending under the crossings item with their figures. Which of them should become rows is for the steering side to decide.

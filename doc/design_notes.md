@@ -287,7 +287,7 @@ Figures in this section are from the core extracted by signoff with resistance a
 
 ### K row judged on the extracted core
 - Seen: core_k_min was pending as a tool item, because signoff judges a row on extracted netlists only when every cell of the bench has a layout.
-- Fix: signoff/reuband_core.toml lists only reuband_core as a cell, and benches/sparam.sp reads the bias, detector and inductor netlists by .include, so the row is judged with the core extracted. K is 10.04 to 11.21 over the five corners (10.82 at tt) with the final layout.
+- Fix: signoff/reuband_core.toml lists only reuband_core as a cell, and benches/sparam.sp reads the bias, detector and inductor netlists by .include, so the row is judged with the core extracted. K is 10.22 (ss_cold) to 14.15 (ff_hot) over the five corners and 12.29 at tt with the final layout (`signoff run signoff/reuband_core.toml`, SIGNOFF PASS).
 
 ### Noise figure with resistance extracted
 - Seen: with the gates drawn down and the tank retuned on the resistance extraction (L3 2.294 nH, C3 9.87 and C4 12.01 um), NF at ss_hot was 6.91, 6.60 and 6.36 dB at 1.62, 1.8 and 1.98 V at 3.432 GHz, with S21 at ss_hot 8.79, 12.52 and 15.41 dB in the three bands, below the 10 dB row in band 0. S11 was -8.64 dB at ff_cold and -7.70 dB at ff_hot. NF at 3.432 GHz over the corners:
@@ -325,18 +325,20 @@ Figures in this section are from the core extracted by signoff with resistance a
 - Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at most corners at 1.62 V. The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
 
 ### Test-mode and whole-macro run time with resistance
-- Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt and the whole-macro bench about 24 min a corner.
-- Fix: the transient benches solve with KLU (`.options klu`), which took the wake bench to 130 s; the noise benches keep the default solver, since KLU breaks ngspice's .noise here. The test-mode bench steps at 10 ps at most instead of 5 ps.
-- Open: CI with the core extracted with resistance takes longer than the 30 minutes aimed at on 8 cores (README).
+- Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
+- Cause: each test-mode band ran 800 ns at a 10 ps step, 480 ns of it before the tone only to let the macro wake from power-down and the detector settle, and each step solves the whole resistor network.
+- Fix: the transient benches and the model's DC sweeps solve with KLU (`.options klu`), which took the wake bench to 130 s; the noise benches keep the default solver, since KLU breaks ngspice's .noise here. Each test-mode band run now starts from the operating point of its band step and runs 320 ns with the tone from 20 ns, reading the quiet level 10 to 20 ns and the tone level 300 to 320 ns; the wake from power-down is the wake bench's. At tt the rise is 35.210 and 63.434 mV in band codes 0 and 1 against 35.211 and 63.444 mV from the 800 ns run (run A of the README), and the whole run took 18 minutes on a half-loaded machine. The noise_share and headroom benches, which gate no row, moved to review/reuband_review.toml, which `make review` runs and CI does not. `patience = 2` in signoff/reuband.toml doubles every time-out for the whole-macro runs.
+- Open: CI with the core extracted with resistance takes far longer than the 30 minutes aimed at on 8 cores, and was not run to its end on the final files (README). The whole-macro bench (1020 ns at a 10 ps step) and the test-mode mismatch samples remain the largest runs; a smaller resistor network for the vss mesh, drawn or reduced, is the next step.
 
 ## Open against the plan's budgets
 
-Figures from `signoff run signoff/reuband.toml` on the extracted core unless named.
+Figures from run A of the README (the core extracted with resistance) unless named.
 
-- NF misses the row at ss_hot and at ff_hot with 1.62 V (5.62 dB at worst), far from the plan's 4.6 dB at every corner. The cause and attempts are under NF of the extracted core.
-- S11 is -7.30 dB at worst (ff_hot, band 0), short of the plan's -9 dB, because the input conductance was pushed up for NF.
-- S21 at ss_hot is 11.8 dB at 3.432 GHz, above the plan's 11.5 dB. The test rise is 24.4 mV at worst against the plan's 15 mV.
-- Supply power at tt is 20.0 mW against the plan's 15 mW, from M5 at 4.9 mA and a stack of 5.3 mA.
-- Wake-up is 109 ns at tt and 138 ns at worst (ss_hot), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
-- The core is 194.8 by 192.2 um against the plan's 150 by 150 um, because C5 is 40 pF.
+- NF misses the row at every corner at 1.62 V and at tt, ss_hot and ff_hot at 1.8 V (6.64 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted.
+- S11 is -7.42 dB at worst (ff_hot, band 0), short of the plan's -9 dB.
+- S21 at ss_hot is 10.07 dB at 3.432 GHz, below the plan's 11.5 dB and 0.07 dB above the row.
+- Supply power at tt is 19.98 mW against the plan's 15 mW.
+- Wake-up is 105.1 ns at tt and 138.2 ns at worst (ss_cold), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
+- The core is 241.4 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
 - The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
+- CI takes far longer than the 30 minutes aimed at (Test-mode and whole-macro run time with resistance).
