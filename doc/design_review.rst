@@ -97,7 +97,7 @@ Findings on the first release
      - VDS - Vdsat was 78 mV on M1 and 86 mV on the vb2 feed at ss_hot with the -25 dBm tone.
      - serious
      - The midpoint replica is fed half from the fixed reference and half from the constant-gm line, with R3 of 1.75 kohm.
-     - Review run headroom at the five corners (schematic): at least 103 mV everywhere, the least on the vb2 feed at ss_hot, with 119 mV on M1 there. At the crossing ss, 85 C, 1.62 V with low passives the budget is missed (doc/crossings.md).
+     - Review run headroom at the five corners (schematic): at least 103 mV everywhere, the least on the vb2 feed at ss_hot, with 119 mV on M1 there. At the crossing ss, 85 C, 1.62 V with low passives the budget is missed (doc/crossings.md). On the final design with the core extracted with resistance (``signoff sim review/reuband_review.toml headroom`` at the five corners): at least 103.6 mV everywhere, the least on the vb2 feed at ss_hot, with 105.5 mV on M1 there; the crossings with low passives miss it on M1 and the feed (doc/crossings.md).
    * - R15
      - The bands peaked 3% low before any layout capacitance.
      - moderate

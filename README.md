@@ -56,7 +56,7 @@ The extracted figures below are from the final design with the core extracted wi
 - run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files.
 - run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, on the final core.
 - run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck.
-- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`; the whole bench at tt is from the earlier session's run on the same core, recorded in doc/design_notes.md.
+- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone.
 
 NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
 
@@ -76,9 +76,9 @@ NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Misma
 | Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.219 / 0.211 dB | | B |
 | IIP3, two tones 10 MHz apart at 3.960 GHz, model (stretch) | at least -12 dBm | -9.52 dBm | | B |
 | Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 35.21 / 63.43 / 84.75 mV | | C |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.05 dB | WHOLE_WORST | D |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.05 dB | 9.86 dB (ss_hot, B0), missed; 10.42 dB at ss_cold | D |
 
-NF misses the row at every corner at 1.62 V and at tt, ss_hot and ff_hot at 1.8 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). The test-output rise at the other corners and its mismatch samples, and the whole macro at ff_cold and ff_hot, were not run on the final files in this session.
+NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.14 dB (9.86 dB in B0), which stands in signoff/pending too. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). The test-output rise at the other corners and its mismatch samples, and the whole macro at ff_cold and ff_hot, were not run on the final files in this session.
 
 S22 is not a row. At tt it is -6.88 dB at 3.432 GHz and -2.23 dB at 4.488 GHz (run A).
 
@@ -178,7 +178,8 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
-- the noise figure on the core extracted with resistance, missed at most corners at 1.62 V and at ss_hot and ff_hot at every supply, with its best figures and the three recorded attempts in doc/design_notes.md;
+- the noise figure on the core extracted with resistance, missed at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V, with its best figures and the three recorded attempts in doc/design_notes.md;
+- the whole macro's gain at ss_hot, 9.86 dB against 10 dB, with no attempt recorded yet;
 - the misses at the crossing corners (doc/crossings.md);
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);

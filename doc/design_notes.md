@@ -322,7 +322,11 @@ Figures in this section are from the core extracted by signoff with resistance a
   |---|---|---|---|---|---|---|---|---|---|
   | term | 0.71 | 0.62 | 0.59 | 0.50 | 0.20 | 0.11 | 0.11 | 0.10 | 0.10 |
 
-- Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at most corners at 1.62 V. The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
+- Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at every corner at 1.62 and 1.8 V (run A of the README). The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
+
+### Whole macro at ss_hot
+- Seen: with the core extracted with resistance, the whole bench gives 9.86 dB in band step B0 at ss_hot (12.97 and 15.06 dB in B1 and B2) and 10.42 dB at ss_cold (`signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`), against the 10 dB row. S21 at ss_hot and 3.432 GHz is 10.07 dB (run A of the README), so the row misses by 0.14 dB where S21 passes by 0.07 dB.
+- Open: no attempt recorded yet. The row stands in signoff/pending. Band code 0 at ss_hot is the thinnest figure of the design; the R1 steps under Noise figure with resistance extracted raised S21 there from 9.64 to 10.07 dB.
 
 ### Test-mode and whole-macro run time with resistance
 - Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
@@ -334,7 +338,7 @@ Figures in this section are from the core extracted by signoff with resistance a
 
 Figures from run A of the README (the core extracted with resistance) unless named.
 
-- NF misses the row at every corner at 1.62 V and at tt, ss_hot and ff_hot at 1.8 V (6.64 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted.
+- NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (6.64 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted.
 - S11 is -7.42 dB at worst (ff_hot, band 0), short of the plan's -9 dB.
 - S21 at ss_hot is 10.07 dB at 3.432 GHz, below the plan's 11.5 dB and 0.07 dB above the row.
 - Supply power at tt is 19.98 mW against the plan's 15 mW.
