@@ -328,6 +328,10 @@ Figures in this section are from the core extracted by signoff with resistance a
 - Seen: with the core extracted with resistance, the whole bench gives 9.86 dB in band step B0 at ss_hot (12.97 and 15.06 dB in B1 and B2) and 10.42 dB at ss_cold (`signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`), against the 10 dB row. S21 at ss_hot and 3.432 GHz is 10.07 dB (run A of the README), so the row misses by 0.14 dB where S21 passes by 0.07 dB.
 - Open: no attempt recorded yet. The row stands in signoff/pending. Band code 0 at ss_hot is the thinnest figure of the design; the R1 steps under Noise figure with resistance extracted raised S21 there from 9.64 to 10.07 dB.
 
+### Model tone at the slow corners
+- Seen: with the core extracted with resistance, the model bench's -25 dBm tone through the fitted model grows without bound at ss_cold and ss_hot (gain deviation 26.8 and 28.5 dB, the output past 6 V at 20 ns, IIP3 -27.3 and -29.6 dBm), while at tt, ff_cold and ff_hot the deviation is 0.16 to 0.22 dB and the small-signal gain error is 0.02 to 0.07 dB at every corner (`signoff sim signoff/reuband.toml model` at the five corners). The transistors' own -25 dBm deviation at tt is 0.211 dB.
+- Open: the cubic stage polynomials fitted to the DC sweeps are not yet checked at the slow corners; the model's DC sweeps now solve with KLU, which gave the same currents as the default solver at tt. large_signal_gain stands in signoff/pending.
+
 ### Test-mode and whole-macro run time with resistance
 - Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
 - Cause: each test-mode band ran 800 ns at a 10 ps step, 480 ns of it before the tone only to let the macro wake from power-down and the detector settle, and each step solves the whole resistor network.
