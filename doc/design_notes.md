@@ -330,7 +330,7 @@ Figures in this section are from the core extracted by signoff with resistance a
 
 ### Model tone at the slow corners
 - Seen: with the core extracted with resistance, the model bench's -25 dBm tone through the fitted model grows without bound at ss_cold and ss_hot (gain deviation 26.8 and 28.5 dB, the output past 6 V at 20 ns, IIP3 -27.3 and -29.6 dBm), while at tt, ff_cold and ff_hot the deviation is 0.16 to 0.22 dB and the small-signal gain error is 0.02 to 0.07 dB at every corner (`signoff sim signoff/reuband.toml model` at the five corners). The transistors' own -25 dBm deviation at tt is 0.211 dB.
-- Open: the cubic stage polynomials fitted to the DC sweeps are not yet checked at the slow corners; the model's DC sweeps now solve with KLU, which gave the same currents as the default solver at tt. large_signal_gain stands in signoff/pending.
+- Open: the cubic stage polynomials fitted to the DC sweeps are not yet checked at the slow corners; the model's DC sweeps now solve with KLU, which gives the same currents as the default solver (at tt, and within 0.2 pA over M1's sweep at ss_hot), so the solver is not the cause. large_signal_gain stands in signoff/pending.
 
 ### Test-mode and whole-macro run time with resistance
 - Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
