@@ -279,6 +279,11 @@ Figures in this section are from the core extracted by signoff with resistance a
 - Fix: layout/reuband_core.tcl draws metal 1 straps along both ends of every RF finger with a row of poly contacts, in place of the poly straps and single contacts. M2 has 86 fingers of 2.8 um (5 um before), M5 36 of 2.2 um and M6 60 of 2.8 um, and each bias replica is one or two fingers of the same width (narrower fingers lowered the currents through the narrow-width effect until the replicas followed). The core is now extracted with resistance in both configurations; the layout script's route file and its rebuilt check are gone, since Magic counts the routes.
 - Result, final layout: M1 49.7 ohm, M2 7.87 ohm, M5 9.18 ohm; rfin 4.07, tank 5.12, midpoint 1.08, l4 2.45 and vss 0.78 ohm.
 
+### The final core with capacitance only
+- Seen: `signoff sim signoff/reuband.toml sparam` at the five corners with the final core extracted with capacitance only gave K down to -0.78 at ff_cold (below 1 at four corners) and S11 up to -5.90 dB at ff_hot, with S21 12.89 dB at worst.
+- Cause: the design was tuned on the extraction with resistance, whose gate, contact and route resistance damps the stack; without it the macro is no longer unconditionally stable.
+- Decision: both configurations extract with resistance, however long the transients take (Test-mode and whole-macro run time with resistance).
+
 ### Gate resistance as Magic extracts it
 - Seen: the distributed estimate of the final gates, a count of poly squares and contacts with each finger driven from both ends (R/12 of a finger's own poly), is 26.3 ohm for M1, 6.13 ohm for M2 and 6.73 ohm for M5, against Magic's 49.7, 7.87 and 9.18 ohm.
 - Cause: Magic joins each finger's gate at one node in its middle, which gives R/4 of the finger's poly, three times the distributed R/12. M1's eight fingers of 5.84 um carry most of that excess.
