@@ -31,7 +31,7 @@ signoff sim crossings/reuband_crossings.toml sparam noise wake startup testmode 
   --samples 0 -j 4 --out build/crossings
 ```
 
-It is not part of `make check`. With the core extracted with resistance a test-mode run takes about 40 minutes a corner, so the tables below come from two runs of the final design: the sparam, noise, wake and startup tables from `make crossings JOBS=3`, whose test-mode runs were stopped before they ended, and the test-mode and headroom tables from the same command with only `testmode headroom`, run beside the sign-off run at low priority. A miss is marked **MISS**.
+It is not part of `make check`. With the core extracted with resistance a test-mode run takes about 40 minutes a corner, so the tables below come from two runs of the final design: the sparam, noise, wake and startup tables from `make crossings JOBS=3`, whose test-mode runs were stopped before they ended, and the test-mode and headroom tables from the same command with only `testmode headroom`, run beside other runs at low priority; its headroom runs finished and its test-mode runs did not (Detector). A miss is marked **MISS**.
 
 ## Core
 
@@ -82,20 +82,20 @@ Every wake is within the limit, and the constant-gm reference started at every c
 
 ## Detector
 
-Rise of the test output with a -30 dBm tone at the selected band centre over no tone, untrimmed, from the testmode bench, in mV.
+Rise of the test output with a -30 dBm tone at the selected band centre over no tone, untrimmed, from the testmode bench, in mV. These runs used the test-mode deck as it was before its band runs were shortened (800 ns a band, tone from 480 ns, quiet window 460 to 480 ns and tone window 780 to 800 ns, on the core extracted with resistance), and were read with those windows. They had not finished every band when this was written; the corners and bands left blank were not run to their end.
 
-| Corner | 3.432 GHz | 3.960 GHz | 4.488 GHz | Least |
+| Corner | 3.432 GHz | 3.960 GHz | 4.488 GHz | Least so far |
 |---|---|---|---|---|
 | Limit | | | | at least 10 |
-| ss_cold_rclow | 32.7 | 56.1 | 77.6 | 32.7 |
-| ss_hot_rclow | 20.6 | 36.8 | 56.2 | 20.6 |
-| ff_hot_1v62_rclow | 25.1 | 43.8 | 64.3 | 25.1 |
-| ff_hot_1v62 | 29.6 | 54.7 | 85.0 | 29.6 |
-| ff_cold_rcnom | 112.8 | 187.6 | 255.4 | 112.8 |
-| tt_rchigh | 46.8 | 95.3 | 160.1 | 46.8 |
-| tt_rclow | 42.0 | 70.5 | 98.0 | 42.0 |
+| ss_cold_rclow | 26.7 | 44.9 | | 26.7 |
+| ss_hot_rclow | 17.5 | 31.6 | | 17.5 |
+| ff_hot_1v62_rclow | 21.9 | | | 21.9 |
+| ff_hot_1v62 | | | | |
+| ff_cold_rcnom | | | | |
+| tt_rchigh | | | | |
+| tt_rclow | | | | |
 
-Every rise is met.
+Every rise that finished is met; band code 0 gives the least rise at every locked corner.
 
 ## Stack headroom
 
