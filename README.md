@@ -55,7 +55,7 @@ The extracted figures below are from the final design with the core extracted wi
 
 - run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files.
 - run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, and the same at ss_cold, ss_hot, ff_cold and ff_hot.
-- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which the first had finished when this was written.
+- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which four had finished when this was written.
 - run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone.
 
 NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
@@ -76,10 +76,10 @@ NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Misma
 | Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.219 / 0.211 dB | 28.5 dB (ss_hot, model), missed | B |
 | IIP3, two tones 10 MHz apart at 3.960 GHz, model (stretch) | at least -12 dBm | -9.52 dBm | -29.6 dBm (ss_hot), missed | B |
 | Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 35.21 / 63.43 / 84.75 mV | 14.66 mV (ss_hot, band 0) | C, E |
-| Test output rise, mismatch samples | at least 10 mV | | 34.58 mV in the one sample finished | E |
+| Test output rise, mismatch samples | at least 10 mV | | 30.90 mV least of the four samples finished | E |
 | Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.05 dB | 9.86 dB (ss_hot, B0), missed; 10.42 dB at ss_cold | D |
 
-NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.14 dB (9.86 dB in B0), and the model's -25 dBm tone diverges at ss_cold and ss_hot (its output runs past 6 V), so large_signal_gain misses there; both stand in signoff/pending. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). Seven of the eight test-mode mismatch samples and the whole macro at ff_cold and ff_hot had not finished on the final files when this was written.
+NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.14 dB (9.86 dB in B0), and the model's -25 dBm tone diverges at ss_cold and ss_hot (its output runs past 6 V), so large_signal_gain misses there; both stand in signoff/pending. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). Four of the eight test-mode mismatch samples and the whole macro at ff_cold and ff_hot had not finished on the final files when this was written.
 
 S22 is not a row. At tt it is -6.88 dB at 3.432 GHz and -2.23 dB at 4.488 GHz (run A).
 
