@@ -173,7 +173,7 @@ Cases from a second review
      - Extraction with capacitance only leaves out about 2 ohm of lead resistance in the tank's return through the core wiring, the midpoint and C5. That lowers the gain by about 1.6 dB while every extracted row still passes.
      - serious
      - Magic's resistance extraction was tried first and found pessimistic on devices (tool item in signoff/pending). The core is extracted with capacitance, and layout/reuband_core.tcl counts the resistance of the rfin, tank, midpoint, vss and C5 return, l4 and rfout routes from its own geometry into a committed file that the analog top places at the core's pins.
-     - Layout build and the rebuilt check of signoff/reuband_core.toml (passes). The routes count 0.81, 1.23, 0.48, 0.40, 0.39 and 0.37 ohm, and cost 1.3 to 1.7 dB of S21 at tt before the tank line was widened and the vss pin moved (design notes).
+     - Layout build and the rebuilt check of signoff/reuband_core.toml (passes). The routes count 0.81, 1.23, 0.48, 0.40, 0.39 and 0.37 ohm, and cost 1.3 to 1.7 dB of S21 at tt before the tank line was widened and the vss pin moved (design notes). Superseded by R21: the core is now extracted with resistance in both configurations, and the route file and its rebuilt check are gone.
 
 Planted faults
 --------------
