@@ -337,6 +337,15 @@ Figures in this section are from the core extracted by signoff with resistance a
 - Seen: with the core extracted with resistance, the model bench's -25 dBm tone through the fitted model grows without bound at ss_cold and ss_hot (gain deviation 26.8 and 28.5 dB, the output past 6 V at 20 ns, IIP3 -27.3 and -29.6 dBm), while at tt, ff_cold and ff_hot the deviation is 0.16 to 0.22 dB and the small-signal gain error is 0.02 to 0.07 dB at every corner (`signoff sim signoff/reuband.toml model` at the five corners). The transistors' own -25 dBm deviation at tt is 0.211 dB.
 - Open: the cubic stage polynomials fitted to the DC sweeps are not yet checked at the slow corners; the model's DC sweeps now solve with KLU, which gives the same currents as the default solver (at tt, and within 0.2 pA over M1's sweep at ss_hot), so the solver is not the cause. large_signal_gain stands in signoff/pending.
 
+### Benches that named schematic devices or route nodes
+- Seen: on the core extracted with resistance the headroom bench stopped with "no such device or model name m.xdut.xcore.xm1", the model bench with "no such vector xdut.vss", and three planted-fault patches no longer applied.
+- Cause: the extracted core numbers its pieces (X0, X1, ...), the route resistors whose nodes (rfin_c, vss_c) the model bench probed are gone, so rfin and vss are the macro's own pins, and the patches' context lines were those of the old layout script and bias.
+- Fix: the headroom bench writes ngspice's show table of every MOSFET's Vdsat and python/headroom.py groups the pieces under the schematic devices; the model bench probes rfin and ground; the patches were rebuilt on the new files and the two circuit faults checked at tt.
+
+### Main job and sign-off on one build folder
+- Seen: a test-mode run started beside `make crossings` failed with "there is no file build/layout/reuband_core.gds", because the other make had just removed it to rebuild it.
+- Fix: .ci/run runs `make sim` in a copy of the checkout with its own build folder, beside `make check`.
+
 ### Test-mode and whole-macro run time with resistance
 - Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
 - Cause: each test-mode band ran 800 ns at a 10 ps step, 480 ns of it before the tone only to let the macro wake from power-down and the detector settle, and each step solves the whole resistor network.
