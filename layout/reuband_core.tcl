@@ -1,9 +1,9 @@
 # DEVICE SIZES
 # Transistor w is the total width, as in spice/reuband_core.spice.
 set sizes {
-    M1   nfet_01v8         {w 46.7 l 0.25 nf 8}
+    M1   nfet_01v8         {w 46.7 l 0.25 nf 16}
     M2   nfet_01v8         {w 240.8 l 0.15 nf 86}
-    M6   nfet_01v8         {w 168 l 0.25 nf 60}
+    M6   nfet_01v8         {w 168 l 0.25 nf 30}
     M3   nfet_01v8         {w 120 l 0.15 nf 12}
     M4   nfet_01v8         {w 120 l 0.15 nf 12}
     M5   nfet_01v8         {w 79.2 l 0.2 nf 36}
@@ -18,8 +18,8 @@ set sizes {
     C1   cap_mim_m3_1      {w 45 l 45}
     C2   cap_mim_m3_1      {w 22 l 22}
     CR2  cap_mim_m3_1      {w 39 l 39}
-    C3   cap_mim_m3_1      {w 11.19 l 11.19}
-    C4   cap_mim_m3_1      {w 13.31 l 13.31}
+    C3   cap_mim_m3_1      {w 10.95 l 10.95}
+    C4   cap_mim_m3_1      {w 11.6 l 11.6}
     C5   cap_mim_m3_1      {w 141 l 141}
     C6   cap_mim_m3_1      {w 22 l 22}
     C7   cap_mim_m3_1      {w 22 l 22}
@@ -31,6 +31,7 @@ set sizes {
     RB5  res_high_po_0p35  {l 2}
     RP3  res_high_po_0p35  {l 40}
     RP4  res_high_po_0p35  {l 40}
+    RD   res_high_po_1p41  {l 1.1}
 }
 
 # GEOMETRY
@@ -102,7 +103,7 @@ proc find {layer {region {}}} {
 # Fingers alternate source and drain, sources outermost. Source fingers run on
 # metal 2 to a bar below the device, drain fingers to a bar above; the gate
 # pads are joined along both rows and down one side (side e or w).
-proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
+proc mos {name kind w l nf side {bar 1.0} {tie 0} {strap 0}} {
     global T
     set wf [expr {double($w) / $nf}]
     draw $name $kind [list w $wf l $l nf $nf viagb 100]
@@ -110,6 +111,7 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     set tap [expr {$kind eq "nfet_01v8" ? "psc" : "nsc"}]
     lassign [find $diff] cx0 - cx1 -
     set pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]
+    puts "PITCH $name $pitch"
     set x0 [expr {$cx0 + 0.085}]
     set xn [expr {$cx1 - 0.085}]
     set h [expr {$wf / 2.0}]
@@ -119,11 +121,22 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     set dy [expr {$top + 0.1}]
     set sy [expr {$bot - 0.1}]
 
+    # A strapped gate gets a via 1 and via 2 stack on each rail between the
+    # fingers that cross it, under a metal 3 strap, so the bars move out to
+    # leave room for the stacks.
+    lassign [find $tap] - ry0 - ry1
+    set yt [expr {($h + 0.16 + $ry1) / 2.0}]
+    set yb [expr {($ry0 + 0.4 - $h - 0.16) / 2.0}]
+    if {$strap} {
+        if {$pitch < 0.47} { error "$name: finger pitch $pitch is too tight for the gate strap" }
+        set dy [expr {max($dy, $yt + 0.75)}]
+        set sy [expr {min($sy, $yb - 0.75)}]
+    }
+
     # The generator contacts each finger at one end only, alternately, with one
     # poly contact of 152 ohm. A poly bar along each diffusion end carries a
     # continuous row of contacts under a metal 1 rail instead, so every finger
     # is fed from both ends through about one contact of its own at each.
-    lassign [find $tap] - ry0 - ry1
     if {$nf > 1} {
         set px0 [expr {$x0 + $pitch / 2.0 - 0.165}]
         set px1 [expr {$xn - $pitch / 2.0 + 0.165}]
@@ -177,12 +190,36 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0}} {
     via via1 $gx0 [expr {-$h}] $gx1 $h
     set T($name,G) [list [expr {$gx0 - 0.03}] [expr {-$h - 0.03}] [expr {$gx1 + 0.03}] [expr {$h + 0.03}]]
 
+    # gate strap: stacks at the source positions on the top rail and the drain
+    # positions on the bottom one, two metal 3 straps over the finger ends, and
+    # joins at both ends of the row
+    if {$strap} {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$x0 + $k * $pitch}]
+            set y [expr {$k % 2 ? $yb : $yt}]
+            if {$k == 0 || $k == $nf} { continue }
+            via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] x
+            via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] x
+        }
+        set sx0 [expr {min($x0 - 0.13, $gx0 - 0.03)}]
+        set sx1 [expr {max($xn + 0.13, $gx1 + 0.03)}]
+        rect m3 $sx0 [expr {$h - 0.6}] $sx1 [expr {$yt + 0.3}]
+        rect m3 $sx0 [expr {$yb - 0.3}] $sx1 [expr {0.6 - $h}]
+        rect m3 [expr {$gx0 - 0.03}] [expr {$yb - 0.3}] [expr {$gx1 + 0.03}] [expr {$yt + 0.3}]
+        set ex [expr {$side eq "e" ? $x0 : $xn}]
+        rect m3 [expr {$ex - 0.3}] [expr {$yb - 0.3}] [expr {$ex + 0.3}] [expr {$yt + 0.3}]
+    }
+
     # guard ring: its contact line, and the metal 1 strip along its bottom
     set T($name,ring) [find $tap]
     lassign $T($name,ring) - ry0 - -
     set T($name,bulk) [find m1 [list $rx0 [expr {$ry0 - 0.1}] $rx1 [expr {$ry0 + 0.25}]]]
     lassign $T($name,bulk) - by0 - by1
-    if {$tie} {
+    if {$tie && $strap} {
+        foreach x [list $x0 $xn] {
+            via via1 [expr {$x - 0.13}] [expr {$by0 - 0.015}] [expr {$x + 0.13}] [expr {$by1 + 0.015}] x
+        }
+    } elseif {$tie} {
         via via1 [expr {$x0 - 0.13}] [expr {$by0 - 0.015}] [expr {$xn + 0.13}] [expr {$by1 + 0.015}] x
     }
     set T($name,bounds) [bounds]
@@ -270,7 +307,7 @@ foreach {name kind params} $sizes {
             if {[string match {[IJ]*} $name]} {
                 mos $name $kind $w $l $nf w 0.6 1
             } else {
-                mos $name $kind $w $l $nf $gate($name) 1.2 [expr {$name ni {M1 M2}}]
+                mos $name $kind $w $l $nf $gate($name) 1.2 [expr {$name ni {M1 M2}}] [expr {$name in {M1 M2 M5}}]
             }
         }
         res* { res $name $kind $params }
@@ -296,11 +333,12 @@ set yc [expr {$bus1 + 1.4}]
 place C1 2 $yc
 set xc [expr {[x1 C1] + 3.0}]
 place M2 $xc $yn
-# M6 shares M2's guard ring column
-lassign $T(M6,ring) rx0
-place M6 [expr {[x1 M2 ring] - 0.17 - ($rx0 - [lindex $T(M6,bounds) 0])}] $yn
+# M6 stands beside M2, its guard ring level with M2's at the bottom
+lassign $T(M6,ring) rx0 ry0
+place M6 [expr {[x1 M2 ring] + 0.6 - ($rx0 - [lindex $T(M6,bounds) 0])}] [expr {[y0 M2 ring] - ($ry0 - [lindex $T(M6,bounds) 1])}]
 place M1 $xc [expr {[y1 M2] + 3.2}]
-place C2 [expr {[x1 M6] + 3.0}] $yc
+# C2 keeps the band units east of the vdd line, where their drivers fit
+place C2 [expr {max([x1 M6] + 3.0, [x1 C5] - 11.5)}] $yc
 place R2 [expr {[xm C2] - [ch R2] / 2.0}] [expr {[y1 C2] + 2.0}] 90
 
 # band units, cap over switch, alike
@@ -374,7 +412,7 @@ foreach name {M6 M3 M4 M5} {
     via via2 $sx0 $sy0 $sx1 $sy1
     rect m3 [x0 $name S] [expr {$bus1 - 0.5}] [x1 $name S] [y1 $name S]
 }
-# M1's guard ring reaches vss through M2's, which is shared with M6
+# M1's guard ring reaches vss through M2's, which is joined to M6's
 rect m1 [x0 M2 bulk] [y0 M2 bulk] [x1 M6 bulk] [y1 M6 bulk]
 rect li [x0 M1 ring] [expr {[y1 M2 ring] - 0.17}] [expr {[x0 M1 ring] + 0.6}] [expr {[y0 M1 ring] + 0.17}]
 
@@ -389,11 +427,14 @@ set xmid [xm M6 D]
 via via4 [expr {$xmid - 2.0}] [expr {[ym M6] - 2.0}] [expr {$xmid + 2.0}] [expr {[ym M6] + 2.0}]
 rect m5 [expr {$xmid - 2.15}] [expr {[ym M6] - 2.15}] [expr {$xmid + 2.15}] $height
 
-# boost load: M2 drain to C2's top plate on metal 4, R2 above C2
+# boost load: M2 drain to C2's top plate on metal 4, up the east end of the
+# drain bar and over M6, which stands taller than M2; R2 above C2
 stack m2 m4 {*}[shrink [at M2 D] 0.1]
-set yl2 [expr {[y1 M2 D] + 0.5}]
-rect m4 [x0 M2 D] [y0 M2 D] [x1 M2 D] [expr {$yl2 + 1.4}]
-rect m4 [x0 M2 D] $yl2 [expr {[x0 C2 top] + 1.0}] [expr {$yl2 + 1.4}]
+set yl2 [expr {max([y1 M2 D], [y1 M6]) + 0.5}]
+set xl2 [expr {[x1 M2 D] - 1.0}]
+rect m4 [x0 M2 D] [y0 M2 D] [x1 M2 D] [y1 M2 D]
+rect m4 [expr {$xl2 - 8.0}] [y0 M2 D] $xl2 [expr {$yl2 + 1.4}]
+rect m4 [expr {$xl2 - 8.0}] $yl2 [expr {[x0 C2 top] + 1.0}] [expr {$yl2 + 1.4}]
 stack m2 m5 {*}[shrink [at R2 B] 0.3]
 rect m4 [x0 R2 B] [expr {[y1 C2 top] - 1.0}] [x1 R2 B] [y1 R2 B]
 rect m5 [x0 R2 B] [y0 R2 B] [x1 R2 B] $height
@@ -516,6 +557,25 @@ rect m3 [expr {[x1 C7 plate] - 0.5}] [expr {[ym R1 B] - 0.6}] [expr {[xm R1 B] +
 via via2 [x0 R1 B] [expr {[ym R1 B] - 0.4}] [x1 R1 B] [expr {[ym R1 B] + 0.4}]
 set yout [expr {[ym C8 plate] - 4.0}]
 rect m3 [expr {[x1 C8 plate] - 0.5}] [expr {$yout - 1.0}] $width [expr {$yout + 1.0}]
+
+# damping resistor across L4, east of CR2: l4 from the east edge line. Its
+# vdd end has a metal 5 line of its own from the vdd pin, because the output's
+# current through RD must not share the vdd route of CR2, which would feed it
+# back into L2 and the boost stage.
+place RD [expr {$xl4 - 8.0}] [expr {[y0 CR2] + 6.0}]
+set ya [ym RD A]
+rect m2 [x0 RD A] [expr {$ya - 0.4}] [expr {$xl4 + 2.4}] [expr {$ya + 0.4}]
+stack m2 m5 [expr {$xl4 + 0.2}] [expr {$ya - 1.2}] [expr {$xl4 + 2.4}] [expr {$ya + 1.2}]
+set xd [xm RD B]
+set yv [expr {[y0 RD B] - 2.0}]
+rect m2 [x0 RD B] $yv [x1 RD B] [y1 RD B]
+stack m2 m5 [expr {$xd - 0.8}] [expr {$yv - 0.2}] [expr {$xd + 0.8}] [expr {$yv + 1.4}]
+rect m5 [expr {$xd - 0.8}] 1.5 [expr {$xd + 0.8}] [expr {$yv + 1.4}]
+rect m5 [expr {$xv - 0.5}] 1.5 [expr {$xd + 0.8}] 3.1
+stack m2 m3 [expr {$xv + 0.05}] 1.6 [expr {$xv + 0.55}] 3.0
+via via3 [expr {$xv + 0.05}] 1.6 [expr {$xv + 0.55}] 3.0
+rect m4 [expr {$xv - 0.5}] 1.5 [expr {$xv + 1.1}] 3.1
+via via4 [expr {$xv - 0.4}] 1.6 [expr {$xv + 1.0}] 3.0
 
 # vss pin: metal 5 over M5's source on the bus, next to the buffer and the
 # switches. C5's bottom plate meets the bus along its whole north edge.

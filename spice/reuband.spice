@@ -8,7 +8,7 @@ Xdet rfout vbd det_en tsel mon atest vdd vss reuband_det
 * OFF-CORE INDUCTORS
 XL1 rfin vss reuband_ind l=3n        $ input resonance with the common-gate input near 2.3 GHz
 XL2 vdd l2 reuband_ind l=4n          $ boost load, damped by R2
-XL3 tank mid reuband_ind l=2.011n        $ tank, 4.488 GHz with both band switches off
+XL3 tank mid reuband_ind l=1.94n        $ tank, 4.488 GHz with both band switches off
 XL4 vdd l4 reuband_ind l=2.2n        $ buffer load, resonates the output near the upper band for S22
 
 * PAD LOADS

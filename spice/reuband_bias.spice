@@ -15,7 +15,7 @@ XIP pdb pd_int vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * CONSTANT-GM REFERENCE
 * XGB is four times XGA, so XGA settles where its gm is about 1/RG. M1, M6 and the midpoint
 * replica are mirrored from it and hold gm rather than current over process and temperature.
-XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ copy of the M1 replica, 72 uA at tt
+XGA na na vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04      $ the first M1 replica's size, 72 uA at tt
 XGB nb na rg vss sky130_fd_pr__nfet_01v8 w=14.9 l=0.25 nf=4 ad=2.16 as=3.24 pd=1.16 ps=9.19
 XRG rg vss vss sky130_fd_pr__res_high_po_0p69 l=1.2            $ 1 kohm, sets the input conductance near 40 mS
 XQA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
@@ -31,19 +31,19 @@ XSN su na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 XSK nb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD su pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB1: M1 REPLICA, 72 uA AT TT
-XP1 vb1 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-XD1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=3.73 l=0.25 ad=1.08 as=1.08 pd=8.04 ps=8.04    $ M1 over 12.5
+* VB1: M1 REPLICA, 117 uA AT TT
+XP1 vb1 nb vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=13 ad=8.12 as=8.12 pd=8.06 ps=8.06
+XD1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=5.84 l=0.25 nf=2 ad=0.85 as=1.69 pd=0.58 ps=6.42    $ M1 over 8, two of its fingers
 XN1 vb1 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB6: M6 REPLICA, 72 uA AT TT
-XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.25 ad=0.81 as=0.81 pd=6.18 ps=6.18    $ M6 over 60, one of its fingers
+* VB6: M6 REPLICA, 144 uA AT TT
+XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=4.64 ps=15.54
+XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.25 ad=1.62 as=1.62 pd=11.78 ps=11.78    $ M6 over 30, one of its fingers
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VB5: M5 REPLICA, 157 uA AT TT
 * Fed from the constant-gm line like M1 and M6, so M5's gm falls less at ss_hot.
-XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=4.06 ps=12.64
+XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=4.64 ps=15.54
 XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, one of its fingers
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

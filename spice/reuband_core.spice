@@ -2,7 +2,7 @@
 
 * COMMON-GATE INPUT
 * L = 0.25 um, so its current tracks the replica despite a VDS of half the replica's
-XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=8 ad=6.77 as=8.47 pd=49.04 ps=61.3   $ 0.9 mA at tt, its gm held by the bias
+XM1 tank g1 rfin vss sky130_fd_pr__nfet_01v8 w=46.7 l=0.25 nf=16 ad=6.77 as=7.62 pd=51.34 ps=57.76   $ 0.94 mA at tt, its gm held by the bias; 2.9 um fingers keep the gate poly short
 XRB1 vb1 g1 vss sky130_fd_pr__res_high_po_0p35 l=4           $ 5 kohm, gate line under 12 ns with C2
 XC2 l2 g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ 0.97 pF, ten times M1's gate
 
@@ -16,15 +16,15 @@ XR2B l2 r2c vss sky130_fd_pr__res_high_po_5p73 l=3.8
 XCR2 r2c vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39            $ 3 pF; R2 carries no DC, so L2 carries all of M2's current
 
 * MIDPOINT
-XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.25 nf=60 ad=24.36 as=25.17 pd=185.4 ps=191.58   $ 4.4 mA sink at tt, sixty fingers of its replica
+XM6 mid vb6 vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.25 nf=30 ad=24.36 as=25.98 pd=176.7 ps=188.48   $ 4.4 mA sink at tt, thirty fingers of its replica; its gate carries no signal, so wide fingers cost nothing
 XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the midpoint at AC ground against the tank current
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
-XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19          $ 257 fF in the kit's model
+XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95          $ 257 fF in the kit's model
 XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54   $ 6.3 ohm on at tt, 8.9 ohm at ss_hot and 1.62 V
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=13.31 l=13.31          $ 362 fF, branch Q 14 at ss_hot against L3's 8.6
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 362 fF, branch Q 14 at ss_hot against L3's 8.6
 XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -46,5 +46,10 @@ XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowe
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
 XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=74              $ 3.6 kohm, raises the buffer's input resistance across the tank
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling
+
+* OUTPUT DAMPING
+* Lowers the Q of L4 with the output capacitance, which with the tank at the buffer input
+* would oscillate near 4.3 GHz once the ground's route resistance is gone.
+XRD l4 vdd vss sky130_fd_pr__res_high_po_1p41 l=1.1           $ 530 ohm at tt, 600 ohm at the high-resistance corners
 
 .ends reuband_core
