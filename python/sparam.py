@@ -126,6 +126,17 @@ def peak(frequency, s21, low, high):
     return vertex(frequency, level, top)[0]
 
 
+def stability(network, low=SWEEP[0], high=SWEEP[1]):
+    """Least Rollett K from low to high with its frequency, and the greatest |det S| there."""
+    inside = (network.f >= low * (1 - 1e-6)) & (network.f <= high * (1 + 1e-6))
+    if not np.any(inside):
+        raise wrdata.InputError(f"no sweep point from {low / 1e9:g} to {high / 1e9:g} GHz")
+    k = network.stability[inside]
+    least = int(np.argmin(k))
+    delta = np.max(np.abs(np.linalg.det(network.s[inside])))
+    return float(k[least]), float(network.f[inside][least]), float(delta)
+
+
 def design_figures(index, centre, table, network):
     """Printed only: S11 nulls, input reactance zeros and the S21 peak of one band code."""
     band = f"band{index}"
@@ -199,12 +210,10 @@ def measure(argv=None):
     # STABILITY
     k_least = []
     delta_greatest = []
-    low, high = SWEEP
     for stem in stems:
-        network = loaded[stem][1]
-        inside = (network.f >= low * (1 - 1e-6)) & (network.f <= high * (1 + 1e-6))
-        k_least.append(np.min(network.stability[inside]))
-        delta_greatest.append(np.max(np.abs(np.linalg.det(network.s[inside]))))
+        k, _, delta = stability(loaded[stem][1])
+        k_least.append(k)
+        delta_greatest.append(delta)
     figures["k_min"] = float(min(k_least))
     if not np.isfinite(figures["k_min"]):
         raise wrdata.InputError("Rollett K is infinite at every point (S12*S21 = 0 throughout)")

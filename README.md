@@ -163,6 +163,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
 | headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
+| grounded | command: python/grounded_k.py copies the run's netlist with every resistor between two pieces of the core's vss net, or two of its mid net, at 1 milliohm, then runs the sparam deck's .sp on the copy | k_min_grounded and delta_max_grounded over every band code and power-down, the frequency of the least K and S22 there, each state's least K, and the number of resistors set on each net |
 | model | command: operating point, .sp and node AC of the macro per band code, DC sweeps of M1, M2 and M5 in the core, the fit, OpenVAF, then the model's .sp, one tone at -55 and -25 dBm and two tones at -35 dBm; at tt also the -25 dBm tone through the extracted macro | gain_error_db, gain_deviation_db, iip3_dbm, transistor_gain_deviation_db, each band's model S21, each stage's bias and the fit error |
 | logic | command, no corner: tb/reuband_seq_tb.sv and tb/reuband_seq_reset_tb.sv in Icarus | failures, reset_unknowns |
 | flow | command, no corner: flow/run.sh, then python/flow_report.py on the flow's reports | violations, setup_slack_ns, hold_slack_ns |
