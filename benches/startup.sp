@@ -33,7 +33,12 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 4u
+
+* The record ends 600 ns after the ramp. python/settle.py checks that every current is steady
+* over its last 10%, from 340 ns after the ramp, and takes the final value from its last 2%.
+* That is about seven time constants of a stage that settles to 2% in 200 ns, as in the wake
+* bench.
+tran 0.2n 2.6u
 
 * stage currents through the off-core inductors
 let i_m1 = i(l.xdut.xl1.lmain)

@@ -8,7 +8,7 @@ Iref ref iref 20u
 
 * CONTROLS
 * Every pin is driven through 1 kohm. Each band run starts from the operating point of its
-* band step, with power-down released and the detector enabled, and the tone starts at 20 ns.
+* band step, with power-down released and the detector enabled, and the tone starts at 10 ns.
 * The release from power-down is the wake bench's; the monitor run below switches the pins
 * with 200 ps edges.
 Vpd pd_drive 0 pwl(0 0 1 0)
@@ -24,7 +24,7 @@ Rtsel tsel_drive tsel 1k
 
 * TONE SOURCE AND METER
 * 20 mV peak behind 50 ohm is -30 dBm available.
-Vsig sig 0 sin(0 20m 3.432e9 20n)
+Vsig sig 0 sin(0 20m 3.432e9 10n)
 Rsrc sig src 50
 Cblk1 src rfin 100p
 Rload rfout 0 50
@@ -46,36 +46,44 @@ save v(atest)
 
 * Each band run steps at 10 ps at most, 22 points a period at 4.488 GHz as in the whole
 * bench, and is written on a 0.5 ns grid. The ripple on atest is under 0.03 mV, so the grid
-* moves the window averages by a few uV. The quiet window is the 10 ns before the tone, and
-* the detector settles to within 0.01 mV of its tone level 270 ns after the tone starts.
+* moves the window averages by a few uV. The quiet window is the 10 ns from the operating
+* point to the tone.
+* The detector output settles with the 2.7 kohm load across the 0.3 pF filter and the 10 pF
+* meter, 29 ns, so the tone window is 190 to 210 ns after the tone starts, about seven time
+* constants, where the rise reads about 0.1% low.
 
 * BAND 0
-tran 0.5n 320n 0 10p
+tran 0.5n 220n 0 10p
 linearize v(atest)
 wrdata testmode_band0.txt v(atest)
 
 * BAND 1
 alter @vlo[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 3.96e9 20n ]
-tran 0.5n 320n 0 10p
+alter @vsig[sin] = [ 0 20m 3.96e9 10n ]
+tran 0.5n 220n 0 10p
 linearize v(atest)
 wrdata testmode_band1.txt v(atest)
 
 * BAND 2
 alter @vmid[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 4.488e9 20n ]
-tran 0.5n 320n 0 10p
+alter @vsig[sin] = [ 0 20m 4.488e9 10n ]
+tran 0.5n 220n 0 10p
 linearize v(atest)
 wrdata testmode_band2.txt v(atest)
 
 * MONITOR IN BAND 0, THEN IN THE PD STEP
+* The monitor drives the meter through its 3.3 kohm load, 34 ns. The bias is up about 20 ns
+* after the release at 2 ns, so the band reading at 240 to 260 ns is about seven time
+* constants on. In the PD step the 0.3 V band level must fall to a quarter of the PD reading
+* (16 uV at tt), which takes eleven time constants, so the PD reading stays 380 to 400 ns
+* after the PD edge.
 alter @vsig[sin] = [ 0 0 3.432e9 0 ]
-alter @vlo[pwl] = [ 0 0 2n 0 2.2n $&vsup 400n $&vsup 400.2n 0 ]
-alter @vmid[pwl] = [ 0 0 2n 0 2.2n $&vsup 400n $&vsup 400.2n 0 ]
-alter @vpd[pwl] = [ 0 $&vsup 2n $&vsup 2.2n 0 400n 0 400.2n $&vsup ]
+alter @vlo[pwl] = [ 0 0 2n 0 2.2n $&vsup 260n $&vsup 260.2n 0 ]
+alter @vmid[pwl] = [ 0 0 2n 0 2.2n $&vsup 260n $&vsup 260.2n 0 ]
+alter @vpd[pwl] = [ 0 $&vsup 2n $&vsup 2.2n 0 260n 0 260.2n $&vsup ]
 alter @vdet[pwl] = [ 0 0 1 0 ]
 alter vtsel dc=$&vsup
-tran 0.5n 800n
+tran 0.5n 660n
 wrdata testmode_monitor.txt v(atest)
 .endc
 .end

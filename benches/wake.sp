@@ -7,11 +7,15 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * CONTROLS
-* Released at 200 ns into band 0, powered down at 800 ns and released again at 1100 ns.
-* The midpoint and tank float in power-down and keep their charge, so the second wake starts
-* from a different state than the first. python/settle.py is given the same three times.
+* Released at 10 ns into band 0 from the power-down operating point, powered down at 410 ns
+* and released again at 710 ns. The midpoint and tank float in power-down and keep their
+* charge, so the second wake starts from a different state than the first. python/settle.py
+* is given the same three times.
+* Each on-period is 400 ns. A stage that settles to 2% in the row's 200 ns has a tail of about
+* 51 ns, and python/settle.py takes the final current from the last 2% of the on-period, so
+* that is read about seven of those time constants after the release.
 .param edge=200p
-.param twake1=200n tsleep=800n twake2=1100n
+.param twake1=10n tsleep=410n twake2=710n
 Vpd pd_drive 0 pwl(0 {vdd} {twake1} {vdd} {twake1+edge} 0 {tsleep} 0 {tsleep+edge} {vdd}
 + {twake2} {vdd} {twake2+edge} 0)
 Vmid mid_drive 0 pwl(0 0 {twake1} 0 {twake1+edge} {vdd} {tsleep} {vdd} {tsleep+edge} 0
@@ -43,7 +47,7 @@ Xdut rfin rfout atest iref pd_int sw_mid sw_lo det_en tsel vdd 0 reuband
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1700n
+tran 0.1n 1110n
 
 * stage currents through the off-core inductors
 * L3 carries M1's drain current from the midpoint, so M6 takes the rest of M2's.

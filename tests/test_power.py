@@ -16,8 +16,8 @@ import wrdata  # noqa: E402
 
 SCRIPT = ROOT / "python" / "power.py"
 CASES = ROOT / "tests" / "cases"
-WINDOWS = ["--normal", "300e-9", "400e-9", "--test", "700e-9", "800e-9",
-           "--pd", "1300e-9", "1400e-9", "--pd", "1700e-9", "1800e-9", "--pd", "2100e-9", "2200e-9"]
+WINDOWS = ["--normal", "0", "100e-9", "--test", "300e-9", "400e-9",
+           "--pd", "900e-9", "1000e-9", "--pd", "1300e-9", "1400e-9", "--pd", "1700e-9", "1800e-9"]
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 SEED = 20240612
 
@@ -27,8 +27,8 @@ def record(folder, normal_ma=9.8, test_ma=10.2, pd_na=(4.0, 6.0, 2.0), vdd=1.8, 
     folder.mkdir(parents=True, exist_ok=True)
     steps = np.random.default_rng(SEED).uniform(0.05e-9, 0.6e-9, 8000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = np.append(time[time < 2200e-9], 2200e-9)
-    edges = [400e-9, 800e-9, 1400e-9, 1800e-9]
+    time = np.append(time[time < 1800e-9], 1800e-9)
+    edges = [100e-9, 400e-9, 1000e-9, 1400e-9]
     levels = [normal_ma * 1e-3, test_ma * 1e-3, *(value * 1e-9 for value in pd_na)]
     corners = [0.0, *(at for edge in edges for at in (edge, edge + 0.2e-9)), time[-1]]
     # ngspice puts a time point on every corner of a PWL source
@@ -102,14 +102,14 @@ def test_load_steps_from_ngspice(tmp_path):
 Vdd vdd 0 1.8
 Rwire vdd load 0.1
 Cdec load 0 10p
-Iload load 0 pwl(0 10m 400n 10m 400.2n 12m 800n 12m 800.2n 5n 1400n 5n 1400.2n 9n 1800n 9n 1800.2n 3n)
+Iload load 0 pwl(0 10m 100n 10m 100.2n 12m 400n 12m 400.2n 5n 1000n 5n 1000.2n 9n 1400n 9n 1400.2n 3n)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd)
 option method=gear
-tran 0.5n 2200n
+tran 0.5n 1800n
 wrdata power.txt v(vdd) i(vdd)
 .endc
 .end
@@ -153,13 +153,13 @@ BROKEN = {
     "ringing": lambda folder: record(folder, ringing=3e-6),
 }
 ARGUMENTS = {
-    "window past the end": WINDOWS[:-1] + ["2300e-9"],
-    "window before the start": ["--normal", "-0.00000001", "400e-9", *WINDOWS[3:]],
-    "empty window": ["--normal", "400e-9", "300e-9", *WINDOWS[3:]],
-    "window too short": ["--normal", "300e-9", "301e-9", *WINDOWS[3:]],
+    "window past the end": WINDOWS[:-1] + ["1900e-9"],
+    "window before the start": ["--normal", "-0.00000001", "100e-9", *WINDOWS[3:]],
+    "empty window": ["--normal", "100e-9", "0", *WINDOWS[3:]],
+    "window too short": ["--normal", "50e-9", "51e-9", *WINDOWS[3:]],
     "no power-down window": WINDOWS[:6],
     "no test window": WINDOWS[:3] + WINDOWS[6:],
-    "window of one time": ["--normal", "300e-9", *WINDOWS[3:]],
+    "window of one time": ["--normal", "50e-9", *WINDOWS[3:]],
 }
 
 

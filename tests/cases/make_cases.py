@@ -116,19 +116,19 @@ def steps(time, changes, rise):
 
 
 def write_power(path, vdd, normal_ma, test_ma, pd_na):
-    # normal from 0, test from 400 ns, then power-down states from 800, 1400 and 1800 ns, as in the power bench
-    time = np.arange(0, 2200e-9 + 1e-12, 5e-9)
-    current = steps(time, [(0, normal_ma * 1e-3), (400e-9, test_ma * 1e-3), (800e-9, pd_na[0] * 1e-9),
-                           (1400e-9, pd_na[1] * 1e-9), (1800e-9, pd_na[2] * 1e-9)], 5e-9)
+    # normal from 0, test from 100 ns, then power-down states from 400, 1000 and 1400 ns, as in the power bench
+    time = np.arange(0, 1800e-9 + 1e-12, 5e-9)
+    current = steps(time, [(0, normal_ma * 1e-3), (100e-9, test_ma * 1e-3), (400e-9, pd_na[0] * 1e-9),
+                           (1000e-9, pd_na[1] * 1e-9), (1400e-9, pd_na[2] * 1e-9)], 5e-9)
     wrdata.write(path, "time", time, {"v(vdd)": np.full_like(time, vdd), "i(vdd)": -current})
 
 
-def write_atest(path, changes):
-    # 10 ns steps, and 1 ns inside the last 30 ns before 400, 480 and 800 ns, where the bench's windows lie
-    time = np.arange(0, 800e-9 + 1e-12, 10e-9)
-    for end in (400e-9, 480e-9, 800e-9):
-        time = np.union1d(time, end - np.arange(0, 30e-9 + 1e-12, 1e-9))
-    time = np.unique(np.round(time, 15))
+def write_atest(path, changes, stop, window_ends):
+    # 10 ns steps, and 0.5 ns inside the 30 ns before each end of the bench's windows
+    time = np.arange(0, stop + 1e-12, 10e-9)
+    for end in window_ends:
+        time = np.union1d(time, end - np.arange(0, 30e-9 + 1e-12, 0.5e-9))
+    time = np.unique(np.round(time[time >= 0], 15))
     wrdata.write(path, "time", time, {"v(atest)": steps(time, changes, 10e-9)})
 
 
@@ -178,9 +178,10 @@ def main(folder=HERE):
     # TEST OUTPUT: RISES OF 120, 90 AND 150 MV, MONITOR AT 183 AND 0.014 MV
     testmode = folder / "testmode_steps"
     testmode.mkdir(parents=True, exist_ok=True)
+    # band runs from their operating point with the tone from 10 ns, the monitor released at 2 ns and powered down at 260 ns
     for index, (quiet, tone) in enumerate([(0.31, 0.43), (0.30, 0.39), (0.29, 0.44)]):
-        write_atest(testmode / f"testmode_band{index}.txt", [(0, 0.0), (2e-9, quiet), (480e-9, tone)])
-    write_atest(testmode / "testmode_monitor.txt", [(0, 0.0), (2e-9, 0.183), (400e-9, 14e-6)])
+        write_atest(testmode / f"testmode_band{index}.txt", [(0, quiet), (10e-9, tone)], 220e-9, (10e-9, 220e-9))
+    write_atest(testmode / "testmode_monitor.txt", [(0, 0.0), (2e-9, 0.183), (260e-9, 14e-6)], 660e-9, (260e-9, 660e-9))
 
 
 if __name__ == "__main__":
