@@ -53,9 +53,9 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 The extracted figures below are from the final design with the core extracted with resistance and capacitance and the bias, detector and inductors from their schematics. No `signoff run` of the final files ran to its end (see Testing), so each figure names its run:
 
-- run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files.
+- run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files, except that the power and wake decks were since cut to the windows their figures read, which moves no figure at tt past its sixth digit (Design notes, Transient benches cut to the windows they read).
 - run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, and the same at ss_cold, ss_hot, ff_cold and ff_hot.
-- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which four had finished when this was written.
+- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which four had finished when this was written. Both ran the test-mode deck of 320 ns a band, which read the tone about ten detector time constants after it started. The current deck reads it after about seven and gives rises 0.11% lower at tt, 35.17 / 63.36 / 84.65 mV (Design notes, Transient benches cut to the windows they read).
 - run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone.
 
 NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
@@ -133,7 +133,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. With the core extracted with resistance, `.ci/run` was not run to its end on the final files. A run on a clean clone of commit c740886 with an empty HOME was stopped after 55 minutes: each of its 13 test-mode runs took about 50 minutes with eight side by side, and it would have taken over two hours. The test-mode bench now runs 320 ns a band instead of 800 ns, about 2.5 times less, and noise_share and headroom moved out of CI, but the CI time of the final files is not measured, and it may still exceed both the 30 minutes aimed at and the 120 minutes that a landing allows (doc/design_notes.md, Test-mode and whole-macro run time with resistance).
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. With the core extracted with resistance, `.ci/run` was not run to its end on the final files. A run on a clean clone of commit c740886 with an empty HOME was stopped after 55 minutes: each of its 13 test-mode runs took about 50 minutes with eight side by side, and it would have taken over two hours. The test-mode bench now runs 220 ns a band instead of 800 ns and reads the tone about seven detector time constants after it starts, which took a test-mode run at tt from 28.6 to 19.1 CPU minutes, and noise_share and headroom moved out of CI, but the CI time of the final files is not measured, and it may still exceed both the 30 minutes aimed at and the 120 minutes that a landing allows (doc/design_notes.md, Test-mode and whole-macro run time with resistance).
 
 Other targets:
 
@@ -158,7 +158,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | noise | .noise at each band centre with a noiseless source and load; python/noise.py adds the source's 4kT0Rs at 290 K | nf at each centre |
 | power | transient through normal mode, test mode and three power-down states, Gear integration; python/power.py averages v(vdd) and i(vdd) over windows | normal_mw, test_mw, supply_mw, pd_ua and each state's current |
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
-| testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 20 ns, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
+| testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 10 ns, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
 | whole | transient of the macro with the sequencer in Icarus at 50 MHz, three tones, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level | gain per band step, gain_min_db |
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
 | headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |

@@ -364,3 +364,11 @@ Figures from run A of the README (the core extracted with resistance) unless nam
 - The core is 241.4 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
 - The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
 - CI takes far longer than the 30 minutes aimed at (Test-mode and whole-macro run time with resistance).
+
+## Bench run time
+
+### Transient benches cut to the windows they read
+- Seen: on commit 2b60eae, `signoff sim signoff/reuband.toml BENCH --corner tt --samples 0` took 28.6 CPU minutes for testmode, 279 s for wake, 275 s for startup and 67 s for power, each with its own extraction of the core. The test-mode tone window sat about ten detector time constants after the tone, and each of these transients simulated time that no figure needed.
+- Time constants: the detector output settles through its 2.67 kohm load (res_high_po_1p41, 10.5 um) into the 0.30 pF filter and the meter's 10 pF, with about 0.1 kohm of mux in series, which gives 29 ns (28.6 ns fitted to the old record). The bias monitor settles through its 3.34 kohm load into the meter in 34 ns, and a wake that settles to 2% at the row's 200 ns limit has a tail of 51 ns.
+- Fix: each band run is 220 ns instead of 320 ns, quiet from its operating point to the tone at 10 ns, with the tone read 190 to 210 ns after it starts, about seven time constants. The monitor run is 660 ns instead of 800 ns, with the band reading at 240 to 260 ns. The PD reading keeps its place 380 to 400 ns after the PD edge, because the 0.3 V band level needs eleven time constants to fall to a quarter of the 16 uV it reads. The wake bench releases at 10 ns instead of 200 ns and has on-periods of 400 ns instead of 600 ns (1110 ns in all), seven 51 ns time constants. The start-up record ends 600 ns after the ramp (2.6 us instead of 4 us). The power bench reads normal mode from its operating point and test mode from 200 ns after det_en, and keeps every power-down window at its old distance from its edge, because the power-down current still falls there (1800 ns instead of 2200 ns).
+- Result at tt, with the same command on the old and new decks: the rises are 35.169, 63.364 and 84.648 mV against 35.210, 63.434 and 84.746 mV, 0.11% lower in every band, and the monitor reads 300.64 against 300.93 mV in the band step and 0.01589 mV in PD as before. Wake (105.059 ns), start-up (2006.82 ns) and power (19.978 mW, 4.680 nA) move in the sixth digit or less. CPU time falls from 28.6 to 19.1 minutes for testmode, 279 to 209 s for wake, 275 to 197 s for startup and 67 to 66 s for power, about 2.3 CPU hours over CI's 13 test-mode runs and five corners of the others, counted at the tt times.
