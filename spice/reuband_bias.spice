@@ -41,7 +41,7 @@ XP6 vb6 nb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=
 XD6 vb6 vb6 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.25 ad=1.62 as=1.62 pd=11.78 ps=11.78    $ M6 over 30, one of its fingers
 XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VB5: M5 REPLICA, 157 uA AT TT
+* VB5: M5 REPLICA, 180 uA AT TT
 * Fed from the constant-gm line like M1 and M6, so M5's gm falls less at ss_hot.
 XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=4.64 ps=15.54
 XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, one of its fingers

@@ -21,10 +21,10 @@ XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the 
 
 * BAND CAPACITORS
 * both on for 3.432 GHz, C3 alone for 3.960 GHz, both off for 4.488 GHz
-XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95          $ 257 fF in the kit's model
+XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95          $ 246 fF in the kit's model
 XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54   $ 6.3 ohm on at tt, 8.9 ohm at ss_hot and 1.62 V
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 362 fF, branch Q 14 at ss_hot against L3's 8.6
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 276 fF, band code 0 tuned 5% high at tt so that ss_hot, 2% low, keeps its gain
 XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -39,7 +39,7 @@ XJ4N g4 g4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
-* 5.7 mA at tt from the constant-gm line; L = 0.2 um keeps DIBL down
+* 6.5 mA at tt from the constant-gm line; L = 0.2 um keeps DIBL down
 XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.2 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ thirty-six fingers of its replica
 XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowest gate line sets the wake-up
