@@ -372,3 +372,47 @@ Figures from run A of the README (the core extracted with resistance) unless nam
 - Time constants: the detector output settles through its 2.67 kohm load (res_high_po_1p41, 10.5 um) into the 0.30 pF filter and the meter's 10 pF, with about 0.1 kohm of mux in series, which gives 29 ns (28.6 ns fitted to the old record). The bias monitor settles through its 3.34 kohm load into the meter in 34 ns, and a wake that settles to 2% at the row's 200 ns limit has a tail of 51 ns.
 - Fix: each band run is 220 ns instead of 320 ns, quiet from its operating point to the tone at 10 ns, with the tone read 190 to 210 ns after it starts, about seven time constants. The monitor run is 660 ns instead of 800 ns, with the band reading at 240 to 260 ns. The PD reading keeps its place 380 to 400 ns after the PD edge, because the 0.3 V band level needs eleven time constants to fall to a quarter of the 16 uV it reads. The wake bench releases at 10 ns instead of 200 ns and has on-periods of 400 ns instead of 600 ns (1110 ns in all), seven 51 ns time constants. The start-up record ends 600 ns after the ramp (2.6 us instead of 4 us). The power bench reads normal mode from its operating point and test mode from 200 ns after det_en, and keeps every power-down window at its old distance from its edge, because the power-down current still falls there (1800 ns instead of 2200 ns).
 - Result at tt, with the same command on the old and new decks: the rises are 35.169, 63.364 and 84.648 mV against 35.210, 63.434 and 84.746 mV, 0.11% lower in every band, and the monitor reads 300.64 against 300.93 mV in the band step and 0.01589 mV in PD as before. Wake (105.059 ns), start-up (2006.82 ns) and power (19.978 mW, 4.680 nA) move in the sixth digit or less. CPU time falls from 28.6 to 19.1 minutes for testmode, 279 to 209 s for wake, 275 to 197 s for startup and 67 to 66 s for power, about 2.3 CPU hours over CI's 13 test-mode runs and five corners of the others, counted at the tt times.
+
+## Fifth release: gate feeds, drawn damping and retune
+
+The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... --samples 0` on the core extracted with resistance and capacitance, and from copies of those runs' netlists where a note says so. The copies were run through the same decks with signoff's start-up file.
+
+### Gate networks fed in metal
+- Seen: M2's 7.87 ohm gate network was more than half feed, one via 2 stack at the west gate column and two metal 1 rails fed from that side, and M5's 9.18 ohm was the same (Design review, R24).
+- Fix: M2 and M5 carry a metal 3 strap over each gate rail, with a via 1 and via 2 stack between every pair of fingers that cross the rail (the source positions on the top rail, the drain positions on the bottom one), and the two straps joined at both ends of the row. The drain and source bars moved 0.75 um out to leave room for the stacks. M1 is drawn in 16 fingers of 2.92 um with the same straps, and M6 in 30 fingers of 5.6 um, since its gate carries no signal.
+- Gate networks from python/net_resistance.py on the cells.spice of the runs, and the distributed estimate, which takes Magic's R/4 per finger down to R/12:
+
+  | gate | fourth release, Magic | this release, Magic | this release, distributed |
+  |---|---|---|---|
+  | g1 (M1) | 49.7 ohm | 16.7 ohm | 10.8 ohm |
+  | g2 (M2) | 7.87 ohm | 4.01 ohm | 2.27 ohm |
+  | g5 (M5) | 9.18 ohm | 6.14 ohm | 3.69 ohm |
+
+- Also seen: M1 in 16 or 20 fingers ran 11% below its old current with the old replica (one 3.73 um finger), because the narrow fingers shift its threshold, and NF at tt rose by about 0.1 dB. The replica now follows M1's fingers (two of 2.92 um, 117 uA from XP1), and M6's replica is one of M6's 5.6 um fingers (144 uA from XP6).
+- Result: the feeds halved the g2 wire term of F - 1 at tt (0.169 to 0.085) but bought no NF, because the redrawn rows added about 3% to the tank's fixed capacitance and detuned it by 1% to 1.5%. NF and S21 with the gates fed and the tank not yet retuned:
+
+  | | NF tt, 1.8 V | NF ss_hot, 1.62 V | S21 tt | S21 ss_hot |
+  |---|---|---|---|---|
+  | fourth release | 5.26 / 5.16 / 5.45 dB | 6.59 / 6.34 / 6.64 dB | 13.19 / 15.79 / 17.06 dB | 10.07 / 13.35 / 15.44 dB |
+  | gates fed in metal | 5.22 / 5.17 / 5.49 dB | 6.66 / 6.46 / 6.78 dB | 12.85 / 15.29 / 16.39 dB | 9.50 / 12.54 / 14.54 dB |
+  | final (damped, retuned) | 5.32 / 5.23 / 5.55 dB | 6.45 / 6.46 / 6.83 dB | 11.99 / 14.63 / 15.78 dB | 10.58 / 12.66 / 14.24 dB |
+
+### Gain held by the kit's contact resistance
+- Seen: with every vss piece of the core at 1 milliohm, S21 at ss_hot rose by 1.06 dB in band code 0. Setting only the vss pieces above 50 ohm to 1 milliohm gave the same rise, while those under 0.5 ohm gave nothing, and moving the vss pin from M5's source to the band switches moved S21 at tt by 0.06 dB.
+- Cause: the pieces above 50 ohm are the diffusion and tap contacts (185 ohm each, the kit's value), which put about 1.6 ohm in each source of M5 and the band switches. They are the real cost of the drawn devices, not of the routes, so they stay. The same contacts on M1's source (the rfin pieces) cost 0.22 dB of S21 at ss_hot.
+
+### Damping drawn across L4
+- Seen: with the core's vss and mid pieces at 1 milliohm, K was 0.44 at ff_cold in the fourth release, and -0.22 with the gates fed in metal. The least K sits near 4.3 GHz in band code 2 with |S22| near 1, where the buffer's tuned input (the tank through C6) and tuned output (L4) close a loop through M5's gate-drain capacitance.
+- Fix: RD, res_high_po_1p41 of 1.1 um (530 ohm at tt, 600 ohm at the high-resistance corners), across L4 inside the core, east of CR2. On copies of the ff_cold run with the core grounded, an ideal resistor across L4 gave K 1.05 at 1 kohm, 1.39 at 600 ohm and 1.78 at 500 ohm, and cost 0.43 dB of S21 at ss_hot in band code 0 at 1 kohm.
+- Also seen: RD's vdd end first joined CR2's bottom plate, and grounded K at ff_cold was only 0.68. RD's current then shared CR2's 25 ohm vdd route, which fed the output back into L2 and the boost stage through CR2 and R2. RD now has a metal 5 line of its own along the south edge from the vdd pin, and grounded K is 1.57 at ff_cold.
+- The damping costs gain, so band code 0 is tuned 5% high at tt (2% high at ss_hot, where the high capacitance corner pulls it down), with L3 1.94 nH, C3 10.95 um and C4 11.6 um, and M5 runs at 6.5 mA from XP5 64 um in 16 fingers. Supply power at tt is 21.26 mW.
+- Result: S21 at ss_hot is 10.58, 12.66 and 14.24 dB, S11 is -7.54 dB at worst (ff_hot, band code 0), K as extracted is 15.84 at least (ss_cold), and K with the ground's route resistance removed is 1.57 at ff_cold and 3.09 to 3.63 at the other corners (the grounded bench).
+
+### Noise figure at tt
+- Seen: NF at tt and 1.8 V is 5.32, 5.23 and 5.55 dB in the three bands on the final core, against the aim of 5.0 dB. The terms of F - 1 at tt and 3.432 GHz (noise_share, sum 2.39) are M1 0.50, M2 0.47, L3 0.42, M5 0.34, L1 0.09 and the g2, mid and vss wires 0.08 to 0.07 each.
+- Attempts, each on copies of the final tt run's netlist with the named resistor lengths changed, S11 read at ff_hot and K at ff_cold grounded:
+  1. Less loading on the tank through the buffer's input: RB5 from 3 to 9 kohm, then R1 from 3.6 to 5.3 kohm as well. NF 5.27 / 5.18 / 5.50 dB and 5.24 / 5.15 / 5.48 dB, so the buffer's input resistors are not what sets the band 2 figure.
+  2. More boost gain at the same input match: R2 from 145 to about 240 ohm. NF 5.09 / 5.07 / 5.44 dB, but S11 at ff_hot is -6.15 dB. With M1's current 15% lower to restore the match, S11 is -6.49 dB and NF 5.23 / 5.24 / 5.64 dB.
+  3. Half of each: R2 about 195 ohm and R1 5.3 kohm. NF 5.15 / 5.11 / 5.46 dB, S11 -6.65 dB at ff_hot and grounded K 0.69 at ff_cold.
+- Cause: M1's term falls only as 1/(1 + A), and the boost gain A is held by the input match at ff_hot. M2's and M5's terms fall only with more current, and 0.74 mW is left under the 22 mW row. L3's Q is fixed at 10. Band code 2 misses by 0.55 dB and the other two by 0.23 to 0.32 dB.
+- Open: NF at tt is not under 5.0 dB, so it has no row of its own. The locked NF rows stand in signoff/pending with their final figures.
