@@ -1,4 +1,4 @@
-reuband whole macro in test mode, sequencer in Icarus at 50 MHz, a tone at each band centre
+reuband whole macro in test mode, sequencer in Icarus at 50 MHz, one tone per band step
 .include spice/reuband.spice
 
 * SUPPLY AND REFERENCE
@@ -7,7 +7,8 @@ Vref ref 0 {vdd}
 Iref ref iref 20u
 
 * TESTER PINS
-* Test mode is entered at 15 ns, so B0 starts at the clock edge at 50 ns and B2 ends at 1010 ns.
+* Test mode is entered at 15 ns, so B0 starts at the clock edge at 50 ns, and B1 and B2 at the
+* edges at 370 and 690 ns.
 Vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 Vten test_en 0 pwl(0 0 15n 0 15.1n {vdd})
@@ -51,12 +52,16 @@ Ctsel tsel 0 10f
 Cstep1 step1 0 10f
 Cstep0 step0 0 10f
 
-* THREE TONES
-* 20 mV peak each behind 50 ohm is -30 dBm available per tone.
-Vtone0 s0 0 sin(0 20m 3.432e9)
-Vtone1 s1 s0 sin(0 20m 3.96e9)
-Vtone2 s2 s1 sin(0 20m 4.488e9)
-Rsrc s2 src 50
+* CW GENERATOR
+* One -30 dBm tone (20 mV peak behind 50 ohm) at the centre of each band step. The generator
+* moves to the next centre at the clock edges that end B0 and B1 (370 and 690 ns), with its
+* phase carried over. With one tone at a time no intermodulation product of two tones can
+* land on the tone that is measured.
+.param b1_start=370n b2_start=690n
+Bcw cw 0 v = 20m*sin(2*pi*(time < {b1_start} ? 3.432e9*time
++    : time < {b2_start} ? 3.432e9*{b1_start} + 3.96e9*(time - {b1_start})
++    : 3.432e9*{b1_start} + 3.96e9*({b2_start} - {b1_start}) + 4.488e9*(time - {b2_start})))
+Rsrc cw src 50
 Cblk1 src rfin 100p
 Rload rfout 0 50
 Cmeter atest 0 10p
@@ -73,7 +78,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(step1) v(step0)
-tran 10p 1020n 0 10p
+* Each step is read from 150 to 200 ns after its start (python/tone.py). At tt a window that
+* starts 70 ns after a band switch already reads within 0.002 dB of the settled gain. The run
+* stops 2 ns after B2's window, since the step bits change about 0.2 ns after the clock edge,
+* and the rest of B2 is never read.
+tran 10p 892n 0 10p
 wrdata whole.txt v(rfout) v(step0) v(step1)
 .endc
 .end

@@ -38,7 +38,8 @@ def frequency_list(text):
 def runs(time, code, glitch, open_start=False):
     """Split the record into intervals of constant step code.
 
-    Returns (code, first sample, last sample, complete) for each interval.
+    Returns (code, start time, end time, known start) for each interval. The last interval
+    ends with the record.
     """
     changes = np.flatnonzero(np.diff(code)) + 1
     starts = np.concatenate(([0], changes))
@@ -55,15 +56,14 @@ def runs(time, code, glitch, open_start=False):
         if end - begin < glitch and not edge:
             continue
         if kept and kept[-1][0] == code[start]:
-            kept[-1][2] = stop
+            kept[-1][2] = end
         else:
-            kept.append([int(code[start]), start, stop])
+            kept.append([int(code[start]), begin, end])
 
     # With open_start the first run counts from the record's start, for a record that opens
     # in the pass-through state, whose step code is already that of the first step.
-    last = len(kept) - 1
     first = 0 if open_start else 1
-    return [(value, start, stop, first <= index < last) for index, (value, start, stop) in enumerate(kept)]
+    return [(*entry, index >= first) for index, entry in enumerate(kept)]
 
 
 def fit(time, values, frequencies):
@@ -85,21 +85,26 @@ def fit(time, values, frequencies):
 
 
 def measure(argv=None):
-    parser = argparse.ArgumentParser(description="Transducer gain of the whole macro over the test-mode band steps.")
+    parser = argparse.ArgumentParser(description="Transducer gain of the whole macro over the test-mode band steps, "
+                                                 "each read from the one tone that the step carries.")
     wrdata.folder_argument(parser)
     parser.add_argument("--file", default="whole.txt", help="transient of the whole macro (default whole.txt)")
     parser.add_argument("--freqs", type=frequency_list, default=[3.432e9, 3.960e9, 4.488e9],
                         help="tone of each step code in Hz, comma separated (default 3.432e9,3.960e9,4.488e9)")
+    parser.add_argument("--isolation-db", type=positive, default=20.0,
+                        help="every other listed tone must lie this far below a step's own tone (default 20)")
     parser.add_argument("--pavail-dbm", type=number, default=-30.0,
                         help="available power of each tone in dBm (default -30)")
     parser.add_argument("--rl", type=positive, default=50.0, help="load resistance in ohm (default 50)")
-    parser.add_argument("--window", type=positive, default=100e-9,
-                        help="analysis window at the end of each step in s (default 100e-9)")
+    parser.add_argument("--settle", type=positive, default=150e-9,
+                        help="time from the start of each step to its analysis window in s (default 150e-9)")
+    parser.add_argument("--window", type=positive, default=50e-9,
+                        help="length of the analysis window in s (default 50e-9)")
     parser.add_argument("--supply", type=positive, default=1.8, help="logic high level in V (default 1.8)")
     parser.add_argument("--glitch", type=positive, default=1e-9,
                         help="code runs shorter than this in s are taken as part of a transition (default 1e-9)")
     parser.add_argument("--open-start", action="store_true",
-                        help="the record opens inside the first step, which then counts as complete at its end")
+                        help="the record opens in the first step, which then counts from the record's start")
     args = parser.parse_args(argv)
     folder = wrdata.run_folder(args)
 
@@ -119,19 +124,35 @@ def measure(argv=None):
     for step, frequency in enumerate(args.freqs):
         found = [interval for interval in intervals if interval[0] == step and interval[3]]
         if not found:
-            table.fail(f"no complete interval of step code {step}")
-        _, start, stop, _ = found[0]
-        length = time[stop] - time[start]
-        if args.window > length:
-            table.fail(f"window of {args.window:g} s is longer than step {step}, which lasts {length:g} s")
+            table.fail(f"no interval of step code {step} with a known start")
+        _, begin, end, _ = found[0]
+        opening, closing = begin + args.settle, begin + args.settle + args.window
+        if closing > end:
+            ending = "the record ends" if found[0] is intervals[-1] else f"step {step} ends"
+            table.fail(f"{ending} {end - begin:.3g} s after the step's start, before its window from "
+                       f"{args.settle:g} to {args.settle + args.window:g} s closes")
 
-        inside = slice(np.searchsorted(time, time[stop] - args.window), stop + 1)
+        inside = slice(np.searchsorted(time, opening), np.searchsorted(time, closing, side="right"))
         count = inside.stop - inside.start
         if count < SAMPLES_PER_PERIOD * args.window * highest:
             table.fail(f"step {step} has {count} samples in its window, fewer than "
                        f"{SAMPLES_PER_PERIOD} per period at {highest / 1e9:g} GHz")
 
-        amplitude = fit(time[inside], table["v(rfout)"][inside], args.freqs)[step]
+        # Every listed tone is fitted, so a leftover of another step's tone is separated
+        # exactly. It must stay well below the step's own tone, because a second tone in the
+        # step puts third-order products on the measured one (Design review, R27).
+        amplitudes = fit(time[inside], table["v(rfout)"][inside], args.freqs)
+        amplitude = amplitudes[step]
+        others = [(level, tone) for index, (level, tone) in enumerate(zip(amplitudes, args.freqs)) if index != step]
+        if others:
+            level, tone = max(others)
+            if amplitude > 0 and level > 0:
+                below = 20 * np.log10(amplitude / level)
+            else:
+                below = np.inf if amplitude > 0 else -np.inf
+            if below < args.isolation_db:
+                table.fail(f"step {step} carries {tone / 1e9:g} GHz {below:.1f} dB below its own tone at "
+                           f"{frequency / 1e9:g} GHz, less than {args.isolation_db:g} dB, so it does not hold one tone")
         delivered = amplitude ** 2 / (2 * args.rl)
         figures[f"gain_{round(frequency / 1e6)}_db"] = float(10 * np.log10(delivered / available))
 
