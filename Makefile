@@ -5,10 +5,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reuband.toml
 CORNER ?= tt
+JOBS ?= 4
 
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup rtl logic-bench layout flow sim check test signoff pending review crossings datasheet clean
+.PHONY: setup rtl logic-bench layout flow sim whole check test signoff pending review crossings datasheet clean
 
 # SET-UP
 build/.setup: requirements.txt
@@ -59,11 +60,26 @@ flow:
 	$(PYTHON) python/flow_report.py --logs $(FLOW_RUN)/logs/$(FLOW_STEM) --reports $(FLOW_RUN)/reports/$(FLOW_STEM)
 
 # MAIN JOB
-# The whole macro with its sequencer, and the S-parameters, at one corner and without the
-# mismatch samples. The table is read from the run's folder, since the printed line is cut short.
-sim: setup rtl layout
-	$(SIGNOFF) sim $(CONFIG) whole sparam --corner $(CORNER) --samples 0 --out build/sim
-	$(PYTHON) python/summary.py $(CONFIG) build/sim whole sparam
+# The S-parameters and the noise figure at one corner without the mismatch samples, a few
+# minutes in all. The noise bench runs at the three supplies of its rows. Each table is read
+# from the run's folder, since the printed line is cut short.
+# signoff sim exits 1 when a row misses as well as when a run fails, and the NF rows miss at
+# tt (signoff/pending). Status 1 is left to summary.py, which fails on a run that gave no
+# value, and any other status stops the target.
+SIM_PLOT := build/sim/sparam_$(CORNER).png
+
+sim: setup layout
+	$(SIGNOFF) sim $(CONFIG) sparam noise --corner $(CORNER) --samples 0 -j $(JOBS) --out build/sim || [ $$? -eq 1 ]
+	$(PYTHON) python/sparam.py build/sim/spec/sparam/$(CORNER) --plot $(SIM_PLOT) > /dev/null
+	@echo "S-parameter plot: $(SIM_PLOT)"
+	$(PYTHON) python/summary.py $(CONFIG) build/sim sparam noise
+
+# WHOLE MACRO
+# The macro with its sequencer in Icarus, one tone per band step, at one corner, about
+# 30 minutes with the core extracted with resistance. Exit status 1 is left to the table as above.
+whole: setup rtl layout
+	$(SIGNOFF) sim $(CONFIG) whole --corner $(CORNER) --samples 0 --out build/whole || [ $$? -eq 1 ]
+	$(PYTHON) python/summary.py $(CONFIG) build/whole whole
 
 # TESTS
 test: setup
@@ -105,7 +121,6 @@ review: setup rtl layout
 CROSSINGS := crossings/reuband_crossings.toml
 CROSSING_BENCHES := sparam noise wake startup testmode headroom
 CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ff_hot_1v62_rclow,ff_hot_1v62,ff_cold_rcnom,tt_rchigh,tt_rclow
-JOBS ?= 4
 
 crossings: setup rtl layout
 	mkdir -p build

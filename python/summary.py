@@ -15,6 +15,7 @@ SHOWN = {
     "whole": ["gain_3432_db", "gain_3960_db", "gain_4488_db", "gain_min_db"],
     "sparam": ["s21_3432_db", "s21_3960_db", "s21_4488_db", "s11_band0_db", "s11_band1_db",
                "s11_band2_db", "s22_3432_db", "s22_3960_db", "s22_4488_db", "k_min", "delta_max"],
+    "noise": ["nf_3432_db", "nf_3960_db", "nf_4488_db"],
 }
 
 
@@ -94,7 +95,10 @@ def spec_rows(config):
 
 
 def check_values(run, config, runs):
-    """Every row in spec/values.csv must equal its figure as read here, so that signoff and this table agree."""
+    """Every row in spec/values.csv must equal its figure as read here, so that signoff and this table agree.
+
+    Returns {(bench, folder name): point} for every run folder that holds a value of some row.
+    """
     path = run / "spec" / "values.csv"
     if not path.is_file():
         raise ValueError(f"{path}: missing")
@@ -106,6 +110,7 @@ def check_values(run, config, runs):
     if len(lines) == 1:
         raise ValueError(f"{path}: no row")
 
+    valued = {}
     for index, line in enumerate(lines[1:], 2):
         place = f"{path}, line {index}"
         if len(line) != len(VALUES_HEADER):
@@ -121,6 +126,8 @@ def check_values(run, config, runs):
         printed = figure(run, runs, bench, corner, name)
         if not math.isclose(printed, value, rel_tol=1e-9, abs_tol=1e-12):
             raise ValueError(f"{place}: {value:.8g}, but {run / 'spec' / bench / corner} printed {name} = {printed:.8g}")
+        valued[bench, corner] = where
+    return valued
 
 
 def table(config, run, benches):
@@ -128,13 +135,22 @@ def table(config, run, benches):
     if not (run / "spec").is_dir():
         raise ValueError(f"{run}: not the folder of a signoff sim run (no spec/)")
     runs = {bench: bench_runs(run, bench) for bench in benches}
-    check_values(run, config, dict(runs))
+    valued = check_values(run, config, dict(runs))
+
+    # signoff sim also exits 1 when a row only misses, so a run that it voided is caught here:
+    # such a run leaves no value of any row in spec/values.csv.
+    judged = {bench for bench, _ in spec_rows(config).values()}
+    for bench in benches:
+        for corner in runs[bench]:
+            if bench in judged and (bench, corner) not in valued:
+                raise ValueError(f"{run / 'spec' / bench / corner}: no row has a value from this run in spec/values.csv")
 
     lines = ["| Bench | Corner | Figure | Value |", "|---|---|---|---|"]
     for bench, corners in runs.items():
         for corner, figures in corners.items():
+            point = valued.get((bench, corner), corner)
             for name in SHOWN.get(bench, list(figures)):
-                lines.append(f"| {bench} | {corner} | {name} | {figure(run, runs, bench, corner, name):.5g} |")
+                lines.append(f"| {bench} | {point} | {name} | {figure(run, runs, bench, corner, name):.5g} |")
     return "\n".join(lines)
 
 

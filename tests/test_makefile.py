@@ -40,3 +40,48 @@ def test_signoff_target_accepts_only_pass_or_open(tmp_path, name):
                            "signoff", f"SIGNOFF={stand_in}"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert (done.returncode == 0) == passes, done.stdout + done.stderr
     assert (tmp_path / "build" / "signoff_reuband.txt").read_text().splitlines() == lines
+
+
+# MAIN JOB AND WHOLE MACRO
+def recipe(target, *variables):
+    """The commands that make would run for target, with the set-up and layout taken as made."""
+    done = subprocess.run(["make", "-n", "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp", "-o", "layout",
+                           target, *variables], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout.splitlines()
+
+
+def test_sim_runs_sparam_and_noise():
+    assert recipe("sim") == [
+        "signoff sim signoff/reuband.toml sparam noise --corner tt --samples 0 -j 4 --out build/sim || [ $? -eq 1 ]",
+        "python3 python/sparam.py build/sim/spec/sparam/tt --plot build/sim/sparam_tt.png > /dev/null",
+        'echo "S-parameter plot: build/sim/sparam_tt.png"',
+        "python3 python/summary.py signoff/reuband.toml build/sim sparam noise",
+    ]
+
+
+def test_whole_runs_at_the_given_corner():
+    assert recipe("whole", "CORNER=ss_hot") == [
+        "signoff sim signoff/reuband.toml whole --corner ss_hot --samples 0 --out build/whole || [ $? -eq 1 ]",
+        "python3 python/summary.py signoff/reuband.toml build/whole whole",
+    ]
+
+
+@pytest.mark.parametrize("target", ["sim", "whole"])
+@pytest.mark.parametrize("status", [0, 1, 2])
+def test_run_that_leaves_no_folder_fails(tmp_path, target, status):
+    """A stand-in for signoff that runs nothing. Status 1 (a row missed) goes on to the table,
+    which finds no run; any other failing status stops the target before it."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    for name in ("python", "signoff"):
+        (tmp_path / name).symlink_to(ROOT / name)
+    stand_in = tmp_path / "stand_in"
+    stand_in.write_text(f"#!/bin/sh\necho 'row nf_3432, missed'\nexit {status}\n")
+    stand_in.chmod(0o755)
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp",
+                           "-o", "layout", target, f"SIGNOFF={stand_in}"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode != 0, done.stdout + done.stderr
+    reached_table = "summary.py" in done.stdout or "sparam.py" in done.stdout
+    assert reached_table == (status in (0, 1)), done.stdout + done.stderr

@@ -10,25 +10,34 @@ import summary  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "summary_run"
 LIMITS = CASE / "limits.toml"
-BENCHES = ["whole", "sparam"]
+BENCHES = ["whole", "sparam", "noise"]
 
-# figures of the committed run at tt, as the table prints them
+# figures of the committed run, as the table prints them
 EXPECTED = [
-    ("whole", "gain_3432_db", "11.509"),
-    ("whole", "gain_3960_db", "14.133"),
-    ("whole", "gain_4488_db", "15.91"),
-    ("whole", "gain_min_db", "11.509"),
-    ("sparam", "s21_3432_db", "11.646"),
-    ("sparam", "s21_3960_db", "14.399"),
-    ("sparam", "s21_4488_db", "16.174"),
-    ("sparam", "s11_band0_db", "-9.1145"),
-    ("sparam", "s11_band1_db", "-9.1866"),
-    ("sparam", "s11_band2_db", "-10.055"),
-    ("sparam", "s22_3432_db", "-7.7773"),
-    ("sparam", "s22_3960_db", "-7.0322"),
-    ("sparam", "s22_4488_db", "-5.4726"),
-    ("sparam", "k_min", "10.817"),
-    ("sparam", "delta_max", "0.81577"),
+    ("whole", "tt", "gain_3432_db", "11.509"),
+    ("whole", "tt", "gain_3960_db", "14.133"),
+    ("whole", "tt", "gain_4488_db", "15.91"),
+    ("whole", "tt", "gain_min_db", "11.509"),
+    ("sparam", "tt", "s21_3432_db", "11.646"),
+    ("sparam", "tt", "s21_3960_db", "14.399"),
+    ("sparam", "tt", "s21_4488_db", "16.174"),
+    ("sparam", "tt", "s11_band0_db", "-9.1145"),
+    ("sparam", "tt", "s11_band1_db", "-9.1866"),
+    ("sparam", "tt", "s11_band2_db", "-10.055"),
+    ("sparam", "tt", "s22_3432_db", "-7.7773"),
+    ("sparam", "tt", "s22_3960_db", "-7.0322"),
+    ("sparam", "tt", "s22_4488_db", "-5.4726"),
+    ("sparam", "tt", "k_min", "10.817"),
+    ("sparam", "tt", "delta_max", "0.81577"),
+    ("noise", "tt vdd=1.62", "nf_3432_db", "5.5253"),
+    ("noise", "tt vdd=1.62", "nf_3960_db", "5.4184"),
+    ("noise", "tt vdd=1.62", "nf_4488_db", "5.7267"),
+    ("noise", "tt vdd=1.8", "nf_3432_db", "5.2601"),
+    ("noise", "tt vdd=1.8", "nf_3960_db", "5.1563"),
+    ("noise", "tt vdd=1.8", "nf_4488_db", "5.4455"),
+    ("noise", "tt vdd=1.98", "nf_3432_db", "5.0554"),
+    ("noise", "tt vdd=1.98", "nf_3960_db", "4.9499"),
+    ("noise", "tt vdd=1.98", "nf_4488_db", "5.2205"),
 ]
 
 
@@ -39,8 +48,10 @@ def run(tmp_path):
     return copy
 
 
-def rows(text, corner="tt"):
-    return text.splitlines()[2:], [f"| {bench} | {corner} | {name} | {value} |" for bench, name, value in EXPECTED]
+def rows(text, benches=BENCHES, rename=None):
+    expected = [f"| {bench} | {rename or corner} | {name} | {value} |"
+                for bench, corner, name, value in EXPECTED if bench in benches]
+    return text.splitlines()[2:], expected
 
 
 def edit(path, old, new):
@@ -76,13 +87,27 @@ def test_swapped_figures_show(run):
 
 
 def test_corner_with_conditions(run):
-    """A row's point 'tt vdd=1.62' runs in the folder tt_vdd_1.62."""
-    for bench in BENCHES:
+    """A row's point 'tt vdd=1.62' runs in the folder tt_vdd_1.62, and the table names the point."""
+    benches = ["whole", "sparam"]
+    for bench in benches:
         (run / "spec" / bench / "tt").rename(run / "spec" / bench / "tt_vdd_1.62")
     values = run / "spec" / "values.csv"
     values.write_text(values.read_text().replace(",tt,", ",tt vdd=1.62,"))
-    printed, expected = rows(summary.table(LIMITS, run, BENCHES), "tt_vdd_1.62")
+    printed, expected = rows(summary.table(LIMITS, run, benches), benches, "tt vdd=1.62")
     assert printed == expected
+
+
+def test_noise_at_three_supplies(run):
+    printed, expected = rows(summary.table(LIMITS, run, ["noise"]), ["noise"])
+    assert printed == expected
+    assert len(printed) == 9 and not any("nf_max_db" in line for line in printed)
+
+
+def test_run_with_no_value_fails(run, capsys):
+    """signoff voided the run at 1.98 V, so values.csv holds none of its rows."""
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True) if "vdd=1.98" not in line))
+    fails(run, capsys, "tt_vdd_1.98: no row has a value from this run")
 
 
 def test_unlisted_bench_shows_every_figure(run):
@@ -114,6 +139,7 @@ def test_bench_folder_without_runs(run, capsys):
     ("spec/values.csv", "values.csv: missing"),
     ("spec/sparam/tt/run.log", "missing run.log"),
     ("spec/whole/tt/post.log", "missing post.log"),
+    ("spec/noise/tt_vdd_1.8/post.log", "missing post.log"),
 ])
 def test_missing_file(run, capsys, name, says):
     (run / name).unlink()

@@ -51,6 +51,28 @@ figure = "sparam.s11_band2_db"
 max = -7
 unit = "dB"
 
+# NOISE
+[[spec]]
+name = "nf_3432"
+figure = "noise.nf_3432_db"
+max = 5.0
+at = {vdd = [1.62, 1.8, 1.98]}
+unit = "dB"
+
+[[spec]]
+name = "nf_3960"
+figure = "noise.nf_3960_db"
+max = 5.0
+at = {vdd = [1.62, 1.8, 1.98]}
+unit = "dB"
+
+[[spec]]
+name = "nf_4488"
+figure = "noise.nf_4488_db"
+max = 5.0
+at = {vdd = [1.62, 1.8, 1.98]}
+unit = "dB"
+
 # STABILITY
 [[spec]]
 name = "k_min"
