@@ -75,7 +75,7 @@ sim: setup layout
 	$(PYTHON) python/summary.py $(CONFIG) build/sim sparam noise
 
 # WHOLE MACRO
-# The macro with its sequencer in Icarus, one tone per band step, at one corner, about
+# The macro with its sequencer in Icarus, one tone per band step, at one corner, 20 to
 # 30 minutes with the core extracted with resistance. Exit status 1 is left to the table as above.
 whole: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner $(CORNER) --samples 0 --out build/whole || [ $$? -eq 1 ]

@@ -56,7 +56,8 @@ The extracted figures below are from the final design with the core extracted wi
 - run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files.
 - run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, and the same at ss_cold, ss_hot, ff_cold and ff_hot.
 - run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, with the final test-mode deck, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which four had finished when this was written.
-- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone.
+- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone, with the earlier whole bench that drove its three tones at once.
+- run F: `signoff sim signoff/reuband.toml whole --corner tt --samples 0` and `make whole CORNER=ss_hot`, with one tone per band step (commit 541724a).
 
 NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
 
@@ -77,9 +78,9 @@ NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Misma
 | IIP3, two tones 10 MHz apart at 3.960 GHz, model (stretch) | at least -12 dBm | -9.52 dBm | -29.6 dBm (ss_hot), missed | B |
 | Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 35.21 / 63.43 / 84.75 mV | 14.66 mV (ss_hot, band 0) | C, E |
 | Test output rise, mismatch samples | at least 10 mV | | 30.90 mV least of the four samples finished | E |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.05 dB | 9.86 dB (ss_hot, B0), missed; 10.42 dB at ss_cold | D |
+| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.14 dB | 9.94 dB (ss_hot, B0), missed; 10.42 dB at ss_cold with three tones | F, D |
 
-NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.14 dB (9.86 dB in B0), and the model's -25 dBm tone diverges at ss_cold and ss_hot (its output runs past 6 V), so large_signal_gain misses there; both stand in signoff/pending. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). Four of the eight test-mode mismatch samples and the whole macro at ff_cold and ff_hot had not finished on the final files when this was written.
+NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.06 dB (9.94 dB in B0), and the model's -25 dBm tone diverges at ss_cold and ss_hot (its output runs past 6 V), so large_signal_gain misses there; both stand in signoff/pending. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). Four of the eight test-mode mismatch samples and the whole macro at ff_cold and ff_hot had not finished on the final files when this was written.
 
 S22 is not a row. At tt it is -6.88 dB at 3.432 GHz and -2.23 dB at 4.488 GHz (run A).
 
@@ -139,7 +140,8 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make sim` | the whole bench and the S-parameters at one corner (`CORNER=tt`) with no mismatch samples, and a short table read from each run's own logs and checked against the run's spec/values.csv (python/summary.py) |
+| `make sim` | the main job, a few minutes: the S-parameters and the noise figure at one corner (`CORNER=tt`) with no mismatch samples, the noise at 1.62, 1.8 and 1.98 V, the S-parameter plot in build/sim, and a short table read from each run's own logs and checked against the run's spec/values.csv (python/summary.py) |
+| `make whole` | the whole bench at `CORNER` with no mismatch samples, 20 to 30 minutes, and its table in the same way |
 | `make test` | the pytest cases alone |
 | `make review` | the design-review runs: noise by device and headroom on the extracted core from review/reuband_review.toml, which CI does not run, and start-up, power-down, wake-up and test mode from signoff/reuband.toml |
 | `make crossings` | each block's shortest bench at the seven crossing corners, outside CI (figures in the note Crossing runs) |
@@ -159,7 +161,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | power | transient through normal mode, test mode and three power-down states, Gear integration; python/power.py averages v(vdd) and i(vdd) over windows | normal_mw, test_mw, supply_mw, pd_ua and each state's current |
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
 | testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 20 ns, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
-| whole | transient of the macro with the sequencer in Icarus at 50 MHz, three tones, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level | gain per band step, gain_min_db |
+| whole | transient of the macro with the sequencer in Icarus at 50 MHz, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level, and a -30 dBm CW generator that moves to each band step's centre at the step's start; python/tone.py reads each step from 150 to 200 ns after its start | gain per band step from its own tone, gain_min_db |
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
 | headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
@@ -180,7 +182,7 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
 - the noise figure on the core extracted with resistance, missed at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V, with its best figures and the three recorded attempts in doc/design_notes.md;
-- the whole macro's gain at ss_hot, 9.86 dB against 10 dB, with no attempt recorded yet;
+- the whole macro's gain at ss_hot, 9.94 dB against 10 dB, with no attempt recorded yet;
 - the misses at the crossing corners (doc/crossings.md);
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);

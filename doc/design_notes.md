@@ -364,3 +364,11 @@ Figures from run A of the README (the core extracted with resistance) unless nam
 - The core is 241.4 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
 - The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
 - CI takes far longer than the 30 minutes aimed at (Test-mode and whole-macro run time with resistance).
+
+## Whole bench with one tone per band step
+
+- Seen: the whole bench drove its three equally spaced tones at once, so a third-order product of two of them fell on the third (2 x 3.960 - 4.488 = 3.432 GHz). At tt it read 13.048, 15.515 and 16.772 dB in B0, B1 and B2 against S21 of 13.194, 15.793 and 17.061 dB, and at ss_hot 9.86 dB in B0 against 10.07 dB (Design review, R27).
+- Fix: a CW generator in the bench moves to each band step's centre at the clock edge that starts the step (370 and 690 ns), with its phase carried over. python/tone.py reads each step from 150 to 200 ns after its start, from the step's own tone, and fails a step in which another listed tone lies less than 20 dB below it. The run stops at 892 ns, 2 ns after B2's window, instead of 1020 ns.
+- Check at tt: the bench gives 13.143, 15.711 and 16.949 dB (`signoff sim signoff/reuband.toml whole --corner tt --samples 0`). A -30 dBm tone at each centre through the same macro, with the control pins held through 1 kohm, 320 ns per band from the band's operating point and read from 220 to 320 ns, gives 13.143, 15.711 and 16.949 dB, within 0.001 dB in every band (a deck written for this check, run once with `signoff sim` at tt and not kept). The sparam bench gives 13.194, 15.793 and 17.061 dB. At ss_hot B0 reads 9.943 dB (`make whole CORNER=ss_hot`), so the row still misses by 0.06 dB.
+- Run time: the `signoff sim` of the bench at tt took 1700 s of CPU against 1913 s for the three-tone bench, both beside other runs on the shared machine, and 1207 s at ss_hot.
+- `make sim` now runs the sparam and noise benches at one corner (87 s at tt with two jobs, layout included), and `make whole` runs this bench.
