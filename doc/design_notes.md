@@ -424,3 +424,4 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Check at tt: the bench gives 13.143, 15.711 and 16.949 dB (`signoff sim signoff/reuband.toml whole --corner tt --samples 0`). A -30 dBm tone at each centre through the same macro, with the control pins held through 1 kohm, 320 ns per band from the band's operating point and read from 220 to 320 ns, gives 13.143, 15.711 and 16.949 dB, within 0.001 dB in every band (a deck written for this check, run once with `signoff sim` at tt and not kept). The sparam bench gives 13.194, 15.793 and 17.061 dB. At ss_hot B0 reads 9.943 dB (`make whole CORNER=ss_hot`), so the row still misses by 0.06 dB.
 - Run time: the `signoff sim` of the bench at tt took 1700 s of CPU against 1913 s for the three-tone bench, both beside other runs on the shared machine, and 1207 s at ss_hot.
 - `make sim` now runs the sparam and noise benches at one corner (87 s at tt with two jobs, layout included), and `make whole` runs this bench.
+- These runs used the fourth release's core. On the fifth release's core, with band code 0 tuned high and the output damped, the bench reads 10.61 dB in B0 at ss_hot (`signoff sim signoff/reuband.toml whole --corner ss_hot --samples 0`), and the row is met.
