@@ -372,3 +372,18 @@ Figures from run A of the README (the core extracted with resistance) unless nam
 - Time constants: the detector output settles through its 2.67 kohm load (res_high_po_1p41, 10.5 um) into the 0.30 pF filter and the meter's 10 pF, with about 0.1 kohm of mux in series, which gives 29 ns (28.6 ns fitted to the old record). The bias monitor settles through its 3.34 kohm load into the meter in 34 ns, and a wake that settles to 2% at the row's 200 ns limit has a tail of 51 ns.
 - Fix: each band run is 220 ns instead of 320 ns, quiet from its operating point to the tone at 10 ns, with the tone read 190 to 210 ns after it starts, about seven time constants. The monitor run is 660 ns instead of 800 ns, with the band reading at 240 to 260 ns. The PD reading keeps its place 380 to 400 ns after the PD edge, because the 0.3 V band level needs eleven time constants to fall to a quarter of the 16 uV it reads. The wake bench releases at 10 ns instead of 200 ns and has on-periods of 400 ns instead of 600 ns (1110 ns in all), seven 51 ns time constants. The start-up record ends 600 ns after the ramp (2.6 us instead of 4 us). The power bench reads normal mode from its operating point and test mode from 200 ns after det_en, and keeps every power-down window at its old distance from its edge, because the power-down current still falls there (1800 ns instead of 2200 ns).
 - Result at tt, with the same command on the old and new decks: the rises are 35.169, 63.364 and 84.648 mV against 35.210, 63.434 and 84.746 mV, 0.11% lower in every band, and the monitor reads 300.64 against 300.93 mV in the band step and 0.01589 mV in PD as before. Wake (105.059 ns), start-up (2006.82 ns) and power (19.978 mW, 4.680 nA) move in the sixth digit or less. CPU time falls from 28.6 to 19.1 minutes for testmode, 279 to 209 s for wake, 275 to 197 s for startup and 67 to 66 s for power, about 2.3 CPU hours over CI's 13 test-mode runs and five corners of the others, counted at the tt times.
+
+### Largest step of the test-mode band runs
+We ran `signoff sim signoff/reuband.toml testmode --corner tt --samples 0` on the deck with its band runs limited to 10 ps and on copies limited to 5, 15 and 20 ps, with nothing else changed, and the 10 ps and 5 ps decks again with `--corner ss_hot`. CPU time is the user time of the whole command, extraction included, with two runs side by side.
+
+| Corner and step | Rise, bands 0 / 1 / 2 (mV) | Monitor, band / PD (mV) | CPU time (min) |
+|---|---|---|---|
+| tt, 5 ps | 29.343 / 49.990 / 65.002 | 306.21 / 0.015962 | 19.4 |
+| tt, 10 ps | 27.750 / 50.623 / 64.269 | 306.21 / 0.015962 | 15.0 |
+| tt, 15 ps | 28.805 / 50.171 / 63.824 | 306.21 / 0.015962 | 8.6 |
+| tt, 20 ps | 30.459 / 50.197 / 61.701 | 306.21 / 0.015962 | 9.0 |
+| ss_hot, 5 ps | 19.060 / 28.855 / 40.087 | 305.99 / 0.034138 | 20.6 |
+| ss_hot, 10 ps | 17.136 / 26.771 / 38.855 | 305.99 / 0.034138 | 11.6 |
+
+- The band runs keep their 10 ps limit. A 15 ps or 20 ps limit would save about 6 CPU minutes a run, but it moves the rise in every band by more than the 0.5% we take as no change, band 0 by 3.8% or 9.8%. The monitor run has no step limit of its own and reads the same in every deck.
+- The rise does not converge smoothly as the step shrinks, and the 10 ps figures lie several percent from the 5 ps ones. Every band run is held at its limit (22,005 points at 10 ps). At 5 ps band 0 reads 5.7% higher at tt and 11% higher at ss_hot, while band 1 reads 1.3% lower at tt. Band 0 gives the least rise at both corners and reads lower at 10 ps than at 5 ps, so the judged figure (17.14 mV at ss_hot on the current core, against 10 mV) errs on the safe side there.
