@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -45,8 +46,13 @@ def test_signoff_target_accepts_only_pass_or_open(tmp_path, name):
 # MAIN JOB AND WHOLE MACRO
 def recipe(target, *variables):
     """The commands that make would run for target, with the set-up and layout taken as made."""
-    done = subprocess.run(["make", "-n", "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp", "-o", "layout",
-                           target, *variables], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    # Under make check this make is a sub-make, which would print its directory and share
+    # the outer make's flags.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    done = subprocess.run(["make", "-n", "--no-print-directory", "-o", "build/.setup", "-o",
+                           "build/rtl/reuband_seq.vvp", "-o", "layout", target, *variables],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout.splitlines()
 
