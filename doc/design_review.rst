@@ -160,7 +160,7 @@ Findings on the third release
 Findings on the fourth release
 ------------------------------
 
-The results in this table are from ``signoff sim signoff/reuband.toml BENCH --corner ... --samples 0`` on the final files, with the core extracted with resistance and capacitance, unless a row names another run.
+The results in this table are from ``bash .ci/run`` on a clean clone of commit b48d5cd (both signoff runs), with the core extracted with resistance and capacitance, unless a row names another run. The noise_share terms are from the review run at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The results in this table are from ``signoff sim signoff/reuband.toml BENCH --co
      - CI took 87.6 minutes on 8 cores, mostly in the test-mode and whole-macro transients of the core extracted with resistance.
      - serious
      - Test-mode readings at about seven detector time constants, no simulated time that no figure reads in the transient benches, one tone per band step in the whole bench, M6 and its replica in 30 wider fingers (10,600 resistors in the core against 11,900), and ``make sim`` reduced to the S-parameters and NF at one corner.
-     - Each shortened bench checked once at tt against the one it replaces (design notes, Bench run time). CI time in the README.
+     - Each shortened bench checked once at tt against the one it replaces (design notes, Bench run time). ``bash .ci/run`` on a clean clone took 63.6 minutes on 8 cores, so the 30 minutes are not reached; a larger test-mode time step moved the rise by 4% to 10% and was not taken.
 
 Cases from a second review
 --------------------------
@@ -223,7 +223,7 @@ Cases from a second review
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Each was run at tt on a patched copy before it was entered, with `signoff sim signoff/reuband.toml BENCH --corner tt` on the extracted core (the model bench for the model's figures, and the logic bench on the RTL), and the signoff run of commit a9b378f confirms that every one is caught.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Each was run at tt on a patched copy before it was entered, with `signoff sim signoff/reuband.toml BENCH --corner tt` on the extracted core (the model bench for the model's figures, and the logic bench on the RTL). In ``bash .ci/run`` on commit b48d5cd every one is caught: c6_unit gives S21 of -11.5 to -16.6 dB at 3.960 GHz over the corners, buffer_bias 0.24 to 5.08 dB at 3.432 GHz, logic_skip 206 failed checks, and layout_switch fails LVS.
 
 .. list-table::
    :header-rows: 1

@@ -51,50 +51,43 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-The extracted figures below are from the final design with the core extracted with resistance and capacitance and the bias, detector and inductors from their schematics. No `signoff run` of the final files ran to its end (see Testing), so each figure names its run:
+Every figure below is from run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
 
-- run A: `signoff run signoff/reuband.toml` on a clean clone of commit c740886 with an empty HOME, stopped after 55 minutes, when its sparam (five corners and 20 mismatch samples), noise (five corners at three supplies), power and wake benches had finished. Those benches and their decks are the same in the final files, except that the power and wake decks were since cut to the windows their figures read, which moves no figure at tt past its sixth digit (Design notes, Transient benches cut to the windows they read).
-- run B: `signoff sim signoff/reuband.toml model --corner tt --samples 0`, and the same at ss_cold, ss_hot, ff_cold and ff_hot.
-- run C: `signoff sim signoff/reuband.toml testmode --corner tt --samples 0`, and run E: `signoff sim signoff/reuband.toml testmode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` with its eight mismatch samples, of which four had finished when this was written. Both ran the test-mode deck of 320 ns a band, which read the tone about ten detector time constants after it started. The current deck reads it after about seven and gives rises 0.11% lower at tt, 35.17 / 63.36 / 84.65 mV (Design notes, Transient benches cut to the windows they read).
-- run D: `signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`, and the same at tt alone, with the earlier whole bench that drove its three tones at once.
-- run F: `signoff sim signoff/reuband.toml whole --corner tt --samples 0` and `make whole CORNER=ss_hot`, with one tone per band step (commit 541724a).
-
-NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The schematic figures of earlier releases are in doc/design_notes.md.
-
-| Figure | Limit | Extracted tt | Extracted worst (corner) | Run |
+| Figure | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 13.19 / 15.79 / 17.06 dB | 10.07 dB (ss_hot, 3.432 GHz) | A |
-| S21 peak, band codes 0 / 1 / 2 | | 3.431 / 3.959 / 4.487 GHz | | A |
-| S21, least of the centres, 20 mismatch samples | at least 10 dB | | 12.37 dB least | A |
-| S11 across each band | at most -7 dB | -8.42 dB | -7.42 dB (ff_hot, band 0) | A |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.26 / 5.16 / 5.45 dB, missed | 6.64 dB (ss_hot, 1.62 V, 4.488 GHz), missed | A |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 12.35 | 10.29 (ss_cold) | A |
-| Determinant magnitude, same span | below 1 | 0.863 | 0.866 (ff_cold) | A |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | 19.98 mW | | A |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | A |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 105.1 ns | 138.2 ns (ss_cold) | A |
-| Model gain against the extracted core at the centres | at most 1 dB | 0.061 dB | 0.073 dB (ff_hot) | B |
-| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.219 / 0.211 dB | 28.5 dB (ss_hot, model), missed | B |
-| IIP3, two tones 10 MHz apart at 3.960 GHz, model (stretch) | at least -12 dBm | -9.52 dBm | -29.6 dBm (ss_hot), missed | B |
-| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 35.21 / 63.43 / 84.75 mV | 14.66 mV (ss_hot, band 0) | C, E |
-| Test output rise, mismatch samples | at least 10 mV | | 30.90 mV least of the four samples finished | E |
-| Whole macro with its sequencer, least gain over B0, B1, B2 | at least 10 dB | 13.14 dB | 9.94 dB (ss_hot, B0), missed; 10.42 dB at ss_cold with three tones | F, D |
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 11.99 / 14.63 / 15.78 dB | 10.58 dB (ss_hot, 3.432 GHz) | extracted |
+| S21 peak, band codes 0 / 1 / 2 | | 3.615 / 4.027 / 4.538 GHz | | extracted |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | | 10.84 dB least | extracted |
+| S11 across each band | at most -7 dB | -8.66 dB | -7.54 dB (ff_hot, band 0) | extracted |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.32 / 5.23 / 5.55 dB, missed | 6.83 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 19.61 | 15.84 (ss_cold) | extracted |
+| K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 3.09 | 1.57 (ff_cold, 4.38 GHz) | extracted |
+| Determinant magnitude, same span | below 1 | 0.840 | 0.846 (ff_cold) | extracted |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.26 mW | | transistors |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | transistors |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.1 ns | 136.1 ns (ss_cold) | transistors |
+| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 27.75 / 50.62 / 64.27 mV | 17.14 mV (ss_hot, band 0) | transistors |
+| Test output rise, 8 mismatch samples | at least 10 mV | | 23.46 mV least | transistors |
+| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.12 / 14.66 / 15.77 dB | 10.61 dB (ss_hot, B0) | transistors |
+| Model gain against the extracted core at the centres | at most 1 dB | 0.039 dB | 0.081 dB (ff_cold) | model |
+| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.194 / 0.167 dB | 28.0 dB (ss_hot, model), missed | model |
+| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -9.03 dBm | -29.1 dBm (ss_cold), missed | model |
+| Sequencer logic bench / reset test | 0 failed / 0 unknown | 0 / 0 | | RTL |
+| Sequencer after the OpenROAD flow, violations / setup / hold slack | 0 / at least 0 / at least 0 | 0 / 9.75 ns / 0.15 ns | | routed netlist |
 
-NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (5.26 dB at tt and 1.8 V, 6.59, 6.34 and 6.64 dB at ss_hot and 1.62 V). These rows stand in signoff/pending with the three recorded attempts in doc/design_notes.md. The whole macro misses its row at ss_hot by 0.06 dB (9.94 dB in B0), and the model's -25 dBm tone diverges at ss_cold and ss_hot (its output runs past 6 V), so large_signal_gain misses there; both stand in signoff/pending. The figures carry the pessimism of Magic's gate lumping (about 0.14 dB of NF and 0.08 dB of S21, see Layout). Four of the eight test-mode mismatch samples and the whole macro at ff_cold and ff_hot had not finished on the final files when this was written.
+NF misses its rows at every corner at 1.62 V, at tt, ss_hot and ff_hot at every supply, and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
 
-S22 is not a row. At tt it is -6.88 dB at 3.432 GHz and -2.23 dB at 4.488 GHz (run A).
+S22 is not a row. At tt it is -7.54 dB at 3.432 GHz and -2.57 dB at 4.488 GHz.
 
-doc/datasheet.md and its plots are still those of the earlier release run (commit a9b378f, core extracted with capacitance and the layout script's route resistance): `make datasheet` needs a whole `signoff run` of the final files, which did not run to its end in this session. doc/datasheet.template.md already carries the final extraction's notes.
+Every planted fault was caught in run A. C6 sized in femtofarads (c6_unit) takes S21 at 3.960 GHz to -11.5 to -16.6 dB over the corners, the starved buffer (buffer_bias) takes S21 at 3.432 GHz to 0.24 to 5.08 dB, the skipped B1 step (logic_skip) fails 206 checks of the logic bench, and the missing switch wire (layout_switch) fails LVS in the core's run. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
 
-The sequencer's rows come from the earlier release run (commit a9b378f); the sequencer and its benches are unchanged since. Its logic bench reports 0 failed checks and its reset test 0 unknown outputs (RTL in Icarus). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, the routed sequencer has 0 routing and antenna violations, and a worst setup slack of 9.75 ns and hold slack of 0.15 ns over the slow and fast corners.
-
-All four planted faults were caught in the earlier release run (commit a9b378f). On the final files the c6_unit and buffer_bias patches, refreshed for the new layout script and bias, were run at tt on patched copies with the sparam bench: C6 in femtofarads gives S21 -11.78 dB at 3.960 GHz and the starved buffer 4.45 dB at 3.432 GHz, both against the 10 dB row. The layout_switch fault fails LVS in the final core's sign-off run; logic_skip was not re-run in this session. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+doc/datasheet.md and its plots are still those of an earlier release run (commit a9b378f). `make datasheet` on run A stops at the project's own row k_grounded, which python/datasheet.py does not yet know, so the datasheet was not regenerated.
 
 The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run A.
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 241.4 by 192.2 um, an area of 46,401 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` on the final layout, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 10.22 at ss_cold to 14.15 at ff_hot and 12.29 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run A, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.85 at ss_cold to 22.51 at ff_hot and 19.64 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
@@ -133,7 +126,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. With the core extracted with resistance, `.ci/run` was not run to its end on the final files. A run on a clean clone of commit c740886 with an empty HOME was stopped after 55 minutes: each of its 13 test-mode runs took about 50 minutes with eight side by side, and it would have taken over two hours. The test-mode bench now runs 220 ns a band instead of 800 ns and reads the tone about seven detector time constants after it starts, which took a test-mode run at tt from 28.6 to 19.1 CPU minutes, and noise_share and headroom moved out of CI, but the CI time of the final files is not measured, and it may still exceed both the 30 minutes aimed at and the 120 minutes that a landing allows (doc/design_notes.md, Test-mode and whole-macro run time with resistance).
+It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME on an otherwise idle machine of 8 cores, took 63.6 minutes (3819 s), against the 30 minutes aimed at and within the 120 minutes that a landing allows. Its sign-off of signoff/reuband.toml took 57 minutes of that, most of it in the 13 test-mode runs (about 15 CPU minutes each at tt) and the five whole-macro runs (20 to 28 CPU minutes each) on the core extracted with resistance, whose roughly 10,600 resistors every time step solves. The benches were cut to the windows their figures read, and a larger time step moves the test-mode rise by 4% to 10% (doc/design_notes.md, Bench run time), so the 30 minutes are not reached.
 
 Other targets:
 
@@ -181,9 +174,9 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
-- the noise figure on the core extracted with resistance, missed at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V, with its best figures and the three recorded attempts in doc/design_notes.md;
-- the whole macro's gain at ss_hot, 9.94 dB against 10 dB, with no attempt recorded yet;
-- the misses at the crossing corners (doc/crossings.md);
+- the three NF rows on the core extracted with resistance, which the lock carries as out of reach, with their figures, the analysis and the attempts in doc/design_notes.md (NF at tt is not under 5.0 dB either, three attempts recorded);
+- large_signal_gain, whose model tone diverges at ss_cold and ss_hot;
+- the misses at the crossing corners of the fourth release's core (doc/crossings.md), not run again on this release's core;
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);
 - two tool items: Magic's gate resistance with each finger lumped at its middle, and Magic's MIM capacitance counted twice.
