@@ -354,16 +354,16 @@ Figures in this section are from the core extracted by signoff with resistance a
 
 ## Open against the plan's budgets
 
-Figures from run A of the README (the core extracted with resistance) unless named.
+Figures from run A of the README (the core extracted with resistance, commit b48d5cd) unless named.
 
-- NF misses the row at every corner at 1.62 and 1.8 V and at tt, ss_hot and ff_hot at 1.98 V (6.64 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted.
-- S11 is -7.42 dB at worst (ff_hot, band 0), short of the plan's -9 dB.
-- S21 at ss_hot is 10.07 dB at 3.432 GHz, below the plan's 11.5 dB and 0.07 dB above the row.
-- Supply power at tt is 19.98 mW against the plan's 15 mW.
-- Wake-up is 105.1 ns at tt and 138.2 ns at worst (ss_cold), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
-- The core is 241.4 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
+- NF misses the row at every corner at 1.62 V and in band code 2 almost everywhere (6.83 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted and Noise figure at tt.
+- S11 is -7.54 dB at worst (ff_hot, band 0), short of the plan's -9 dB.
+- S21 at ss_hot is 10.58 dB at 3.432 GHz, below the plan's 11.5 dB.
+- Supply power at tt is 21.26 mW against the plan's 15 mW.
+- Wake-up is 103.1 ns at tt and 136.1 ns at worst (ss_cold), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
+- The core is 238.0 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
 - The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
-- CI takes far longer than the 30 minutes aimed at (Test-mode and whole-macro run time with resistance).
+- CI takes 63.6 minutes on 8 cores against the 30 minutes aimed at (README, Testing).
 
 ## Bench run time
 
