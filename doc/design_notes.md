@@ -412,6 +412,10 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
   | gates fed in metal | 5.22 / 5.17 / 5.49 dB | 6.66 / 6.46 / 6.78 dB | 12.85 / 15.29 / 16.39 dB | 9.50 / 12.54 / 14.54 dB |
   | final (damped, retuned) | 5.32 / 5.23 / 5.55 dB | 6.45 / 6.46 / 6.83 dB | 11.99 / 14.63 / 15.78 dB | 10.58 / 12.66 / 14.24 dB |
 
+### DRC after the gate straps
+- Seen: the first strapped layout failed DRC: diffusion contact spacing where M6's taller guard ring overlapped M2's shared ring column, metal 1 and metal 2 spacing between M5's bottom rail stacks and its full-length guard ring tie, metal 3 spacing of 0.4 um to the wide source stack, and via 2 cuts longer than 0.2 um where a second via 2 box overlapped the floorplan's own at the gate column.
+- Fix: M6 stands 0.6 um beside M2 with its own ring, level at the bottom and joined on metal 1. The rail stacks use one-sided enclosure and the bars sit 0.75 um from the stack centres. On a strapped device with a tie, the tie's via 1 is drawn only under the outermost source fingers. The strap's own via 2 at the gate column was dropped. DRC and LVS pass (`signoff run signoff/reuband_core.toml`).
+
 ### Gain held by the kit's contact resistance
 - Seen: with every vss piece of the core at 1 milliohm, S21 at ss_hot rose by 1.06 dB in band code 0. Setting only the vss pieces above 50 ohm to 1 milliohm gave the same rise, while those under 0.5 ohm gave nothing, and moving the vss pin from M5's source to the band switches moved S21 at tt by 0.06 dB.
 - Cause: the pieces above 50 ohm are the diffusion and tap contacts (185 ohm each, the kit's value), which put about 1.6 ohm in each source of M5 and the band switches. They are the real cost of the drawn devices, not of the routes, so they stay. The same contacts on M1's source (the rfin pieces) cost 0.22 dB of S21 at ss_hot.
@@ -440,3 +444,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Run time: the `signoff sim` of the bench at tt took 1700 s of CPU against 1913 s for the three-tone bench, both beside other runs on the shared machine, and 1207 s at ss_hot.
 - `make sim` now runs the sparam and noise benches at one corner (87 s at tt with two jobs, layout included), and `make whole` runs this bench.
 - These runs used the fourth release's core. On the fifth release's core, with band code 0 tuned high and the output damped, the bench reads 10.61 dB in B0 at ss_hot (`signoff sim signoff/reuband.toml whole --corner ss_hot --samples 0`), and the row is met.
+
+### Makefile tests under make check
+- Seen: the first clean-clone CI run of this release failed in pytest. tests/test_makefile.py read `make -n` output, and under `make check` that make is a sub-make, which printed "Entering directory" lines around the recipe.
+- Fix: the test runs make with --no-print-directory and without the outer make's MAKEFLAGS and MAKELEVEL. The rerun passed (run A of the README).
