@@ -86,16 +86,28 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Only a last line of SIGNOFF PASS or SIGNOFF OPEN passes, so a crash or a run with no verdict fails too.
+# The configurations run at the same time, so that the core's short run uses cores that the
+# macro's long benches leave idle, and each report is printed when both have ended.
 CONFIGS := signoff/reuband.toml signoff/reuband_core.toml
 
 signoff: setup rtl
 	mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config | tee build/signoff_$$name.txt || exit 1; \
+	  rm -f build/signoff_$$name.txt build/signoff_$$name.status; \
+	  { $(SIGNOFF) run $$config > build/signoff_$$name.txt 2>&1; echo $$? > build/signoff_$$name.status; } & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff_$$name.txt; \
+	  status=$$(cat build/signoff_$$name.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "make: signoff run $$config exited with status $$status" >&2; failed=1; }; \
 	  tail -n 1 build/signoff_$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
-	    { echo "make: the last line of build/signoff_$$name.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }; \
-	done
+	    { echo "make: the last line of build/signoff_$$name.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; failed=1; }; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -12,7 +12,7 @@ Iref ref iref 20u
 * normal band 0 from the operating point, test mode from 100 ns, power-down from 400 ns,
 * then power-down with the band switches driven on (1.0 us both, 1.4 us sw_mid alone)
 * The supply current in test mode follows the detector output, which charges the meter with
-* a 29 ns time constant, so it is read from 200 ns after det_en, about seven of them. The
+* a 12 ns time constant, so it is read from 200 ns after det_en. The
 * power-down current never settles in a run of this length, because the bias nodes go on
 * discharging (2% in 20 ns at tt, 600 ns after the edge). Each power-down state is therefore
 * read 500 to 600 ns after power-down and 300 to 400 ns after each switch change, whatever

@@ -8,7 +8,7 @@ Iref ref iref 20u
 
 * CONTROLS
 * Every pin is driven through 1 kohm. Each band run starts from the operating point of its
-* band step, with power-down released and the detector enabled, and the tone starts at 10 ns.
+* band step, with power-down released and the detector enabled, and the tone starts at 6 ns.
 * The release from power-down is the wake bench's; the monitor run below switches the pins
 * with 200 ps edges.
 Vpd pd_drive 0 pwl(0 0 1 0)
@@ -24,7 +24,7 @@ Rtsel tsel_drive tsel 1k
 
 * TONE SOURCE AND METER
 * 20 mV peak behind 50 ohm is -30 dBm available.
-Vsig sig 0 sin(0 20m 3.432e9 10n)
+Vsig sig 0 sin(0 20m 3.432e9 6n)
 Rsrc sig src 50
 Cblk1 src rfin 100p
 Rload rfout 0 50
@@ -46,28 +46,28 @@ save v(atest)
 
 * Each band run steps at 10 ps at most, 22 points a period at 4.488 GHz as in the whole
 * bench, and is written on a 0.5 ns grid. The ripple on atest is under 0.03 mV, so the grid
-* moves the window averages by a few uV. The quiet window is the 10 ns from the operating
-* point to the tone.
-* The detector output settles with the 2.7 kohm load across the 0.3 pF filter and the 10 pF
-* meter, 29 ns, so the tone window is 190 to 210 ns after the tone starts, about seven time
-* constants, where the rise reads about 0.1% low.
+* moves the window averages by a few uV. The quiet window is the 6 ns from the operating
+* point to the tone, where atest holds its operating point.
+* The detector output settles with the 1 kohm load across the 0.3 pF filter and the 10 pF
+* meter, 12 ns, with the mirror's gate node a few ns behind it. The tone window is 90 to
+* 110 ns after the tone starts, where the rise reads 0.03% low at tt and 0.1% at ss_hot.
 
 * BAND 0
-tran 0.5n 220n 0 10p
+tran 0.5n 116n 0 10p
 linearize v(atest)
 wrdata testmode_band0.txt v(atest)
 
 * BAND 1
 alter @vlo[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 3.96e9 10n ]
-tran 0.5n 220n 0 10p
+alter @vsig[sin] = [ 0 20m 3.96e9 6n ]
+tran 0.5n 116n 0 10p
 linearize v(atest)
 wrdata testmode_band1.txt v(atest)
 
 * BAND 2
 alter @vmid[pwl] = [ 0 0 1 0 ]
-alter @vsig[sin] = [ 0 20m 4.488e9 10n ]
-tran 0.5n 220n 0 10p
+alter @vsig[sin] = [ 0 20m 4.488e9 6n ]
+tran 0.5n 116n 0 10p
 linearize v(atest)
 wrdata testmode_band2.txt v(atest)
 

@@ -78,11 +78,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(step1) v(step0)
-* Each step is read from 150 to 200 ns after its start (python/tone.py). At tt a window that
-* starts 70 ns after a band switch already reads within 0.002 dB of the settled gain. The run
-* stops 2 ns after B2's window, since the step bits change about 0.2 ns after the clock edge,
-* and the rest of B2 is never read.
-tran 10p 892n 0 10p
+* Each step is read from 70 to 90 ns after its start (python/tone.py). Read from records that
+* ran to 200 ns, this window is within 0.003 dB of a 150 to 200 ns window at every corner.
+* The run stops 2 ns after B2's window, since the step bits change about 0.2 ns after the
+* clock edge, and the rest of B2 is never read.
+tran 10p 782n 0 10p
 wrdata whole.txt v(rfout) v(step0) v(step1)
 .endc
 .end

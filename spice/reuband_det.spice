@@ -13,12 +13,17 @@ Xsquare sqd gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 Xenable mirror det_en sqd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable and cascode
 
 * CURRENT MIRROR
-Xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cell
+* The mirror is short so that its gate node settles within a few ns of the output, which
+* a 1 kohm load needs to keep the output settling at one time constant.
+Xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell
 Xoff mirror det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-up
-Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=26 ad=7.54 as=8.12 pd=7.54 ps=12.12 $ 26 units, 67 uA
+Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=58 ad=8.41 as=8.7 pd=8.41 ps=17.4 $ 58 units, 280 uA at tt
 
 * OUTPUT FILTER
-Xload detout vss vss sky130_fd_pr__res_high_po_1p41 l=10.5 $ 2.7 kohm, 29 ns with the meter
+* The rise is the load times the squarer's extra current, and the time constant is the load
+* times the meter, so the load is 1 kohm and the mirror carries 2.7 times the current of a
+* 2.7 kohm load. Test mode then costs 0.3 mW more and the output settles in 12 ns.
+Xload detout vss vss sky130_fd_pr__res_high_po_1p41 l=3.14 $ 1 kohm, 12 ns with the meter
 Xfilter detout vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF RF bypass
 
 * TEST MUX

@@ -43,6 +43,25 @@ def test_signoff_target_accepts_only_pass_or_open(tmp_path, name):
     assert (tmp_path / "build" / "signoff_reuband.txt").read_text().splitlines() == lines
 
 
+
+@pytest.mark.parametrize("failing", ["reuband", "reuband_core"])
+def test_signoff_target_fails_when_either_configuration_fails(tmp_path, failing):
+    """Both configurations run at once, so a failure in one must fail make after both have ended."""
+    stand_in = tmp_path / "stand_in"
+    stand_in.write_text("#!/bin/sh\n"
+                        "name=$(basename \"$2\" .toml)\n"
+                        f"if [ \"$name\" = {failing} ]; then echo \"SIGNOFF FAIL $name\"; exit 1; fi\n"
+                        "echo \"SIGNOFF PASS $name\"\n")
+    stand_in.chmod(0o755)
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp",
+                           "signoff", f"SIGNOFF={stand_in}"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0, done.stdout + done.stderr
+    for name in ("reuband", "reuband_core"):
+        verdict = "FAIL" if name == failing else "PASS"
+        assert f"SIGNOFF {verdict} {name}" in done.stdout
+        assert (tmp_path / "build" / f"signoff_{name}.txt").read_text() == f"SIGNOFF {verdict} {name}\n"
+
+
 # MAIN JOB AND WHOLE MACRO
 def recipe(target, *variables):
     """The commands that make would run for target, with the set-up and layout taken as made."""

@@ -448,3 +448,34 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 ### Makefile tests under make check
 - Seen: the first clean-clone CI run of this release failed in pytest. tests/test_makefile.py read `make -n` output, and under `make check` that make is a sub-make, which printed "Entering directory" lines around the recipe.
 - Fix: the test runs make with --no-print-directory and without the outer make's MAKEFLAGS and MAKELEVEL. The rerun passed (run A of the README).
+
+## CI time on the fifth release's core
+
+### What a time step costs
+- Seen: 20 ns of the test-mode band run at tt, on a copy of a clean-clone run's netlist, takes 24 s in 2,005 steps at the 10 ps limit, two Newton iterations a step. The core holds 10,650 resistors after signoff's reduction (vss 5,763, g2 2,100, g5 870, vb6 502) and 274 devices, and the circuit has 2,586 equations.
+- The resistors set the cost, not the transistors. With every core resistor shorted on the copy (the same 274 devices) the 20 ns take 2.5 s. With only the vss resistors shorted they take 7 s, with vss shorted in the M1, M2 and M6 rows alone (x 40 to 120 um) 10.5 s, and with g2 alone 11.3 s.
+- So every transient bench costs about 1.2 s of CPU per simulated ns at tt, and the only levers are the simulated time of the RF benches and the size of the extracted network. The shorted copies were timing runs only, since the extraction stays signoff's.
+
+### Detector output at 1 kohm
+- Seen: the test-mode band runs must last about seven output time constants, and with the 2.7 kohm load and the meter's 10 pF that is 29 ns, so each band run simulated 220 ns of RF.
+- Cause: the rise is the load times the squarer's extra current, and the time constant is the load times the meter. A lower load alone loses rise in proportion, and the least rise (17.14 mV at ss_hot) leaves no room for that.
+- Fix: the load is 1 kohm (res_high_po_1p41, 3.14 um) and the mirror output is 58 units, so the output carries 2.7 times the current at the same voltage. The mirror is 0.25 um long, because at 0.5 um its gate node, loaded by the larger output device, settled as slowly as the output (23 ns to 63% instead of 14.5 ns, on the schematic core at tt).
+- Cost: test mode takes 0.32 mW more (21.577 mW at tt, against 22 mW), and the short output device leaks in power-down, 0.29 uA at ff_hot against 0.005 uA (2 uA is the stretch row).
+- Rise on the core extracted with resistance at tt (`signoff sim signoff/reuband.toml testmode --corner tt --samples 0`): 25.19, 45.42 and 57.99 mV, against 27.75, 50.62 and 64.27 mV with the old detector, 9% lower. With a 0.5 um mirror at the same load the rise held (30.52 against 30.55 mV on the schematic core at tt), so the loss comes with the short mirror. On the schematic core the rise in band 0 fell by 9.5% at tt and 11% at ss_hot (26.05 to 23.11 mV).
+
+### Test-mode windows
+- The band run now starts its tone at 6 ns and reads it 90 to 110 ns after, and stops at 116 ns instead of 220 ns. On the schematic core (300 ns runs of band 0) the rise there is 99.98% of its value at 300 ns at tt and 99.90% at ss_hot. The old detector read 99.89% and 99.69% in the old deck's window.
+- The quiet window is the operating point. A deck with the tone at 10 ns and one with the tone at 2 ns gave the same rises to 1 uV on the extracted core at tt. A quiet window of 2 or 5 ns holds fewer than the 10 samples inside it that python/testmode.py asks for on the 0.5 ns grid, so the deck waits 6 ns.
+- The band runs took 122 s each at tt and the whole bench run 379 s, beside four other runs. In the last clean-clone run, beside seven others, the old deck took 1011 s.
+
+### Whole-bench windows
+- Each band step is read 70 to 90 ns after it starts instead of 150 to 200 ns, and the run stops at 782 ns instead of 892 ns.
+- Check: on the whole.txt records of the last clean-clone run (commit 7d7b7c0), python/tone.py with the new window reads within 0.003 dB of the old window at every corner (ss_hot B1 12.5503 against 12.5534 dB). The new bench at tt with the new detector reads 12.122, 14.659 and 15.768 dB, as the old one did to 0.001 dB, in 924 s.
+
+### Model sweeps on a coarser drain grid
+- Tried: the model bench's drain sweep at 0.05 V steps instead of 0.025 V, to halve its DC sweeps (345 s of its 480 s at tt).
+- Result: the model bench stopped at tt with "the sweep points do not determine every coefficient", because a stage's fit window can be as narrow as 0.06 V each side, which then holds three drain points. The grid stays at 0.025 V.
+
+### Bench order and the two configurations
+- signoff starts the benches in the order of the configuration, so the last clean-clone run ended with two whole-bench runs alone on 8 cores for 20 minutes. The benches now start with testmode, whole and model.
+- `make signoff` runs signoff/reuband.toml and signoff/reuband_core.toml at the same time and prints each report when both have ended, and fails if either does.
