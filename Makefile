@@ -90,30 +90,45 @@ test: setup
 # macro's long benches leave idle, and each report is printed when both have ended.
 CONFIGS := signoff/reuband.toml signoff/reuband_core.toml
 
+define run_signoff
+for config in $(CONFIGS); do \
+  name=$$(basename $$config .toml); \
+  rm -f build/signoff_$$name.txt build/signoff_$$name.status; \
+  { $(SIGNOFF) run $$config > build/signoff_$$name.txt 2>&1; echo $$? > build/signoff_$$name.status; } & \
+done; \
+wait; \
+failed=0; \
+for config in $(CONFIGS); do \
+  name=$$(basename $$config .toml); \
+  cat build/signoff_$$name.txt; \
+  status=$$(cat build/signoff_$$name.status 2>/dev/null || echo missing); \
+  [ "$$status" = 0 ] || { echo "make: signoff run $$config exited with status $$status" >&2; failed=1; }; \
+  tail -n 1 build/signoff_$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
+    { echo "make: the last line of build/signoff_$$name.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; failed=1; }; \
+done; \
+exit $$failed
+endef
+
 signoff: setup rtl
 	mkdir -p build
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  rm -f build/signoff_$$name.txt build/signoff_$$name.status; \
-	  { $(SIGNOFF) run $$config > build/signoff_$$name.txt 2>&1; echo $$? > build/signoff_$$name.status; } & \
-	done; \
-	wait; \
-	failed=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cat build/signoff_$$name.txt; \
-	  status=$$(cat build/signoff_$$name.status 2>/dev/null || echo missing); \
-	  [ "$$status" = 0 ] || { echo "make: signoff run $$config exited with status $$status" >&2; failed=1; }; \
-	  tail -n 1 build/signoff_$$name.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
-	    { echo "make: the last line of build/signoff_$$name.txt is not SIGNOFF PASS or SIGNOFF OPEN" >&2; failed=1; }; \
-	done; \
-	exit $$failed
+	@$(run_signoff)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test layout signoff pending
+# The pytest cases run beside the sign-off, and their report is printed after it.
+check: setup rtl layout
+	@mkdir -p build
+	@rm -f build/pytest.txt build/pytest.status
+	@{ $(PYTHON) -m pytest -q tests > build/pytest.txt 2>&1; echo $$? > build/pytest.status; } & \
+	( $(run_signoff) ); signoff_status=$$?; \
+	wait; \
+	echo "== pytest"; cat build/pytest.txt; \
+	pytest_status=$$(cat build/pytest.status 2>/dev/null || echo missing); \
+	[ "$$pytest_status" = 0 ] || echo "make: pytest exited with status $$pytest_status" >&2; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; pending_status=$$?; \
+	[ "$$signoff_status" = 0 ] && [ "$$pytest_status" = 0 ] && [ "$$pending_status" = 0 ]
 
 # DESIGN-REVIEW RUNS
 # Each prints its figures; the results are copied into doc/design_review.rst.

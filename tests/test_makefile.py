@@ -62,6 +62,40 @@ def test_signoff_target_fails_when_either_configuration_fails(tmp_path, failing)
         assert (tmp_path / "build" / f"signoff_{name}.txt").read_text() == f"SIGNOFF {verdict} {name}\n"
 
 
+
+CHECK_CASES = {
+    "both pass": (0, 0, True, True),
+    "pytest fails": (1, 0, True, False),
+    "sign-off fails": (0, 1, True, False),
+    "no pending list": (0, 0, False, False),
+}
+
+
+@pytest.mark.parametrize("name", list(CHECK_CASES))
+def test_check_needs_pytest_signoff_and_pending(tmp_path, name):
+    """make check runs pytest beside the sign-off and fails if either fails or the pending list is missing."""
+    pytest_status, signoff_status, has_pending, passes = CHECK_CASES[name]
+    python = tmp_path / "python_stand_in"
+    python.write_text(f"#!/bin/sh\necho \"pytest stand-in: $*\"\nexit {pytest_status}\n")
+    python.chmod(0o755)
+    signoff = tmp_path / "signoff_stand_in"
+    verdict = "PASS" if signoff_status == 0 else "FAIL"
+    signoff.write_text(f"#!/bin/sh\necho \"SIGNOFF {verdict} $(basename $2 .toml)\"\nexit {signoff_status}\n")
+    signoff.chmod(0o755)
+    if has_pending:
+        (tmp_path / "signoff").mkdir()
+        (tmp_path / "signoff" / "pending").write_text("reuband:spec:nf_3432  planted row\n")
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-o", "build/.setup", "-o", "build/rtl/reuband_seq.vvp",
+                           "-o", "layout", "check", f"SIGNOFF={signoff}", f"PYTHON={python}"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    assert "pytest stand-in: -m pytest -q tests" in done.stdout
+    assert f"SIGNOFF {verdict} reuband\n" in done.stdout
+    assert f"SIGNOFF {verdict} reuband_core\n" in done.stdout
+    if has_pending:
+        assert "reuband:spec:nf_3432  planted row" in done.stdout
+
+
 # MAIN JOB AND WHOLE MACRO
 def recipe(target, *variables):
     """The commands that make would run for target, with the set-up and layout taken as made."""

@@ -479,3 +479,4 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 ### Bench order and the two configurations
 - signoff starts the benches in the order of the configuration, so the last clean-clone run ended with two whole-bench runs alone on 8 cores for 20 minutes. The benches now start with testmode, whole and model.
 - `make signoff` runs signoff/reuband.toml and signoff/reuband_core.toml at the same time and prints each report when both have ended, and fails if either does.
+- `make check` runs the pytest cases beside the two sign-off runs and prints their report after them, so the 70 s of pytest no longer stand before the sign-off. It fails if pytest, either sign-off or the pending list fails (tests/test_makefile.py, with stand-ins).
