@@ -40,19 +40,22 @@ set wr_singlescale
 set wr_vecnames
 let vsup = @vdd[dc]
 
-sp lin 991 0.1e9 10e9
+* Points are 20 MHz apart. Against a 10 MHz grid this reads S21 at the band centres up to
+* 0.006 dB lower, where python/sparam.py interpolates, and every K minimum within 0.15%.
+
+sp lin 496 0.1e9 10e9
 wrdata sp_band0.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 alter vlo dc=0
-sp lin 991 0.1e9 10e9
+sp lin 496 0.1e9 10e9
 wrdata sp_band1.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 alter vmid dc=0
-sp lin 991 0.1e9 10e9
+sp lin 496 0.1e9 10e9
 wrdata sp_band2.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 alter vpd dc=$&vsup
-sp lin 991 0.1e9 10e9
+sp lin 496 0.1e9 10e9
 wrdata sp_pd.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -480,3 +480,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - signoff starts the benches in the order of the configuration, so the last clean-clone run ended with two whole-bench runs alone on 8 cores for 20 minutes. The benches now start with testmode, whole and model.
 - `make signoff` runs signoff/reuband.toml and signoff/reuband_core.toml at the same time and prints each report when both have ended, and fails if either does.
 - `make check` runs the pytest cases beside the two sign-off runs and prints their report after them, so the 70 s of pytest no longer stand before the sign-off. It fails if pytest, either sign-off or the pending list fails (tests/test_makefile.py, with stand-ins).
+
+### S-parameter sweep at 20 MHz
+- The sparam bench, which the grounded bench and two faults also run, sweeps 496 points 20 MHz apart instead of 991 at 10 MHz, and takes 25 s instead of 47 s at tt on the same netlist.
+- Check, on the last clean-clone run's netlist at tt: S21 reads 11.983, 14.629 and 15.770 dB against 11.987, 14.629 and 15.776 dB, lower where the band centre falls between points, S11 moves by 0.0002 dB and K by 0.0015. Every second point of that run's grounded records at ff_cold and tt and of its sparam records at ss_cold and ff_cold gives each band's K minimum within 0.15% and 10 MHz of the full sweep (1.5725 at 4.38 GHz at ff_cold in both).
