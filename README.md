@@ -126,7 +126,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages, builds the sequencer for d_cosim and the core's layout, runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench, runs `signoff run` on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault), and prints signoff/pending. It fails unless signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN for both. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME on an otherwise idle machine of 8 cores, took 63.6 minutes (3819 s), against the 30 minutes aimed at and within the 120 minutes that a landing allows. Its sign-off of signoff/reuband.toml took 57 minutes of that, most of it in the 13 test-mode runs (about 15 CPU minutes each at tt) and the five whole-macro runs (20 to 28 CPU minutes each) on the core extracted with resistance, whose roughly 10,600 resistors every time step solves. The benches were cut to the windows their figures read, and a larger time step moves the test-mode rise by 4% to 10% (doc/design_notes.md, Bench run time), so the 30 minutes are not reached.
+It installs the Python packages and builds the sequencer for d_cosim and the core's layout. It then runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench beside two `signoff run`s at once, one on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and one on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault). It prints the three reports and signoff/pending, and fails unless pytest passes and, for both configurations, signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME on an otherwise idle machine of 8 cores, took 63.6 minutes (3819 s), against the 30 minutes aimed at and within the 120 minutes that a landing allows. Its sign-off of signoff/reuband.toml took 57 minutes of that, most of it in the 13 test-mode runs (about 15 CPU minutes each at tt) and the five whole-macro runs (20 to 28 CPU minutes each) on the core extracted with resistance, whose roughly 10,600 resistors every time step solves. The benches were cut to the windows their figures read, and a larger time step moves the test-mode rise by 4% to 10% (doc/design_notes.md, Bench run time), so the 30 minutes are not reached.
 
 Other targets:
 
