@@ -34,6 +34,26 @@ set sizes {
     RD   res_high_po_1p41  {l 1.1}
 }
 
+# GUARD RINGS, TIES AND GATE CONTACTS
+# ring: the generator's guard ring keys; tie: via 1 from the ring's metal 1
+# strip to the source bar along the whole row or at its two ends; gate: poly
+# contact rows along both finger ends (rows), a pad with one contact on each
+# finger end (pads) or the generator's alternate contacts alone (ends); gap:
+# gate rails cut between the strap stacks.
+# Every guard ring contact, tie cut and gate contact is a node of the extracted
+# resistor network. The rings of M1 and M6, whose bulk resistance moves no
+# figure, keep one contact on each side, which the kit's 15 um latch-up rule
+# still allows. The other rings drop their top row, which carries little of the
+# bulk current to the metal 1 strip along the bottom.
+array set style {
+    M1  {ring {tbcov 1 rlcov 1} gap 1}
+    M2  {ring {gtc 0} gate pads gap 1}
+    M6  {ring {tbcov 1 rlcov 1} tie ends gate ends}
+    M3  {ring {gtc 0} tie ends gate ends}
+    M4  {ring {gtc 0} tie ends gate ends}
+    M5  {ring {gtc 0} gap 1}
+}
+
 # GEOMETRY
 # Coordinates are in um; Magic's internal grid is 5 nm.
 units internal
@@ -49,6 +69,11 @@ proc u {v} { expr {$v / 200.0} }
 proc rect {layer x0 y0 x1 y1} {
     box values [g [expr {min($x0, $x1)}]] [g [expr {min($y0, $y1)}]] [g [expr {max($x0, $x1)}]] [g [expr {max($y0, $y1)}]]
     paint $layer
+}
+
+proc clear {layers x0 y0 x1 y1} {
+    box values [g [expr {min($x0, $x1)}]] [g [expr {min($y0, $y1)}]] [g [expr {max($x0, $x1)}]] [g [expr {max($y0, $y1)}]]
+    foreach layer $layers { erase $layer }
 }
 
 # A cut array with its two metals grown past the cut box on the sides named.
@@ -104,11 +129,13 @@ proc find {layer {region {}}} {
 # metal 2 to a bar below the device, drain fingers to a bar above; the gate
 # pads are joined along both rows and down one side (side e or w).
 proc mos {name kind w l nf side {bar 1.0} {tie 0} {strap 0}} {
-    global T
+    global T style
+    set opts [dict merge {ring {} tie row gate rows gap 0} [expr {[info exists style($name)] ? $style($name) : {}}]]
     set wf [expr {double($w) / $nf}]
-    draw $name $kind [list w $wf l $l nf $nf viagb 100]
+    draw $name $kind [dict merge [list w $wf l $l nf $nf viagb 100] [dict get $opts ring]]
     set diff [expr {$kind eq "nfet_01v8" ? "ndc" : "pdc"}]
-    set tap [expr {$kind eq "nfet_01v8" ? "psc" : "nsc"}]
+    # the ring is found by its diffusion, which stays whole where a side has no contacts
+    set tap [expr {$kind eq "nfet_01v8" ? "psd" : "nsd"}]
     lassign [find $diff] cx0 - cx1 -
     set pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]
     puts "PITCH $name $pitch"
@@ -137,9 +164,13 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0} {strap 0}} {
     # poly contact of 152 ohm. A poly bar along each diffusion end carries a
     # continuous row of contacts under a metal 1 rail instead, so every finger
     # is fed from both ends through about one contact of its own at each.
-    if {$nf > 1} {
-        set px0 [expr {$x0 + $pitch / 2.0 - 0.165}]
-        set px1 [expr {$xn - $pitch / 2.0 + 0.165}]
+    # Pads feed both ends too, through exactly one contact each. The
+    # generator's contacts are erased first, because its wider pads leave no
+    # room for a pad on every finger, and the pads sit 0.08 um further out than
+    # the row, where their li clears the source and drain li.
+    set px0 [expr {$x0 + $pitch / 2.0 - 0.165}]
+    set px1 [expr {$xn - $pitch / 2.0 + 0.165}]
+    if {$nf > 1 && [dict get $opts gate] eq "rows"} {
         foreach sign {1 -1} {
             set y0 [expr {$sign * ($h + 0.08)}]
             set y1 [expr {$sign * ($h + 0.46)}]
@@ -149,6 +180,19 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0} {strap 0}} {
             rect li [expr {$px0 - 0.03}] $c0 [expr {$px1 + 0.03}] $c1
             rect pc [expr {$px0 + 0.05}] $c0 [expr {$px1 - 0.05}] $c1
             rect mcon [expr {$px0 + 0.05}] $c0 [expr {$px1 - 0.05}] $c1
+        }
+    } elseif {$nf > 1 && [dict get $opts gate] eq "pads"} {
+        foreach sign {1 -1} {
+            clear {poly pc li mcon m1} [expr {$px0 - 0.1}] [expr {$sign * ($h + 0.08)}] [expr {$px1 + 0.1}] [expr {$sign * ($h + 0.6)}]
+            set c0 [expr {$sign * ($h + 0.27)}]
+            set c1 [expr {$sign * ($h + 0.44)}]
+            for {set k 0} {$k < $nf} {incr k} {
+                set xg [expr {$x0 + ($k + 0.5) * $pitch}]
+                rect poly [expr {$xg - 0.135}] [expr {$sign * ($h + 0.08)}] [expr {$xg + 0.135}] [expr {$sign * ($h + 0.54)}]
+                rect li [expr {$xg - 0.085}] [expr {$sign * ($h + 0.19)}] [expr {$xg + 0.085}] [expr {$sign * ($h + 0.52)}]
+                rect pc [expr {$xg - 0.085}] $c0 [expr {$xg + 0.085}] $c1
+                rect mcon [expr {$xg - 0.085}] $c0 [expr {$xg + 0.085}] $c1
+            }
         }
     }
 
@@ -210,12 +254,28 @@ proc mos {name kind w l nf side {bar 1.0} {tie 0} {strap 0}} {
         rect m3 [expr {$ex - 0.3}] [expr {$yb - 0.3}] [expr {$ex + 0.3}] [expr {$yt + 0.3}]
     }
 
+    # Rail gaps: each rail piece carries the contacts on either side of one
+    # stack, and the strap alone runs along the row. A whole rail beside the
+    # strap adds a second ladder of nodes along the row to the extracted
+    # network, for about 1% of the gate resistance. Row mcons are cleared
+    # 0.14 um each side of a gap, so that the rail still encloses them.
+    if {$strap && [dict get $opts gap]} {
+        foreach sign {1 -1} first {3 2} last [list [expr {$nf - 3}] [expr {$nf - 2}]] end [list $ry1 [expr {$ry0 + 0.4}]] {
+            for {set k $first} {$k <= $last} {incr k 2} {
+                set x [expr {$x0 + $k * $pitch}]
+                clear mcon [expr {$x - 0.14}] [expr {$sign * ($h + 0.02)}] [expr {$x + 0.14}] $end
+                rect m1 [expr {$x - 0.14}] [expr {$sign * ($h + 0.16)}] [expr {$x + 0.14}] $end
+                clear m1 [expr {$x - 0.07}] [expr {$sign * ($h + 0.02)}] [expr {$x + 0.07}] $end
+            }
+        }
+    }
+
     # guard ring: its contact line, and the metal 1 strip along its bottom
     set T($name,ring) [find $tap]
     lassign $T($name,ring) - ry0 - -
     set T($name,bulk) [find m1 [list $rx0 [expr {$ry0 - 0.1}] $rx1 [expr {$ry0 + 0.25}]]]
     lassign $T($name,bulk) - by0 - by1
-    if {$tie && $strap} {
+    if {$tie && ($strap || [dict get $opts tie] eq "ends")} {
         foreach x [list $x0 $xn] {
             via via1 [expr {$x - 0.13}] [expr {$by0 - 0.015}] [expr {$x + 0.13}] [expr {$by1 + 0.015}] x
         }

@@ -95,9 +95,9 @@ signoff run signoff/reuband_core.toml
 $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 ```
 
-The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, about 10,600 resistors in all.
+The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, about 4,700 resistors in all (10,600 in run A, before the guard rings and gate contacts were thinned, Design notes, Fewer extracted resistors in the core).
 
-Every RF gate has a poly bar and a metal 1 rail with a row of poly contacts along both ends of its fingers. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it, and the two straps are joined at both ends of the row. RD (530 ohm, res_high_po_1p41) sits across L4 between l4 and its own metal 5 vdd line from the vdd pin, and damps the buffer's output. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.7, 4.01 and 6.14 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.47 and 0.78 ohm (on the cells.spice of the sparam run at tt in run A of Results, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
+Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. RD (530 ohm, res_high_po_1p41) sits across L4 between l4 and its own metal 5 vdd line from the vdd pin, and damps the buffer's output. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.7, 4.01 and 6.14 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.47 and 0.78 ohm (on the cells.spice of the sparam run at tt in run A of Results, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
 
 - Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Its gate networks are 5.9, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (10.8, 2.27 and 3.69 ohm). On the fourth release's layout, whose excess was 23.4, 1.7 and 2.5 ohm, that excess cost 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz at tt and ss_hot. It was not measured again on this layout (tool item in signoff/pending).
 - Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model (tool item in signoff/pending).
