@@ -436,6 +436,61 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Cause: M1's term falls only as 1/(1 + A), and the boost gain A is held by the input match at ff_hot. M2's and M5's terms fall only with more current, and 0.74 mW is left under the 22 mW row. L3's Q is fixed at 10. Band code 2 misses by 0.55 dB and the other two by 0.23 to 0.32 dB.
 - Open: NF at tt is not under 5.0 dB, so it has no row of its own. The locked NF rows stand in signoff/pending with their final figures.
 
+### Fewer extracted resistors in the core
+- Seen: every transient on the core extracted with resistance cost 0.6 to 1.2 s per simulated ns at tt, depending on the shared machine's load. The core's subcircuit in the cells.spice of a sparam run held 10,649 resistors after signoff's reduction, 5,763 of them on vss and 2,100 on g2, for 2,586 circuit equations. The cost follows the resistor network, not the transistors.
+- Cause: Magic makes a node of every tap, diffusion, poly and via cut. Each finger's bulk terminal hangs on its guard ring through the tap contacts (585 ohm a cut), and every contact row runs beside a parallel tap, li and metal 1 rail. The reduction cannot remove such ladders without linking every node to every other, so it keeps hubs along each ring row and gate rail, with 20 to 40 links each. The gate rails and their metal 3 straps form the same kind of ladder on g2 and g5.
+- Fix, in the guard ring and gate contact table of the layout script:
+  - M1 and M6 guard rings have one tap contact on each side (tbcov and rlcov 1), which the kit's 15 um latch-up rule still allows.
+  - M2, M5, M3 and M4 rings have no contacts on their top row (gtc 0). The bottom row and the sides keep theirs, since the bottom row feeds the metal 1 strip and the ties.
+  - The M6, M3 and M4 ties from the ring's metal 1 strip to the source bar are two via 1 at the row's ends instead of a full row.
+  - M2's gate has a poly pad with one contact on each end of every finger instead of the poly bar and contact rows.
+  - On M1, M2 and M5 the metal 1 gate rails are cut between the strap stacks, so each rail piece hangs on one stack and the metal 3 strap alone runs along the row.
+  - M6, M3 and M4 keep only the generator's alternate gate contacts, since vb6 and the switch gates carry no signal.
+- Result: 4,688 resistors in the core and 2,471 circuit equations, and the 20 ns test-mode transient runs about twice as fast. The macro's test-mode transient (tt, 1.8 V, a -30 dBm tone at 3.432 GHz from 10 ns, KLU, 10 ps step, signoff's start-up file) ran on the cells.spice of each sparam run at tt, five times with the two runs side by side. The instruction counts are from valgrind's callgrind on the same deck run to 2 ns, less the same deck run to 0.02 ns. Before is commit 7d7b7c0, whose sparam bench was run again on the same machine; its NF, grounded K and core K are those of run A of the README, whose layout is the same.
+
+  | | before | after |
+  |---|---|---|
+  | resistors: vss / g2 / g5 / vb6 / g1 | 5,763 / 2,100 / 870 / 502 / 283 | 2,424 / 443 / 634 / 79 / 199 |
+  | resistors: mid / l2 / g3 / g4 / l4 | 274 / 209 / 139 / 139 / 103 | 274 / 209 / 29 / 29 / 103 |
+  | resistors in all | 10,649 | 4,688 |
+  | 20 ns transient, Total analysis time, median of five (range) | 15.3 s (12.5 to 20.3) | 7.6 s (7.2 to 11.1) |
+  | ratio of each side-by-side pair | | 1.57 to 2.14, median 1.83 |
+  | instructions per simulated ns | 3.24 G | 1.99 G (1.63 times fewer) |
+  | S21 tt, 3.432 / 3.960 / 4.488 GHz | 11.987 / 14.629 / 15.776 dB | 11.994 / 14.651 / 15.801 dB |
+  | S21 ss_hot | 10.580 / 12.658 / 14.245 dB | 10.599 / 12.697 / 14.280 dB |
+  | S21 ff_cold | 13.721 / 15.612 / 16.663 dB | 13.740 / 15.654 / 16.695 dB |
+  | S11 tt, band code 0 / worst (ff_hot, band code 0) | -8.665 / -7.542 dB | -8.676 / -7.542 dB |
+  | K, least of tt, ss_hot, ff_cold and ff_hot | 16.72 (ss_hot) | 16.67 (ss_hot) |
+  | core_k_min (core sign-off, five corners) | 15.85 (ss_cold) | 15.91 (ss_cold) |
+  | k_min_grounded, ff_cold / tt | 1.57 / 3.09 | 1.570 / 3.074 |
+  | NF tt, 1.8 V | 5.32 / 5.23 / 5.55 dB | 5.317 / 5.219 / 5.529 dB |
+  | NF ss_hot, 1.62 V | 6.45 / 6.46 / 6.83 dB | 6.444 / 6.442 / 6.807 dB |
+
+- The transient's output moved by 0.007 dB (rfout from 15 to 20 ns), and `signoff run signoff/reuband_core.toml` ends SIGNOFF PASS. CI was not run again on this layout. The gate networks (python/net_resistance.py) are 16.85, 4.54 and 6.22 ohm on g1, g2 and g5 against 16.67, 4.01 and 6.14 ohm, and the routes of rfin, tank, mid, l4 and vss are unchanged.
+- Two extractions of the same GDS differ by up to 0.023 dB in S21 at 3.960 GHz (14.628 dB through `signoff run --only pex`, 14.651 dB in the sparam run), because Magic attaches the coupling capacitance to other nodes of each net from run to run. Changes of a few hundredths of a dB between layouts are within that spread.
+- Attempts, on the netlists of `signoff run signoff/reuband_core.toml --only pex` put into the tt sparam run's cells.spice, through the sparam and noise decks at tt with signoff's start-up file. Each row's S21 and NF are for 3.432 / 3.960 / 4.488 GHz, and resistors are those of the core, with vss in brackets.
+
+  | Layout | Resistors | S21 tt (dB) | S11 band code 0 (dB) | NF tt, 1.8 V (dB) |
+  |---|---|---|---|---|
+  | as commit 7d7b7c0 | 9,827 (5,096) | 11.990 / 14.628 / 15.778 | -8.669 | 5.316 / 5.231 / 5.549 |
+  | every ring with one contact a side, M6 ties at the ends | 5,569 (838) | 11.926 / 14.415 / 15.254 | -8.931 | 5.415 / 5.322 / 5.651 |
+  | only M1's ring so | 9,661 (4,930) | 11.990 / 14.628 / 15.778 | -8.669 | 5.317 / 5.231 / 5.549 |
+  | only M6's ring so | 9,160 (4,429) | 11.988 / 14.626 / 15.777 | -8.676 | 5.318 / 5.232 / 5.550 |
+  | only M2's ring so | 8,182 (3,451) | 11.951 / 14.570 / 15.719 | -8.889 | 5.356 / 5.269 / 5.577 |
+  | only M5's ring so | 9,081 (4,350) | 11.998 / 14.600 / 15.718 | -8.668 | 5.365 / 5.257 / 5.565 |
+  | only the M3 and M4 rings so | 9,494 (4,763) | 11.996 / 14.501 / 15.352 | -8.666 | 5.315 / 5.252 / 5.606 |
+  | M1 and M6 so, one tap contact every 2 um on the other rings | 6,337 (1,606) | 11.979 / 14.533 / 15.514 | -8.787 | 5.351 / 5.272 / 5.603 |
+  | M1 and M6 so, no top row on the other rings, M3 and M4 ties at the ends, M6 gate rows off | 6,741 (2,421) | 11.988 / 14.623 / 15.769 | -8.683 | 5.319 / 5.234 / 5.552 |
+  | and M2's gate on pads | 5,691 (2,421) | 11.998 / 14.639 / 15.790 | -8.682 | 5.323 / 5.230 / 5.542 |
+  | and M5's gate on pads | 5,318 (2,421) | 11.960 / 14.611 / 15.750 | -8.692 | 5.338 / 5.241 / 5.554 |
+  | M2's gate on pads, rails cut, M3 and M4 gate rows off (the final layout) | 4,547 (2,421) | 11.987 / 14.628 / 15.770 | -8.684 | 5.320 / 5.223 / 5.532 |
+  | final, M2's bottom row of contacts on its middle 70% | 4,221 (2,095) | 11.986 / 14.625 / 15.767 | -8.692 | 5.322 / 5.224 / 5.531 |
+
+  - The band switches' bulk sets S21 at 4.488 GHz, where both are off and their drain junctions load the tank through the bulk, and M5's bulk sets part of NF, so those rings keep their contacts. Only the rings of M1 and M6 could lose theirs.
+  - M5's gate on pads raised g5 from 6.14 to 7.32 ohm (7.12 ohm with its source and drain contacts shortened so that the pads sit as close as the row), since a pad holds one contact where the row gave 1.4 for each finger end, and S21 fell by up to 0.04 dB. M5 keeps its rows. On M2 the same pads cost no NF and no S21.
+  - With M2's bottom row on its middle 70%, S11 in band code 2 at tt is -10.243 dB (-10.286 dB on the final layout, -10.309 dB before) and K at tt falls from 19.6 to 18.9. On the middle 50% they are -10.212 dB and 17.9. Neither is kept.
+  - Sparse source and drain contacts on M6 (30% coverage) and a sparse mcon row along a ring's bottom gave no fewer resistors, because those columns reduce to a few links each.
+
 ## Whole bench with one tone per band step
 
 - Seen: the whole bench drove its three equally spaced tones at once, so a third-order product of two of them fell on the third (2 x 3.960 - 4.488 = 3.432 GHz). At tt it read 13.048, 15.515 and 16.772 dB in B0, B1 and B2 against S21 of 13.194, 15.793 and 17.061 dB, and at ss_hot 9.86 dB in B0 against 10.07 dB (Design review, R27).
