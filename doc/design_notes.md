@@ -532,7 +532,8 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Result: the model bench stopped at tt with "the sweep points do not determine every coefficient", because a stage's fit window can be as narrow as 0.06 V each side, which then holds three drain points. The grid stays at 0.025 V.
 
 ### Bench order and the two configurations
-- signoff starts the benches in the order of the configuration, so the last clean-clone run ended with two whole-bench runs alone on 8 cores for 20 minutes. The benches now start with testmode, whole and model.
+- Seen: the last clean-clone run ended with two whole-bench runs alone on 8 cores for 20 minutes.
+- Tried: the benches listed in signoff/reuband.toml with testmode, whole and model first. signoff still started them in the order of the rows of the limits file (sparam, noise, power, wake, testmode, whole, model) in the next clean-clone run, so the list went back to its old order. The shorter benches now leave less of a tail.
 - `make signoff` runs signoff/reuband.toml and signoff/reuband_core.toml at the same time and prints each report when both have ended, and fails if either does.
 - `make check` runs the pytest cases beside the two sign-off runs and prints their report after them, so the 70 s of pytest no longer stand before the sign-off. It fails if pytest, either sign-off or the pending list fails (tests/test_makefile.py, with stand-ins).
 
