@@ -51,43 +51,43 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-Every figure below is from run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
+Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed038 with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
 
 | Figure | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 11.99 / 14.63 / 15.78 dB | 10.58 dB (ss_hot, 3.432 GHz) | extracted |
-| S21 peak, band codes 0 / 1 / 2 | | 3.615 / 4.027 / 4.538 GHz | | extracted |
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 11.99 / 14.65 / 15.79 dB | 10.59 dB (ss_hot, 3.432 GHz) | extracted |
+| S21 peak, band codes 0 / 1 / 2 | | 3.617 / 4.030 / 4.542 GHz | | extracted |
 | S21, least of the centres, 20 mismatch samples | at least 10 dB | | 10.84 dB least | extracted |
-| S11 across each band | at most -7 dB | -8.66 dB | -7.54 dB (ff_hot, band 0) | extracted |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.32 / 5.23 / 5.55 dB, missed | 6.83 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 19.61 | 15.84 (ss_cold) | extracted |
-| K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 3.09 | 1.57 (ff_cold, 4.38 GHz) | extracted |
-| Determinant magnitude, same span | below 1 | 0.840 | 0.846 (ff_cold) | extracted |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.26 mW | | transistors |
+| S11 across each band | at most -7 dB | -8.68 dB | -7.54 dB (ff_hot, band 0) | extracted |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.32 / 5.22 / 5.53 dB, missed | 6.81 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 19.47 | 15.74 (ss_cold) | extracted |
+| K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 3.08 | 1.58 (ff_cold, 4.38 GHz) | extracted |
+| Determinant magnitude, same span | below 1 | 0.834 | 0.840 (ff_cold) | extracted |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.57 mW (test mode; normal 21.06 mW) | | transistors |
 | Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | transistors |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.1 ns | 136.1 ns (ss_cold) | transistors |
-| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 27.75 / 50.62 / 64.27 mV | 17.14 mV (ss_hot, band 0) | transistors |
-| Test output rise, 8 mismatch samples | at least 10 mV | | 23.46 mV least | transistors |
-| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.12 / 14.66 / 15.77 dB | 10.61 dB (ss_hot, B0) | transistors |
-| Model gain against the extracted core at the centres | at most 1 dB | 0.039 dB | 0.081 dB (ff_cold) | model |
-| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.194 / 0.167 dB | 28.0 dB (ss_hot, model), missed | model |
-| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -9.03 dBm | -29.1 dBm (ss_cold), missed | model |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.0 ns | 135.9 ns (ss_cold) | transistors |
+| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 25.24 / 45.69 / 58.50 mV | 15.31 mV (ss_hot, band 0) | transistors |
+| Test output rise, 8 mismatch samples | at least 10 mV | | 21.60 mV least | transistors |
+| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.13 / 14.69 / 15.80 dB | 10.63 dB (ss_hot, B0) | transistors |
+| Model gain against the extracted core at the centres | at most 1 dB | 0.038 dB | 0.081 dB (ff_cold) | model |
+| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.194 / 0.167 dB | 13.1 dB (ss_hot, model), missed | model |
+| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -9.01 dBm | -29.3 dBm (ss_cold), missed | model |
 | Sequencer logic bench / reset test | 0 failed / 0 unknown | 0 / 0 | | RTL |
 | Sequencer after the OpenROAD flow, violations / setup / hold slack | 0 / at least 0 / at least 0 | 0 / 9.75 ns / 0.15 ns | | routed netlist |
 
-NF misses its rows at every corner at 1.62 V, at tt, ss_hot and ff_hot at every supply, and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
+NF misses its rows at every corner at 1.62 V, at ss_hot and ff_hot at every supply, at tt everywhere but band code 1 at 1.98 V (4.998 dB), and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
 
 S22 is not a row. At tt it is -7.54 dB at 3.432 GHz and -2.57 dB at 4.488 GHz.
 
-Every planted fault was caught in run A. C6 sized in femtofarads (c6_unit) takes S21 at 3.960 GHz to -11.5 to -16.6 dB over the corners, the starved buffer (buffer_bias) takes S21 at 3.432 GHz to 0.24 to 5.08 dB, the skipped B1 step (logic_skip) fails 206 checks of the logic bench, and the missing switch wire (layout_switch) fails LVS in the core's run. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+Every planted fault was caught in run B. C6 sized in femtofarads (c6_unit) takes S21 at 3.960 GHz to -11.4 to -16.6 dB over the corners, the starved buffer (buffer_bias) takes S21 at 3.432 GHz to 0.25 to 5.08 dB, the skipped B1 step (logic_skip) fails 206 checks of the logic bench, and the missing switch wire (layout_switch) fails LVS in the core's run. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
 
-doc/datasheet.md and its plots are still those of an earlier release run (commit a9b378f). `make datasheet` on run A stops at the project's own row k_grounded, which python/datasheet.py does not yet know, so the datasheet was not regenerated.
+doc/datasheet.md and its plots are still those of an earlier release run (commit a9b378f). `make datasheet` on run A of the previous release stops at the project's own row k_grounded, which python/datasheet.py does not yet know, so the datasheet was not regenerated.
 
-The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run A.
+The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run B.
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run A, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.85 at ss_cold to 22.51 at ff_hot and 19.64 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run B, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.91 at ss_cold to 22.78 at ff_hot and 19.63 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
@@ -95,11 +95,11 @@ signoff run signoff/reuband_core.toml
 $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 ```
 
-The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, about 4,700 resistors in all (10,600 in run A, before the guard rings and gate contacts were thinned, Design notes, Fewer extracted resistors in the core).
+The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, 4,688 resistors in all (10,649 before the guard rings and gate contacts were thinned, doc/design_notes.md, Fewer extracted resistors in the core).
 
-Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. RD (530 ohm, res_high_po_1p41) sits across L4 between l4 and its own metal 5 vdd line from the vdd pin, and damps the buffer's output. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.7, 4.01 and 6.14 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.47 and 0.78 ohm (on the cells.spice of the sparam run at tt in run A of Results, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
+Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. RD (530 ohm, res_high_po_1p41) sits across L4 between l4 and its own metal 5 vdd line from the vdd pin, and damps the buffer's output. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.47 and 0.78 ohm (on the cells.spice of the sparam run at tt in run B of Results, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
 
-- Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Its gate networks are 5.9, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (10.8, 2.27 and 3.69 ohm). On the fourth release's layout, whose excess was 23.4, 1.7 and 2.5 ohm, that excess cost 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz at tt and ss_hot. It was not measured again on this layout (tool item in signoff/pending).
+- Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Before M2's gate went onto pads its gate networks were 5.9, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (10.8, 2.27 and 3.69 ohm), and the estimates were not made again for this layout. On the fourth release's layout, whose excess was 23.4, 1.7 and 2.5 ohm, that excess cost 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz at tt and ss_hot. It was not measured again on this layout (tool item in signoff/pending).
 - Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model (tool item in signoff/pending).
 - The inductors are lumped models outside the core, and the bias, detector and test mux are simulated from their schematics, with no wiring of their own.
 
@@ -126,7 +126,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages and builds the sequencer for d_cosim and the core's layout. It then runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench beside two `signoff run`s at once, one on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and one on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault). It prints the three reports and signoff/pending, and fails unless pytest passes and, for both configurations, signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run A, `bash .ci/run` on a clean clone of commit b48d5cd with an empty HOME on an otherwise idle machine of 8 cores, took 63.6 minutes (3819 s), against the 30 minutes aimed at and within the 120 minutes that a landing allows. Its sign-off of signoff/reuband.toml took 57 minutes of that, most of it in the 13 test-mode runs (about 15 CPU minutes each at tt) and the five whole-macro runs (20 to 28 CPU minutes each) on the core extracted with resistance, whose roughly 10,600 resistors every time step solves. The benches were cut to the windows their figures read, and a larger time step moves the test-mode rise by 4% to 10% (doc/design_notes.md, Bench run time), so the 30 minutes are not reached.
+It installs the Python packages and builds the sequencer for d_cosim and the core's layout. It then runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench beside two `signoff run`s at once, one on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and one on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault). It prints the three reports and signoff/pending, and fails unless pytest passes and, for both configurations, signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run B, `bash .ci/run` on a clean clone of commit 58ed038 with an empty HOME on an otherwise idle machine of 8 cores, took 16.5 minutes (990 s), within the 30 minutes aimed at. The sign-off of signoff/reuband.toml took 986 s of that (938 s of benches and 48 s of faults), with the core's sign-off and pytest beside it. Each of the 13 test-mode runs took about 3 minutes and each of the five whole-macro runs about 7 minutes, beside the other runs. The previous release took 63.6 minutes. The saving comes from the core's smaller extracted network (4,688 resistors instead of 10,649), a detector output that settles in 12 ns instead of 29 ns, and benches cut to the windows their figures read (doc/design_notes.md, CI time on the fifth release's core).
 
 Other targets:
 

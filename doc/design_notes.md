@@ -327,10 +327,10 @@ Figures in this section are from the core extracted by signoff with resistance a
   |---|---|---|---|---|---|---|---|---|---|
   | term | 0.71 | 0.62 | 0.59 | 0.50 | 0.20 | 0.11 | 0.11 | 0.10 | 0.10 |
 
-- Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at every corner at 1.62 and 1.8 V (run A of the README). The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
+- Open: the NF rows miss at 5.0 dB by up to 1.6 dB at ss_hot, and at every corner at 1.62 and 1.8 V (run A of the fourth release's README). The limit needs a sum of terms of 2.16 or less against 3.56; the four largest terms sum to 2.42, so together they would have to fall by more than half. A higher-Q tank inductor than the lumped model allows (L3's term), and an input stage with less noise of its own at the hot corner, are the next steps; neither fits in this release. The rows stand in signoff/pending with the final figures.
 
 ### Whole macro at ss_hot
-- Seen: with the core extracted with resistance, the whole bench gives 9.86 dB in band step B0 at ss_hot (12.97 and 15.06 dB in B1 and B2) and 10.42 dB at ss_cold (`signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`), against the 10 dB row. S21 at ss_hot and 3.432 GHz is 10.07 dB (run A of the README), so the row misses by 0.14 dB where S21 passes by 0.07 dB.
+- Seen: with the core extracted with resistance, the whole bench gives 9.86 dB in band step B0 at ss_hot (12.97 and 15.06 dB in B1 and B2) and 10.42 dB at ss_cold (`signoff sim signoff/reuband.toml whole --corner ss_hot,ss_cold --samples 0`), against the 10 dB row. S21 at ss_hot and 3.432 GHz is 10.07 dB (run A of the fourth release's README), so the row misses by 0.14 dB where S21 passes by 0.07 dB.
 - Open: no attempt recorded yet. The row stands in signoff/pending. Band code 0 at ss_hot is the thinnest figure of the design; the R1 steps under Noise figure with resistance extracted raised S21 there from 9.64 to 10.07 dB.
 
 ### Model tone at the slow corners
@@ -349,21 +349,22 @@ Figures in this section are from the core extracted by signoff with resistance a
 ### Test-mode and whole-macro run time with resistance
 - Seen: with about 11,900 extracted resistors in the core (7,450 of them on vss), the wake bench took 880 s at tt, and in a `signoff run signoff/reuband.toml` on a clean clone (commit c740886, stopped after 55 minutes) each test-mode run took about 50 minutes with eight runs side by side (18 and 15 minutes for its first two bands), past signoff's 30-minute time-out of one ngspice run, and the whole-macro run of `make sim` was still running after 52 minutes. With 13 test-mode runs (five corners and eight mismatch samples) and five whole-macro runs, CI would have taken over two hours.
 - Cause: each test-mode band ran 800 ns at a 10 ps step, 480 ns of it before the tone only to let the macro wake from power-down and the detector settle, and each step solves the whole resistor network.
-- Fix: the transient benches and the model's DC sweeps solve with KLU (`.options klu`), which took the wake bench to 130 s; the noise benches keep the default solver, since KLU breaks ngspice's .noise here. Each test-mode band run now starts from the operating point of its band step and runs 320 ns with the tone from 20 ns, reading the quiet level 10 to 20 ns and the tone level 300 to 320 ns; the wake from power-down is the wake bench's. At tt the rise is 35.210 and 63.434 mV in band codes 0 and 1 against 35.211 and 63.444 mV from the 800 ns run (run A of the README), and the whole run took 18 minutes on a half-loaded machine. The noise_share and headroom benches, which gate no row, moved to review/reuband_review.toml, which `make review` runs and CI does not. `patience = 2` in signoff/reuband.toml doubles every time-out for the whole-macro runs.
+- Fix: the transient benches and the model's DC sweeps solve with KLU (`.options klu`), which took the wake bench to 130 s; the noise benches keep the default solver, since KLU breaks ngspice's .noise here. Each test-mode band run now starts from the operating point of its band step and runs 320 ns with the tone from 20 ns, reading the quiet level 10 to 20 ns and the tone level 300 to 320 ns; the wake from power-down is the wake bench's. At tt the rise is 35.210 and 63.434 mV in band codes 0 and 1 against 35.211 and 63.444 mV from the 800 ns run (run A of the fourth release's README), and the whole run took 18 minutes on a half-loaded machine. The noise_share and headroom benches, which gate no row, moved to review/reuband_review.toml, which `make review` runs and CI does not. `patience = 2` in signoff/reuband.toml doubles every time-out for the whole-macro runs.
 - Open: CI with the core extracted with resistance takes far longer than the 30 minutes aimed at on 8 cores, and was not run to its end on the final files (README). The whole-macro bench (1020 ns at a 10 ps step) and the test-mode mismatch samples remain the largest runs; a smaller resistor network for the vss mesh, drawn or reduced, is the next step.
 
 ## Open against the plan's budgets
 
-Figures from run A of the README (the core extracted with resistance, commit b48d5cd) unless named.
+Figures from run B of the README (the core extracted with resistance, commit 58ed038) unless named.
 
-- NF misses the row at every corner at 1.62 V and in band code 2 almost everywhere (6.83 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted and Noise figure at tt.
+- NF misses the row at every corner at 1.62 V and in band code 2 almost everywhere (6.81 dB at worst, ss_hot, 1.62 V, 4.488 GHz), far from the plan's 4.6 dB at every corner. The cause and attempts are under Noise figure with resistance extracted and Noise figure at tt.
 - S11 is -7.54 dB at worst (ff_hot, band 0), short of the plan's -9 dB.
-- S21 at ss_hot is 10.58 dB at 3.432 GHz, below the plan's 11.5 dB.
-- Supply power at tt is 21.26 mW against the plan's 15 mW.
-- Wake-up is 103.1 ns at tt and 136.1 ns at worst (ss_cold), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
+- S21 at ss_hot is 10.59 dB at 3.432 GHz, below the plan's 11.5 dB.
+- Supply power at tt is 21.57 mW in test mode and 21.06 mW in normal mode against the plan's 15 mW.
+- Wake-up is 103.0 ns at tt and 135.9 ns at worst (ss_cold), against the plan's 100 ns at tt and 150 ns at ss_cold. M5's gate line is the slowest, and the second wake settles as the first.
 - The core is 238.0 by 192.2 um (its GDS bounding box) against the plan's 150 by 150 um, because C5 is 40 pF and the band switches are 120 um.
 - The input has one resonance near 2 GHz, not the two of the plan (Two input resonances).
-- CI takes 63.6 minutes on 8 cores against the 30 minutes aimed at (README, Testing).
+- CI took 16.5 minutes on 8 cores, within the 30 minutes aimed at (README, Testing).
+- The detector's output settles in 12 ns against the plan's 40 ns at most, and test mode takes 0.51 mW more than normal mode against the plan's 0.2 mW for the detector.
 
 ## Bench run time
 
@@ -446,7 +447,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
   - M2's gate has a poly pad with one contact on each end of every finger instead of the poly bar and contact rows.
   - On M1, M2 and M5 the metal 1 gate rails are cut between the strap stacks, so each rail piece hangs on one stack and the metal 3 strap alone runs along the row.
   - M6, M3 and M4 keep only the generator's alternate gate contacts, since vb6 and the switch gates carry no signal.
-- Result: 4,688 resistors in the core and 2,471 circuit equations, and the 20 ns test-mode transient runs about twice as fast. The macro's test-mode transient (tt, 1.8 V, a -30 dBm tone at 3.432 GHz from 10 ns, KLU, 10 ps step, signoff's start-up file) ran on the cells.spice of each sparam run at tt, five times with the two runs side by side. The instruction counts are from valgrind's callgrind on the same deck run to 2 ns, less the same deck run to 0.02 ns. Before is commit 7d7b7c0, whose sparam bench was run again on the same machine; its NF, grounded K and core K are those of run A of the README, whose layout is the same.
+- Result: 4,688 resistors in the core and 2,471 circuit equations, and the 20 ns test-mode transient runs about twice as fast. The macro's test-mode transient (tt, 1.8 V, a -30 dBm tone at 3.432 GHz from 10 ns, KLU, 10 ps step, signoff's start-up file) ran on the cells.spice of each sparam run at tt, five times with the two runs side by side. The instruction counts are from valgrind's callgrind on the same deck run to 2 ns, less the same deck run to 0.02 ns. Before is commit 7d7b7c0, whose sparam bench was run again on the same machine; its NF, grounded K and core K are those of the clean-clone CI run of commit b48d5cd, whose layout is the same.
 
   | | before | after |
   |---|---|---|
@@ -466,7 +467,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
   | NF tt, 1.8 V | 5.32 / 5.23 / 5.55 dB | 5.317 / 5.219 / 5.529 dB |
   | NF ss_hot, 1.62 V | 6.45 / 6.46 / 6.83 dB | 6.444 / 6.442 / 6.807 dB |
 
-- The transient's output moved by 0.007 dB (rfout from 15 to 20 ns), and `signoff run signoff/reuband_core.toml` ends SIGNOFF PASS. CI was not run again on this layout. The gate networks (python/net_resistance.py) are 16.85, 4.54 and 6.22 ohm on g1, g2 and g5 against 16.67, 4.01 and 6.14 ohm, and the routes of rfin, tank, mid, l4 and vss are unchanged.
+- The transient's output moved by 0.007 dB (rfout from 15 to 20 ns), and `signoff run signoff/reuband_core.toml` ends SIGNOFF PASS. The clean-clone CI run of commit 58ed038 (run B of the README) ran on this layout. The gate networks (python/net_resistance.py) are 16.85, 4.54 and 6.22 ohm on g1, g2 and g5 against 16.67, 4.01 and 6.14 ohm, and the routes of rfin, tank, mid, l4 and vss are unchanged.
 - Two extractions of the same GDS differ by up to 0.023 dB in S21 at 3.960 GHz (14.628 dB through `signoff run --only pex`, 14.651 dB in the sparam run), because Magic attaches the coupling capacitance to other nodes of each net from run to run. Changes of a few hundredths of a dB between layouts are within that spread.
 - Attempts, on the netlists of `signoff run signoff/reuband_core.toml --only pex` put into the tt sparam run's cells.spice, through the sparam and noise decks at tt with signoff's start-up file. Each row's S21 and NF are for 3.432 / 3.960 / 4.488 GHz, and resistors are those of the core, with vss in brackets.
 
@@ -502,7 +503,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 
 ### Makefile tests under make check
 - Seen: the first clean-clone CI run of this release failed in pytest. tests/test_makefile.py read `make -n` output, and under `make check` that make is a sub-make, which printed "Entering directory" lines around the recipe.
-- Fix: the test runs make with --no-print-directory and without the outer make's MAKEFLAGS and MAKELEVEL. The rerun passed (run A of the README).
+- Fix: the test runs make with --no-print-directory and without the outer make's MAKEFLAGS and MAKELEVEL. The rerun passed (the clean-clone CI run of commit b48d5cd).
 
 ## CI time on the fifth release's core
 
@@ -515,7 +516,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Seen: the test-mode band runs must last about seven output time constants, and with the 2.7 kohm load and the meter's 10 pF that is 29 ns, so each band run simulated 220 ns of RF.
 - Cause: the rise is the load times the squarer's extra current, and the time constant is the load times the meter. A lower load alone loses rise in proportion, and the least rise (17.14 mV at ss_hot) leaves no room for that.
 - Fix: the load is 1 kohm (res_high_po_1p41, 3.14 um) and the mirror output is 58 units, so the output carries 2.7 times the current at the same voltage. The mirror is 0.25 um long, because at 0.5 um its gate node, loaded by the larger output device, settled as slowly as the output (23 ns to 63% instead of 14.5 ns, on the schematic core at tt).
-- Cost: test mode takes 0.32 mW more (21.577 mW at tt, against 22 mW), and the short output device leaks in power-down, 0.29 uA at ff_hot against 0.005 uA (2 uA is the stretch row).
+- Cost: test mode takes 0.32 mW more (21.577 mW at tt, against 22 mW). The power-down current at ff_hot moves from 0.2912 to 0.2913 uA, since the off pull-up holds the mirror at vdd.
 - Rise on the core extracted with resistance at tt (`signoff sim signoff/reuband.toml testmode --corner tt --samples 0`): 25.19, 45.42 and 57.99 mV, against 27.75, 50.62 and 64.27 mV with the old detector, 9% lower. With a 0.5 um mirror at the same load the rise held (30.52 against 30.55 mV on the schematic core at tt), so the loss comes with the short mirror. On the schematic core the rise in band 0 fell by 9.5% at tt and 11% at ss_hot (26.05 to 23.11 mV).
 
 ### Test-mode windows
@@ -540,3 +541,8 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 ### S-parameter sweep at 20 MHz
 - The sparam bench, which the grounded bench and two faults also run, sweeps 496 points 20 MHz apart instead of 991 at 10 MHz, and takes 25 s instead of 47 s at tt on the same netlist.
 - Check, on the last clean-clone run's netlist at tt: S21 reads 11.983, 14.629 and 15.770 dB against 11.987, 14.629 and 15.776 dB, lower where the band centre falls between points, S11 moves by 0.0002 dB and K by 0.0015. Every second point of that run's grounded records at ff_cold and tt and of its sparam records at ss_cold and ff_cold gives each band's K minimum within 0.15% and 10 MHz of the full sweep (1.5725 at 4.38 GHz at ff_cold in both).
+
+### Result in the clean-clone run
+- Run B of the README (`bash .ci/run` on a clean clone of commit 58ed038, empty HOME, 8 cores) took 990 s, of which the benches of signoff/reuband.toml took 938 s and its faults 48 s, with the core's sign-off and pytest beside them.
+- Beside the other runs, each test-mode run took 183 to 198 s, each whole-bench run 410 to 437 s, each model bench 150 to 267 s and each grounded bench 12 to 19 s. The last model bench ended 931 s after the first sparam run started.
+- The whole bench reads 12.130, 14.685 and 15.801 dB at tt and 10.628 dB at worst (ss_hot, B0), and the test-mode rise 25.24, 45.69 and 58.50 mV at tt and 15.31 mV at worst (ss_hot, band 0), 21.60 mV over the mismatch samples.
