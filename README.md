@@ -152,8 +152,8 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | noise | .noise at each band centre with a noiseless source and load; python/noise.py adds the source's 4kT0Rs at 290 K | nf at each centre |
 | power | transient through normal mode, test mode and three power-down states, Gear integration; python/power.py averages v(vdd) and i(vdd) over windows | normal_mw, test_mw, supply_mw, pd_ua and each state's current |
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
-| testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 10 ns, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
-| whole | transient of the macro with the sequencer in Icarus at 50 MHz, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level, and a -30 dBm CW generator that moves to each band step's centre at the step's start; python/tone.py reads each step from 150 to 200 ns after its start | gain per band step from its own tone, gain_min_db |
+| testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 6 ns, read 90 to 110 ns after it, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
+| whole | transient of the macro with the sequencer in Icarus at 50 MHz, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level, and a -30 dBm CW generator that moves to each band step's centre at the step's start; python/tone.py reads each step from 70 to 90 ns after its start | gain per band step from its own tone, gain_min_db |
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
 | headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
