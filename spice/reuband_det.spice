@@ -13,11 +13,11 @@ Xsquare sqd gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 Xenable mirror det_en sqd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable and cascode
 
 * CURRENT MIRROR
-* The mirror is short so that its gate node settles within a few ns of the output, which
-* a 1 kohm load needs to keep the output settling at one time constant.
+* At 0.5 um the mirror's gate node, loaded by the wide output device, settled as slowly as
+* the 12 ns output. At 0.25 um it follows a few ns behind.
 Xdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cell
 Xoff mirror det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-up
-Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=58 ad=8.41 as=8.7 pd=8.41 ps=17.4 $ 58 units, 280 uA at tt
+Xout detout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.25 nf=58 ad=8.41 as=8.7 pd=16.82 ps=19.4 $ 58 units, 280 uA at tt
 
 * OUTPUT FILTER
 * The rise is the load times the squarer's extra current, and the time constant is the load

@@ -51,7 +51,7 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed038 with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
+Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed038 with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. signoff's report and spec/values.csv mark every row of signoff/reuband.toml "schematic", because that configuration simulates these blocks from their schematics, while each run's cells.spice holds the core as Magic extracted it. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
 
 | Figure | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
@@ -63,12 +63,12 @@ Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed
 | Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 19.47 | 15.74 (ss_cold) | extracted |
 | K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 3.08 | 1.58 (ff_cold, 4.38 GHz) | extracted |
 | Determinant magnitude, same span | below 1 | 0.834 | 0.840 (ff_cold) | extracted |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.57 mW (test mode; normal 21.06 mW) | | transistors |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | transistors |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.0 ns | 135.9 ns (ss_cold) | transistors |
-| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 25.24 / 45.69 / 58.50 mV | 15.31 mV (ss_hot, band 0) | transistors |
-| Test output rise, 8 mismatch samples | at least 10 mV | | 21.60 mV least | transistors |
-| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.13 / 14.69 / 15.80 dB | 10.63 dB (ss_hot, B0) | transistors |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.57 mW (test mode; normal 21.06 mW) | | extracted core, schematic bias and detector |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | extracted core, schematic bias and detector |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.0 ns | 135.9 ns (ss_cold) | extracted core, schematic bias and detector |
+| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 25.24 / 45.69 / 58.50 mV | 15.31 mV (ss_hot, band 0) | extracted core, schematic bias and detector |
+| Test output rise, 8 mismatch samples | at least 10 mV | | 21.60 mV least | extracted core, schematic bias and detector |
+| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.13 / 14.69 / 15.80 dB | 10.63 dB (ss_hot, B0) | extracted core, schematic bias and detector |
 | Model gain against the extracted core at the centres | at most 1 dB | 0.038 dB | 0.081 dB (ff_cold) | model |
 | Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.194 / 0.167 dB | 13.1 dB (ss_hot, model), missed | model |
 | IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -9.01 dBm | -29.3 dBm (ss_cold), missed | model |
@@ -175,7 +175,7 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
 - the three NF rows on the core extracted with resistance, which the lock carries as out of reach, with their figures, the analysis and the attempts in doc/design_notes.md (NF at tt is not under 5.0 dB either, three attempts recorded);
-- large_signal_gain, whose model tone diverges at ss_cold and ss_hot;
+- large_signal_gain, whose model tone diverges at ss_cold and ss_hot, and the stretch row iip3, missed there for the same cause (under a project key, since a stretch row gates nothing);
 - the misses at the crossing corners of the fourth release's core (doc/crossings.md), not run again on this release's core;
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);

@@ -508,7 +508,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 ## CI time on the fifth release's core
 
 ### What a time step costs
-- Seen: 20 ns of the test-mode band run at tt, on a copy of a clean-clone run's netlist, takes 24 s in 2,005 steps at the 10 ps limit, two Newton iterations a step. The core holds 10,650 resistors after signoff's reduction (vss 5,763, g2 2,100, g5 870, vb6 502) and 274 devices, and the circuit has 2,586 equations.
+- Seen: 20 ns of the test-mode band run at tt, on a copy of the extracted netlist of the clean-clone run of commit 7d7b7c0, takes 24 s in 2,005 steps at the 10 ps limit, two Newton iterations a step. The core holds 10,650 resistors after signoff's reduction (vss 5,763, g2 2,100, g5 870, vb6 502) and 274 devices, and the circuit has 2,586 equations.
 - The resistors set the cost, not the transistors. With every core resistor shorted on the copy (the same 274 devices) the 20 ns take 2.5 s. With only the vss resistors shorted they take 7 s, with vss shorted in the M1, M2 and M6 rows alone (x 40 to 120 um) 10.5 s, and with g2 alone 11.3 s.
 - So every transient bench costs about 1.2 s of CPU per simulated ns at tt, and the only levers are the simulated time of the RF benches and the size of the extracted network. The shorted copies were timing runs only, since the extraction stays signoff's.
 
@@ -517,7 +517,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Cause: the rise is the load times the squarer's extra current, and the time constant is the load times the meter. A lower load alone loses rise in proportion, and the least rise (17.14 mV at ss_hot) leaves no room for that.
 - Fix: the load is 1 kohm (res_high_po_1p41, 3.14 um) and the mirror output is 58 units, so the output carries 2.7 times the current at the same voltage. The mirror is 0.25 um long, because at 0.5 um its gate node, loaded by the larger output device, settled as slowly as the output (23 ns to 63% instead of 14.5 ns, on the schematic core at tt).
 - Cost: test mode takes 0.32 mW more (21.577 mW at tt, against 22 mW). The power-down current at ff_hot moves from 0.2912 to 0.2913 uA, since the off pull-up holds the mirror at vdd.
-- Rise on the core extracted with resistance at tt (`signoff sim signoff/reuband.toml testmode --corner tt --samples 0`): 25.19, 45.42 and 57.99 mV, against 27.75, 50.62 and 64.27 mV with the old detector, 9% lower. With a 0.5 um mirror at the same load the rise held (30.52 against 30.55 mV on the schematic core at tt), so the loss comes with the short mirror. On the schematic core the rise in band 0 fell by 9.5% at tt and 11% at ss_hot (26.05 to 23.11 mV).
+- Rise on the core extracted with resistance at tt (`signoff sim signoff/reuband.toml testmode --corner tt --samples 0` with the detector of commit 5223121 on the core of commit 7d7b7c0, the tone then starting at 10 ns and read 100 to 120 ns): 25.19, 45.42 and 57.99 mV, against 27.75, 50.62 and 64.27 mV with the old detector, 9% lower. With a 0.5 um mirror at the same load the rise held (30.52 against 30.55 mV on the schematic core at tt), so the loss comes with the short mirror. On the schematic core the rise in band 0 fell by 9.5% at tt and 11% at ss_hot (26.05 to 23.11 mV).
 
 ### Test-mode windows
 - The band run now starts its tone at 6 ns and reads it 90 to 110 ns after, and stops at 116 ns instead of 220 ns. On the schematic core (300 ns runs of band 0) the rise there is 99.98% of its value at 300 ns at tt and 99.90% at ss_hot. The old detector read 99.89% and 99.69% in the old deck's window.
@@ -546,3 +546,8 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Run B of the README (`bash .ci/run` on a clean clone of commit 58ed038, empty HOME, 8 cores) took 990 s, of which the benches of signoff/reuband.toml took 938 s and its faults 48 s, with the core's sign-off and pytest beside them.
 - Beside the other runs, each test-mode run took 183 to 198 s, each whole-bench run 410 to 437 s, each model bench 150 to 267 s and each grounded bench 12 to 19 s. The last model bench ended 931 s after the first sparam run started.
 - The whole bench reads 12.130, 14.685 and 15.801 dB at tt and 10.628 dB at worst (ss_hot, B0), and the test-mode rise 25.24, 45.69 and 58.50 mV at tt and 15.31 mV at worst (ss_hot, band 0), 21.60 mV over the mismatch samples.
+
+### Perimeters of the detector's output device
+- Seen: on reading the change once more, the 58-finger output device carried pd = 8.41 and ps = 17.4 um, its drain and source areas' pattern rather than their perimeters.
+- Cause: the 26-finger device it replaced had 2 um fingers, for which the drain's area and perimeter come out the same number, and the pattern was copied for 1 um fingers.
+- Fix: pd = 16.82 um (29 inner drains of 0.58 um) and ps = 19.4 um (28 inner sources and two outer ones of 1.58 um). The drain perimeter adds about 1 fF to detout, against the 10.3 pF that sets its time constant. The final clean-clone run of the README's Testing section was made after this fix.
