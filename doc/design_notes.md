@@ -550,4 +550,4 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 ### Perimeters of the detector's output device
 - Seen: on reading the change once more, the 58-finger output device carried pd = 8.41 and ps = 17.4 um, its drain and source areas' pattern rather than their perimeters.
 - Cause: the 26-finger device it replaced had 2 um fingers, for which the drain's area and perimeter come out the same number, and the pattern was copied for 1 um fingers.
-- Fix: pd = 16.82 um (29 inner drains of 0.58 um) and ps = 19.4 um (28 inner sources and two outer ones of 1.58 um). The drain perimeter adds about 1 fF to detout, against the 10.3 pF that sets its time constant. The final clean-clone run of the README's Testing section was made after this fix.
+- Fix: pd = 16.82 um (29 inner drains of 0.58 um) and ps = 19.4 um (28 inner sources and two outer ones of 1.58 um). The drain perimeter adds about 1 fF to detout, against the 10.3 pF that sets its time constant. Run B of the README was made before this fix.
