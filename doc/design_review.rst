@@ -201,6 +201,11 @@ The results in this table are from ``bash .ci/run`` on a clean clone of commit 5
      - serious
      - No simulated time that no figure reads in the transient benches, one tone per band step in the whole bench, M6 and its replica in 30 wider fingers, and ``make sim`` reduced to the S-parameters and NF at one corner. Then the core's guard rings and gate contacts thinned where their resistance does not matter (4,688 resistors in the core against 10,649, half the cost of a time step), the detector's output at 1 kohm so that it settles in 12 ns instead of 29 ns, the test-mode and whole-bench windows moved to their settled reads, the S-parameter sweep at 20 MHz, and the two configurations and pytest run at once.
      - Each shortened bench checked once against the one it replaces (design notes, Bench run time and CI time on the fifth release's core). ``bash .ci/run`` on a clean clone of commit 58ed038 with an empty HOME took 16.5 minutes (990 s) on 8 cores.
+   * - S2
+     - S21 read at the band centres hid band code 0 falling below 10 dB over its lower part.
+     - serious
+     - None yet. Three attempts recorded (design notes).
+     - Rows s21_band0 to s21_band2: 7.22 dB at worst (ff_hot), pending.
 
 Cases from a second review
 --------------------------

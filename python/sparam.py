@@ -193,6 +193,7 @@ def measure(argv=None):
 
     # BAND FIGURES
     at_centre = {}
+    s21_least = []
     s11_worst = []
     for stem, centre, low, high in BANDS:
         table, network = loaded[stem]
@@ -200,11 +201,13 @@ def measure(argv=None):
         for prefix, (row, column) in ENTRIES.items():
             at_centre[prefix, mhz(centre)] = float(db(point[row, column]))
         dense = resample(table, network, band_grid(table, low, high))
+        s21_least.append(float(np.min(db(dense.s[:, 1, 0]))))
         s11_worst.append(float(np.max(db(dense.s[:, 0, 0]))))
 
     names = [mhz(band[1]) for band in BANDS]
     figures = {f"s21_{name}_db": at_centre["s21", name] for name in names}
     figures["s21_min_db"] = min(at_centre["s21", name] for name in names)
+    figures.update({f"s21_band{index}_db": value for index, value in enumerate(s21_least)})
     figures.update({f"s11_band{index}_db": value for index, value in enumerate(s11_worst)})
 
     # STABILITY

@@ -24,7 +24,7 @@ XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the 
 XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95          $ 246 fF in the kit's model
 XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54   $ 6.3 ohm on at tt, 8.9 ohm at ss_hot and 1.62 V
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 276 fF, band code 0 tuned 5% high at tt so that ss_hot, 2% low, keeps its gain
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 276 fF, with C3 sets band code 0, whose S21 peaks at 3.62 GHz at tt and 3.50 GHz with high capacitance
 XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 

@@ -63,6 +63,7 @@ def finish(process):
 
 SERIES = {
     "s21_3432_db": db(2 / 3), "s21_3960_db": db(1 / 2), "s21_4488_db": db(4 / 5), "s21_min_db": db(1 / 2),
+    "s21_band0_db": db(2 / 3), "s21_band1_db": db(1 / 2), "s21_band2_db": db(4 / 5),
     "s11_band0_db": db(1 / 3), "s11_band1_db": db(1 / 2), "s11_band2_db": db(1 / 5),
     "k_min": 1.0, "delta_max": 0.6,
     "s22_3432_db": db(1 / 3), "s22_3960_db": db(1 / 2), "s22_4488_db": db(1 / 5),
@@ -147,6 +148,65 @@ def test_s21_min_picks_the_least_band(tmp_path, gains, least):
     figures = sparam.measure([str(write_set(tmp_path, models))])
     assert figures["s21_min_db"] == pytest.approx(least, abs=1e-6)
     assert [figures["s21_3432_db"], figures["s21_3960_db"], figures["s21_4488_db"]] == pytest.approx(gains, abs=1e-6)
+
+
+# LEAST GAIN IN BAND
+
+def gain_profile(points):
+    """|S21| piecewise linear through (GHz, magnitude) points on the 100 MHz grid, 4 elsewhere."""
+    def model(frequency):
+        magnitude = np.full(len(frequency), 4.0)
+        for ghz, value in points:
+            magnitude[np.isclose(frequency, ghz * 1e9)] = value
+        other = np.ones(len(frequency), dtype=complex)
+        return 0.1 * other, magnitude * np.exp(-1j * np.pi / 4), 0.01 * other, 0.2 * other
+    return model
+
+
+def test_least_gain_inside_band_edges(tmp_path):
+    models = {
+        # band0: a dip to 3 at 3.4 GHz inside, deeper ones at 3.1 and 3.8 GHz outside
+        "sp_band0": gain_profile([(3.1, 1.0), (3.4, 3.0), (3.8, 0.5)]),
+        # band1: falling to 2 at 4.3 GHz, so the least is the upper edge
+        "sp_band1": gain_profile([(4.2, 3.5), (4.3, 2.0)]),
+        # band2: rising from 1 at 4.2 GHz, so the least is the lower edge
+        "sp_band2": gain_profile([(4.2, 1.0), (4.3, 3.5)]),
+        "sp_pd": constant(0.9, 0.01, 0.01, 0.9),
+    }
+    figures = sparam.measure([str(write_set(tmp_path, models))])
+    assert figures["s21_band0_db"] == pytest.approx(db(3.0), abs=1e-6)
+    assert figures["s21_band1_db"] == pytest.approx(db(3.5 - 1.5 * 0.24), abs=1e-6)
+    assert figures["s21_band2_db"] == pytest.approx(db(1.0 + 2.5 * 0.24), abs=1e-6)
+    assert figures["s21_3432_db"] == pytest.approx(db(3.0 + 1.0 * 0.32), abs=1e-6)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_least_gain_at_either_band_edge(tmp_path, side):
+    # |S21| rises from 1 on the sweep point just outside the edge to 3 on the one just inside.
+    models = {"sp_pd": constant(0.9, 0.01, 0.01, 0.9)}
+    expected = []
+    for stem, low, high in [("sp_band0", 3.168e9, 3.696e9), ("sp_band1", 3.696e9, 4.224e9),
+                            ("sp_band2", 4.224e9, 4.752e9)]:
+        edge = low if side == "low" else high
+        below = math.floor(edge / 1e8) / 10
+        outside, inside = (below, below + 0.1) if side == "low" else (below + 0.1, below)
+        models[stem] = gain_profile([(outside, 1.0), (inside, 3.0)])
+        share = (edge / 1e9 - outside) / (inside - outside)
+        expected.append(db(1.0 + share * (3.0 - 1.0)))
+    figures = sparam.measure([str(write_set(tmp_path, models))])
+    assert [figures[f"s21_band{index}_db"] for index in range(3)] == pytest.approx(expected, abs=1e-6)
+
+
+def test_least_gain_of_band_pass_responses(tmp_path):
+    # Single-tuned gains of 8 that peak below, inside and above their bands: band 0 (3.3456 GHz,
+    # Q 3) is least at its upper edge, bands 1 (4.0123 GHz, Q 10) and 2 (4.5678 GHz, Q 3) at their
+    # lower edges. The values are the analytic ones at the edges.
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "sparam_resonant", folder)
+    figures = sparam.measure([str(folder)])
+    assert figures["s21_band0_db"] == pytest.approx(16.7317, abs=0.01)
+    assert figures["s21_band1_db"] == pytest.approx(12.3761, abs=0.01)
+    assert figures["s21_band2_db"] == pytest.approx(17.1951, abs=0.01)
 
 
 # WORST MATCH IN BAND

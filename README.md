@@ -57,6 +57,7 @@ Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed
 |---|---|---|---|---|
 | S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 11.99 / 14.65 / 15.79 dB | 10.59 dB (ss_hot, 3.432 GHz) | extracted |
 | S21 peak, band codes 0 / 1 / 2 | | 3.617 / 4.030 / 4.542 GHz | | extracted |
+| S21, least across each band, band codes 0 / 1 / 2 | at least 10 dB | 7.95 / 11.78 / 13.57 dB | 7.22 dB (ff_hot, band code 0), missed; 10.55 and 12.37 dB in bands 1 and 2 (ss_hot) | extracted |
 | S21, least of the centres, 20 mismatch samples | at least 10 dB | | 10.84 dB least | extracted |
 | S11 across each band | at most -7 dB | -8.68 dB | -7.54 dB (ff_hot, band 0) | extracted |
 | Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.32 / 5.22 / 5.53 dB, missed | 6.81 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
@@ -76,6 +77,8 @@ Every figure below is from run B, `bash .ci/run` on a clean clone of commit 58ed
 | Sequencer after the OpenROAD flow, violations / setup / hold slack | 0 / at least 0 / at least 0 | 0 / 9.75 ns / 0.15 ns | | routed netlist |
 
 NF misses its rows at every corner at 1.62 V, at ss_hot and ff_hot at every supply, at tt everywhere but band code 1 at 1.98 V (4.998 dB), and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
+
+Band code 0 gives less than 10 dB over the lower part of its band: 7.95 dB at 3.168 GHz at tt, 7.22 dB at worst over the corners (ff_hot), and 6.23 dB at ff, 85 C, 1.62 V with low passives (doc/crossings.md). Its tank's loss is set by L3, and the MIM corners move its peak from 3.50 to 3.74 GHz, so one band edge lies far down the tank's skirt at every corner. The row s21_band0 stands in signoff/pending with three recorded attempts (doc/design_notes.md, Band code 0 across its band). Bands 1 and 2 hold 10 dB across their bands at every corner and crossing.
 
 S22 is not a row. At tt it is -7.54 dB at 3.432 GHz and -2.57 dB at 4.488 GHz.
 
@@ -148,7 +151,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| sparam | .sp from 0.1 to 10 GHz for each band code and in power-down | S21 and S11 per band, S22, k_min, delta_max, and per band code the S11 nulls and input reactance zeros from 1 to 8 GHz and the S21 peak |
+| sparam | .sp from 0.1 to 10 GHz for each band code and in power-down | S21 at each centre and its least across each band, S11 per band, S22, k_min, delta_max, and per band code the S11 nulls and input reactance zeros from 1 to 8 GHz and the S21 peak |
 | noise | .noise at each band centre with a noiseless source and load; python/noise.py adds the source's 4kT0Rs at 290 K | nf at each centre |
 | power | transient through normal mode, test mode and three power-down states, Gear integration; python/power.py averages v(vdd) and i(vdd) over windows | normal_mw, test_mw, supply_mw, pd_ua and each state's current |
 | wake | transient through two power-down releases, the second after 300 ns of power-down that leaves the midpoint and tank charged | settle_ns, the later of the two wakes, and each stage's own settle time in each wake |
@@ -174,6 +177,7 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
+- s21_band0, the least S21 across band code 0, which misses at every corner and crossing, with the three recorded attempts in doc/design_notes.md;
 - the three NF rows on the core extracted with resistance, which the lock carries as out of reach, with their figures, the analysis and the attempts in doc/design_notes.md (NF at tt is not under 5.0 dB either, three attempts recorded);
 - large_signal_gain, whose model tone diverges at ss_cold and ss_hot, and the stretch row iip3, missed there for the same cause (under a project key, since a stretch row gates nothing);
 - the misses at the crossing corners of the fourth release's core (doc/crossings.md), not run again on this release's core;

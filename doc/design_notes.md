@@ -551,3 +551,25 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 - Seen: on reading the change once more, the 58-finger output device carried pd = 8.41 and ps = 17.4 um, its drain and source areas' pattern rather than their perimeters.
 - Cause: the 26-finger device it replaced had 2 um fingers, for which the drain's area and perimeter come out the same number, and the pattern was copied for 1 um fingers.
 - Fix: pd = 16.82 um (29 inner drains of 0.58 um) and ps = 19.4 um (28 inner sources and two outer ones of 1.58 um). The drain perimeter adds about 1 fF to detout, against the 10.3 pF that sets its time constant. Run B of the README was made before this fix.
+
+## Band code 0 across its band
+
+The figures here are from the sparam bench on the core extracted with resistance and capacitance: `signoff sim signoff/reuband.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for the locked corners, and `signoff sim crossings/reuband_crossings.toml sparam --samples 0` at the supply and temperature crossings of that file (each process with its passives as in the locked corners, at 1.62 and 1.98 V and at -20 and 85 C). The attempts ran on copies of those runs' netlists with signoff's start-up file, and their grounded K on copies with the core's vss and mid pieces at 1 milliohm, as the grounded bench sets them.
+
+### Least gain across band code 0
+- Seen: the bench printed S21 at the band centres only. Read across each band, band code 0 stays below 10 dB over its lower part at every corner: 7.95 dB at tt and 7.22 dB at worst (ff_hot), both at 3.168 GHz, and at ss_hot below 10 dB at both band edges (7.40 and 9.67 dB). At the crossings it falls to 6.23 dB (ff, 85 C, 1.62 V, low passives) and 6.87 dB (tt, 85 C, 1.62 V). Bands 1 and 2 hold, with 10.55 and 12.37 dB at worst (ss_hot), and 10.25 and 12.43 dB at the crossings.
+- Fix of the bench: python/sparam.py prints s21_band0_db to s21_band2_db, the least S21 over each band, and signoff/reuband.toml holds each at 10 dB at every corner (rows s21_band0 to s21_band2).
+- Cause: the tank. From a current driven into the tank node at tt, band code 0 sees 1013 fF and, besides L3, 0.84 mS of loss, against 2.75 mS for L3 itself (Q 8.6 at 3.432 GHz). The MIMs' area capacitance moves by 11.5% either way at the capacitance corners, which moves band code 0's tank from 945 to 1080 fF and its S21 peak from 3.74 to 3.50 GHz. So every corner has one band edge 9 to 15% from the peak, where the tank's susceptance is one to two times its conductance, and the gain there is 3.4 to 7 dB below the peak. Band code 2's 632 fF (the 200 fF pad, 152 fF through C6 into the buffer, 133 fF in the two off branches and about 150 fF of M1's drain and wiring) holds L3 at 1.94 nH, and a larger L3 gains little once the switches are sized for it, because L3's own loss sets the tank.
+- Attempts, each with the least S21 over band code 0 at the five corners, at the worst crossing, the least over bands 1 and 2 and the worst S11 at the five corners, and the least grounded K:
+
+  | | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst crossing | band 1 / 2 | S11 | grounded K |
+  |---|---|---|---|---|---|---|---|---|---|
+  | as drawn | 7.95 | 8.04 | 7.40 | 10.17 | 7.22 | 6.23 | 10.55 / 12.37 | -7.54 | 1.58 |
+  | C4 12.4 um alone | 8.53 | 8.60 | 7.91 | 10.82 | 7.74 | 6.74 | 10.47 / 12.46 | -7.47 | 1.61 |
+  | 1. C4 12.4 um, L4 2.8 nH, C8 20 um | 10.01 | 9.61 | 9.11 | 11.69 | 9.05 | 8.06 | 10.26 / 11.66 | -7.47 | 1.06 |
+  | 3. M5 cascoded, RD out, XP5 72 um, L4 3.0 nH, C8 16 um, C4 12.0 um | 11.36 | 11.15 | 10.16 | 13.48 | 10.66 | 9.27 | 10.48 / 11.51 | -7.55 | 1.89 |
+
+  1. Band code 0 centred lower and the output network tilted towards it, RD kept. Re-centring alone trades the upper edge at the high-capacitance corners against the lower edge at the low ones and gains 0.5 dB. L4 raised and C8 cut move the output resonance from near 4.3 GHz down towards band code 0 and raise the load that M5 sees there, for about 1.5 dB more. The band stays 0.9 dB short at ss_hot and ff_hot, and grounded K falls to 1.06 at ff_cold, where the least K sits near 4.3 GHz in band code 2 with |S22| near 1. A 2.6 nH L4 keeps grounded K at 1.21 for 0.25 dB less gain.
+  2. RD taken out, with band code 2 damped instead by RP3 cut from 41 to 2 kohm, so that C3's off branch is lossy, and L4 3.0 nH with C8 20 um. It read 10.10 dB at ss_hot, 9.18 dB at the worst crossing and grounded K 1.66, but the operating point shows why: RP3 loads the small inverter I3 through M3, which is still on, so in band code 2 g3b rose only to 0.94 V at ff_cold and M3 stayed half on with s3 at 0.17 V. The figures were those of a wrong band state with a static current. With RP3 at 3.3 kohm the state is right and grounded K is -1.33 at ff_cold. Rejected.
+  3. The buffer cascoded: a 0.15 um finger of M5's width stacked on each of M5's fingers with its gate at vdd, so that the tank and L4 no longer close a loop through M5's gate-drain capacitance. RD comes out, XP5 rises from 64 to 72 um to bring M5 back to about 6.5 mA (the lower drain voltage took 0.8 mA through DIBL), and the output network and C4 are retuned. This meets the row at the five corners by 0.16 dB (ss_hot) with grounded K 1.89, but the cascode is not drawn, so its own wiring and junctions are not counted, and band code 0 still misses at the crossings at 85 C and 1.62 V (9.27 dB at ff with low passives, 9.88 dB at tt).
+- Open: the row s21_band0 stands in signoff/pending with the figure of the drawn core. The cascoded buffer of attempt 3 is the one change that reached 10 dB at the locked corners, and needs the cascode drawn in the core, the model's M5 stage swept through it, and more gain at 85 C and 1.62 V.
