@@ -98,17 +98,37 @@ class Row:
         return min(margins)
 
 
+def read_toml(path):
+    if not path.is_file():
+        raise InputError(f"{path}: limits file not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: not a readable TOML file ({error})")
+
+
 class Limits:
+    """The [[spec]] rows and corners of a limits file, or of a configuration and the files it includes."""
+
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.is_file():
-            raise InputError(f"{self.path}: limits file not found")
-        try:
-            data = tomllib.loads(self.path.read_text())
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise InputError(f"{self.path}: not a readable TOML file ({error})")
-        entries = data.get("spec")
-        if not isinstance(entries, list) or not entries:
+        entries, corners = [], []
+
+        # Included files come first, so the locked rows stand ahead of the project's own.
+        # Their paths are relative to the project's root, as signoff reads them.
+        def gather(path, seen):
+            if path.resolve() in seen:
+                raise InputError(f"{path}: included twice")
+            seen.add(path.resolve())
+            data = read_toml(path)
+            included = data.get("include", [])
+            for name in [included] if isinstance(included, str) else included:
+                gather(ROOT / name, seen)
+            entries.extend(data.get("spec", []))
+            corners.extend(data.get("corner", []))
+
+        gather(self.path, set())
+        if not entries:
             raise InputError(f"{self.path}: no [[spec]] rows")
         try:
             self.rows = [Row(entry, index) for index, entry in enumerate(entries)]
@@ -117,7 +137,7 @@ class Limits:
         names = [row.name for row in self.rows]
         if len(set(names)) != len(names):
             raise InputError(f"{self.path}: a [[spec]] name appears twice")
-        self.corners = {corner.get("name"): corner for corner in data.get("corner", [])}
+        self.corners = {corner.get("name"): corner for corner in corners}
 
     @property
     def names(self):
@@ -771,7 +791,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Fill the datasheet from a signoff run and draw its plots.")
     parser.add_argument("run", help=f"out folder of a signoff run, or a saved doc/{SAVED_VALUES}")
     parser.add_argument("core", nargs="?", help="out folder of the layout run of the core (area and outline)")
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "reuband.limits.toml"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "reuband.toml"),
+                        help="the configuration or limits file whose [[spec]] rows the run judged")
     parser.add_argument("--template", default=str(ROOT / "doc" / "datasheet.template.md"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the plots and the saved values")

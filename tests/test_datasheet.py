@@ -185,3 +185,58 @@ def test_run_can_be_named(tmp_path):
     datasheet.generate(CASE / "run", None, CASE / "limits.toml", CASE / "template.md", out, tmp_path,
                        plots=False, name="release run R1")
     assert "the run release run R1." in out.read_text().splitlines()[0]
+
+
+# CONFIGURATION WITH INCLUDED LIMITS
+
+PROJECT_ROW = '''
+[[spec]]
+name = "gain_extra"
+figure = "sparam.gain_extra_db"
+min = 10
+unit = "dB"
+about = "Gain, least across the band"
+cell = "reuband_core"
+'''
+
+
+def project_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE / "run", run)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "gain_extra,tt,13.0,dB,schematic\ngain_extra,slow,9.5,dB,schematic\n")
+    return run
+
+
+def configuration(tmp_path, include="tests/cases/datasheet_run/limits.toml"):
+    path = tmp_path / "config.toml"
+    path.write_text(f'include = "{include}"\n' + PROJECT_ROW)
+    return path
+
+
+def test_configuration_adds_its_own_rows_after_the_included_ones(tmp_path):
+    config = configuration(tmp_path)
+    limits = datasheet.Limits(config)
+    assert limits.names == datasheet.Limits(CASE / "limits.toml").names + ["gain_extra"]
+    assert list(limits.corners) == ["tt", "slow", "fast"]
+
+    out = tmp_path / "sheet.md"
+    run = project_run(tmp_path)
+    datasheet.generate(run, None, config, CASE / "template.md", out, tmp_path, plots=False)
+    lines = table_lines(out.read_text())
+    assert list(lines) == limits.names
+    assert lines["gain_extra"].startswith(
+        "| `gain_extra` | Gain, least across the band | 13.00 dB | 9.500 dB (slow) | min 10 dB |")
+    assert lines["gain_extra"].endswith("| missed |")
+    assert {name: lines[name] for name in EXPECTED} == {name: line.replace(RUN, datasheet.show(run))
+                                                         for name, line in EXPECTED.items()}
+
+
+def test_project_row_without_its_configuration_fails(tmp_path):
+    with pytest.raises(wrdata.InputError, match="row gain_extra is not in"):
+        generate(tmp_path, run=project_run(tmp_path))
+
+
+def test_missing_included_file_fails(tmp_path):
+    with pytest.raises(wrdata.InputError, match="absent.toml: limits file not found"):
+        datasheet.Limits(configuration(tmp_path, include="tests/cases/datasheet_garbled/absent.toml"))

@@ -50,9 +50,11 @@ Every figure in this section comes from one run, {{run}} ({{run.kind}}), which c
 - The mismatch rows are run at tt with fixed seeds. Their typical figure is the mean of the samples and their worst is the worst sample.
 - Source names the netlist: the extracted layout of a block, the schematic, or the Verilog-A model fitted to the extracted core. Blocks that are not named were simulated from their schematics.
 - Stretch rows are printed but gate nothing.
-- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which puts 23.4, 1.7 and 2.5 ohm more in the gate networks of M1, M2 and M5 than a distributed count (49.7, 7.87 and 9.18 ohm against 26.3, 6.13 and 6.73 ohm). Shorting that excess raised S21 by 0.07 to 0.08 dB and lowered NF by 0.14 dB at 3.432 GHz at tt and ss_hot, so the extracted S21 and NF are that much pessimistic. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
+- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which gives R/4 of a finger's poly where a finger fed from both ends holds R/12. The gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm as extracted, and no distributed count was made for this layout. On an earlier layout that excess (23.4, 1.7 and 2.5 ohm) lowered S21 by 0.07 to 0.08 dB and raised NF by 0.14 dB at 3.432 GHz at tt and ss_hot. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
 
 {{table}}
+
+Band code 0 gives less than 10 dB over the lower part of its band. Its least S21 from 3.168 to 3.696 GHz is {{value:s21_band0:tt}} at tt, and the worst over the corners is {{quote:s21_band0}}. At 85 C and 1.62 V with fast transistors and low passives it falls to 6.23 dB (extracted core, the supply and temperature crossing run of doc/crossings.md). Bands 1 and 2 hold 10 dB across their bands. S21 at the band centres meets its rows at every corner.
 
 ## Layout and macro outline
 
@@ -62,7 +64,7 @@ Every figure in this section comes from one run, {{run}} ({{run.kind}}), which c
 |---|---|---|---|
 | L1 | 3 nH | rfin to vss | input resonance with the common-gate input |
 | L2 | 4 nH | vdd to l2 | boost load, damped by R2 |
-| L3 | 2.011 nH | tank to mid | common-gate tank, at 4.488 GHz with both band switches off |
+| L3 | 1.94 nH | tank to mid | common-gate tank, at 4.488 GHz with both band switches off |
 | L4 | 2.2 nH | vdd to l4 | buffer load |
 
 Every core pin that reaches an inductor (l2, tank, mid and l4) carries a 200 fF pad load, and so do rfin and rfout. The inductor values were tuned with these loads and the core's extracted capacitance, so a change of pad or package must be simulated again.
