@@ -205,7 +205,7 @@ The results in this table are from ``bash .ci/run`` on a clean clone of commit 5
      - S21 read at the band centres hid band code 0 falling below 10 dB over its lower part.
      - serious
      - None yet. Three attempts recorded (design notes).
-     - Rows s21_band0 to s21_band2: 7.22 dB at worst (ff_hot), pending.
+     - Rows s21_band0 to s21_band2, README run C: 7.22 dB at worst (ff_hot), pending.
 
 Cases from a second review
 --------------------------

@@ -43,7 +43,7 @@ The macro works from 1.62 to 1.98 V and from -20 to 85 C, with the 20 uA referen
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run, {{run}} ({{run.kind}}), which covers the corners {{corners}}. In that run {{netlists}}. A row that the run did not measure is printed as such, and a row measured at fewer corners than the table above is judged at the corners it has.
+Every figure in this section comes from one run, run {{run}} ({{run.kind}}), which covers the corners {{corners}}. In that run {{netlists}}. A row that the run did not measure is printed as such, and a row measured at fewer corners than the table above is judged at the corners it has.
 
 - Typical is the figure at tt. The noise rows are run at 1.62, 1.8 and 1.98 V in every corner, and their typical figure is the one at 1.8 V.
 - Worst is the least figure of a row with a lower limit and the greatest of a row with an upper limit, over every corner, supply and sample in the run.
@@ -75,7 +75,7 @@ Every core pin that reaches an inductor (l2, tank, mid and l4) carries a 200 fF 
 
 pd high turns off every stage and both band switches, and pulls the bias lines to their off rails. The outside reference on iref stays on and never flows from vdd. The supply current in power-down is {{quote:pd_current}}.
 
-After pd falls, every stage's bias current settles within 2% of its final value in {{value:wake_settle:tt}} at tt. The slowest wake-up over the corners takes {{quote:wake_settle}}. The wake bench releases power-down twice, the second time after 300 ns of power-down that leaves the midpoint and the tank charged. At tt the first wake takes {{bench:wake.settle_wake1_ns}} and the second {{bench:wake.settle_wake2_ns}}. The slowest stage is the buffer (M5), which settles in {{bench:wake.settle_m5_ns}}, against {{bench:wake.settle_m1_ns}} for M1, {{bench:wake.settle_m2_ns}} for M2 and {{bench:wake.settle_m6_ns}} for M6. These figures are from {{run}} with {{source:wake_settle}}.
+After pd falls, every stage's bias current settles within 2% of its final value in {{value:wake_settle:tt}} at tt. The slowest wake-up over the corners takes {{quote:wake_settle}}. The wake bench releases power-down twice, the second time after 300 ns of power-down that leaves the midpoint and the tank charged. At tt the first wake takes {{bench:wake.settle_wake1_ns}} and the second {{bench:wake.settle_wake2_ns}}. The slowest stage is the buffer (M5), which settles in {{bench:wake.settle_m5_ns}}, against {{bench:wake.settle_m1_ns}} for M1, {{bench:wake.settle_m2_ns}} for M2 and {{bench:wake.settle_m6_ns}} for M6. These figures are from run {{run}} with {{source:wake_settle}}.
 
 ![Stage currents through two wake-ups](datasheet_wake.png)
 
@@ -90,7 +90,7 @@ The tester reads only DC voltages on atest. It holds test_en high, applies a -30
 | B2 | 2 | 4.488 GHz | detector | rise of {{bench:testmode.rise_4488_mv}} with the tone |
 | PD | 3 | none | bias monitor | {{bench:testmode.monitor_pd_mv}} |
 
-The same monitor reads {{bench:testmode.monitor_band_mv}} with the bias on, so a PD reading well above the figure in the table shows a bias line that was not pulled down. The least rise over the bands is held to {{limit:test_rise}}. It is {{value:test_rise:tt}} at tt. The worst over the corners is {{quote:test_rise}}, and the worst over mismatch samples is {{quote:test_rise_mismatch}}. The rises are untrimmed. The figures of this section are from the testmode bench in {{run}} with {{source:test_rise}}.
+The same monitor reads {{bench:testmode.monitor_band_mv}} with the bias on, so a PD reading well above the figure in the table shows a bias line that was not pulled down. The least rise over the bands is held to {{limit:test_rise}}. It is {{value:test_rise:tt}} at tt. The worst over the corners is {{quote:test_rise}}, and the worst over mismatch samples is {{quote:test_rise_mismatch}}. The rises are untrimmed. The figures of this section are from the testmode bench in run {{run}} with {{source:test_rise}}.
 
 ![Test output in each band](datasheet_testmode.png)
 
@@ -112,7 +112,7 @@ The sequencer (rtl/reuband_seq.sv) passes pd and band through while test_en is l
 
 ## Plots
 
-The plots are drawn at tt by the same script from the bench records of {{run}}. The limits are dotted.
+The plots are drawn at tt by the same script from the bench records of run {{run}}. The limits are dotted.
 
 ![S21 and S11 per band code](datasheet_sparam.png)
 

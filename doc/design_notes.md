@@ -573,3 +573,7 @@ The figures here are from the sparam bench on the core extracted with resistance
   2. RD taken out, with band code 2 damped instead by RP3 cut from 41 to 2 kohm, so that C3's off branch is lossy, and L4 3.0 nH with C8 20 um. It read 10.10 dB at ss_hot, 9.18 dB at the worst crossing and grounded K 1.66, but the operating point shows why: RP3 loads the small inverter I3 through M3, which is still on, so in band code 2 g3b rose only to 0.94 V at ff_cold and M3 stayed half on with s3 at 0.17 V. The figures were those of a wrong band state with a static current. With RP3 at 3.3 kohm the state is right and grounded K is -1.33 at ff_cold. Rejected.
   3. The buffer cascoded: a 0.15 um finger of M5's width stacked on each of M5's fingers with its gate at vdd, so that the tank and L4 no longer close a loop through M5's gate-drain capacitance. RD comes out, XP5 rises from 64 to 72 um to bring M5 back to about 6.5 mA (the lower drain voltage took 0.8 mA through DIBL), and the output network and C4 are retuned. This meets the row at the five corners by 0.16 dB (ss_hot) with grounded K 1.89, but the cascode is not drawn, so its own wiring and junctions are not counted, and band code 0 still misses at the crossings at 85 C and 1.62 V (9.27 dB at ff with low passives, 9.88 dB at tt).
 - Open: the row s21_band0 stands in signoff/pending with the figure of the drawn core. The cascoded buffer of attempt 3 is the one change that reached 10 dB at the locked corners, and needs the cascode drawn in the core, the model's M5 stage swept through it, and more gain at 85 C and 1.62 V.
+
+### Datasheet stopped at a project row
+- Seen: `make datasheet` on a sign-off run stopped at k_grounded, because python/datasheet.py read its rows from signoff/reuband.limits.toml alone, and the run's values hold the project's own rows of signoff/reuband.toml as well. doc/datasheet.md had stayed at an earlier release, with an L3 of 2.39 nH, a core of 37,448 um2 and test rises about twice this core's.
+- Fix: the script reads the configuration and the files that it includes, the locked rows first. The datasheet is generated from run C of the README, and the template's hand-written parts give L3 as the top level's 1.94 nH and this layout's gate networks.
