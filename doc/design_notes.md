@@ -567,6 +567,7 @@ The figures here are from the sparam bench on the core extracted with resistance
   | as drawn | 7.95 | 8.04 | 7.40 | 10.17 | 7.22 | 6.23 | 10.55 / 12.37 | -7.54 | 1.58 |
   | C4 12.4 um alone | 8.53 | 8.60 | 7.91 | 10.82 | 7.74 | 6.74 | 10.47 / 12.46 | -7.47 | 1.61 |
   | 1. C4 12.4 um, L4 2.8 nH, C8 20 um | 10.01 | 9.61 | 9.11 | 11.69 | 9.05 | 8.06 | 10.26 / 11.66 | -7.47 | 1.06 |
+  | 2. RD out, RP3 2 kohm, L4 3.0 nH, C8 20 um, a wrong band state (below) | 10.81 | not run | 10.10 | not run | 10.15 | 9.18 | 10.76 / 9.79 at tt, ss_hot and ff_hot | -7.55 at those three | 1.66 |
   | 3. M5 cascoded, RD out, XP5 72 um, L4 3.0 nH, C8 16 um, C4 12.0 um | 11.36 | 11.15 | 10.16 | 13.48 | 10.66 | 9.27 | 10.48 / 11.51 | -7.55 | 1.89 |
 
   1. Band code 0 centred lower and the output network tilted towards it, RD kept. Re-centring alone trades the upper edge at the high-capacitance corners against the lower edge at the low ones and gains 0.5 dB. L4 raised and C8 cut move the output resonance from near 4.3 GHz down towards band code 0 and raise the load that M5 sees there, for about 1.5 dB more. The band stays 0.9 dB short at ss_hot and ff_hot, and grounded K falls to 1.06 at ff_cold, where the least K sits near 4.3 GHz in band code 2 with |S22| near 1. A 2.6 nH L4 keeps grounded K at 1.21 for 0.25 dB less gain.
