@@ -180,9 +180,9 @@ def test_least_gain_inside_band_edges(tmp_path):
     assert figures["s21_3432_db"] == pytest.approx(db(3.0 + 1.0 * 0.32), abs=1e-6)
 
 
-@pytest.mark.parametrize("side", ["low", "high"])
-def test_least_gain_at_either_band_edge(tmp_path, side):
-    # |S21| rises from 1 on the sweep point just outside the edge to 3 on the one just inside.
+def edge_ramps(side, shape, outside_value, inside_value):
+    """A magnitude ramp across one edge of each band, from the 100 MHz grid point just outside it to
+    the one just inside, and the magnitude in dB that linear interpolation gives at the edge."""
     models = {"sp_pd": constant(0.9, 0.01, 0.01, 0.9)}
     expected = []
     for stem, low, high in [("sp_band0", 3.168e9, 3.696e9), ("sp_band1", 3.696e9, 4.224e9),
@@ -190,9 +190,16 @@ def test_least_gain_at_either_band_edge(tmp_path, side):
         edge = low if side == "low" else high
         below = math.floor(edge / 1e8) / 10
         outside, inside = (below, below + 0.1) if side == "low" else (below + 0.1, below)
-        models[stem] = gain_profile([(outside, 1.0), (inside, 3.0)])
+        models[stem] = shape([(outside, outside_value), (inside, inside_value)])
         share = (edge / 1e9 - outside) / (inside - outside)
-        expected.append(db(1.0 + share * (3.0 - 1.0)))
+        expected.append(db(outside_value + share * (inside_value - outside_value)))
+    return models, expected
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_least_gain_at_either_band_edge(tmp_path, side):
+    # |S21| rises from 1 on the sweep point just outside the edge to 3 on the one just inside.
+    models, expected = edge_ramps(side, gain_profile, 1.0, 3.0)
     figures = sparam.measure([str(write_set(tmp_path, models))])
     assert [figures[f"s21_band{index}_db"] for index in range(3)] == pytest.approx(expected, abs=1e-6)
 
@@ -242,16 +249,7 @@ def test_worst_match_inside_band_edges(tmp_path):
 @pytest.mark.parametrize("side", ["low", "high"])
 def test_worst_match_at_either_band_edge(tmp_path, side):
     # |S11| falls from 0.6 on the sweep point just outside the edge to 0.2 on the one just inside.
-    models = {"sp_pd": constant(0.9, 0.01, 0.01, 0.9)}
-    expected = []
-    for stem, low, high in [("sp_band0", 3.168e9, 3.696e9), ("sp_band1", 3.696e9, 4.224e9),
-                            ("sp_band2", 4.224e9, 4.752e9)]:
-        edge = low if side == "low" else high
-        below = math.floor(edge / 1e8) / 10
-        outside, inside = (below, below + 0.1) if side == "low" else (below + 0.1, below)
-        models[stem] = profile([(outside, 0.6), (inside, 0.2)])
-        share = (edge / 1e9 - outside) / (inside - outside)
-        expected.append(db(0.6 + share * (0.2 - 0.6)))
+    models, expected = edge_ramps(side, profile, 0.6, 0.2)
     figures = sparam.measure([str(write_set(tmp_path, models))])
     assert [figures[f"s11_band{index}_db"] for index in range(3)] == pytest.approx(expected, abs=1e-6)
 

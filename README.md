@@ -78,7 +78,7 @@ Every figure below is from run C, `bash .ci/run` on a clean clone of commit d890
 
 NF misses its rows at every corner at 1.62 V, at ss_hot and ff_hot at every supply, at tt everywhere but band code 1 at 1.98 V (4.998 dB), and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
 
-Band code 0 gives less than 10 dB over the lower part of its band: 7.95 dB at 3.168 GHz at tt, 7.22 dB at worst over the corners (ff_hot), and 6.23 dB at ff, 85 C, 1.62 V with low passives (doc/crossings.md). Its tank's loss is set by L3, and the MIM corners move its peak from 3.50 to 3.74 GHz, so one band edge lies far down the tank's skirt at every corner. The row s21_band0 stands in signoff/pending with three recorded attempts (doc/design_notes.md, Band code 0 across its band). Bands 1 and 2 hold 10 dB across their bands at every corner and crossing.
+Band code 0 gives less than 10 dB over the lower part of its band: 7.95 dB at 3.168 GHz at tt, 7.22 dB at worst over the corners (ff_hot), and 6.23 dB at ff, 85 C, 1.62 V with low passives (extracted core, the supply and temperature crossing run in doc/crossings.md). Its tank's loss is set by L3, and the MIM corners move its peak from 3.50 GHz (ss_hot) to 3.74 GHz (ff_hot) in run C, so one band edge lies far down the tank's skirt at every corner. The row s21_band0 stands in signoff/pending with three recorded attempts (doc/design_notes.md, Band code 0 across its band). Bands 1 and 2 hold 10 dB across their bands at every corner and crossing.
 
 S22 is not a row. At tt it is -7.54 dB at 3.432 GHz and -2.57 dB at 4.488 GHz.
 

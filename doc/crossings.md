@@ -65,7 +65,7 @@ Noise figure from the noise bench at each corner's own supply, in dB.
 
 ## Band gain at the supply and temperature crossings
 
-This run is on this release's core. Each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) and runs at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out, and ff_hot_1v62_rclow is the one of the seven above that belongs to this set. S21 is the least across each 528 MHz band, and S11 the worst over the three bands, in dB.
+This run is on this release's core, extracted with resistance and capacitance, with the bias, detector and inductors from their schematics. Each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) and runs at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out, and ff_hot_1v62_rclow is the one of the seven above that belongs to this set. S21 is the least across each 528 MHz band, and S11 the worst over the three bands, in dB.
 
 ```
 signoff sim crossings/reuband_crossings.toml sparam \

@@ -57,7 +57,7 @@ Every figure in this section comes from one run, run C (commit d890842) (signoff
 - The mismatch rows are run at tt with fixed seeds. Their typical figure is the mean of the samples and their worst is the worst sample.
 - Source names the netlist: the extracted layout of a block, the schematic, or the Verilog-A model fitted to the extracted core. Blocks that are not named were simulated from their schematics.
 - Stretch rows are printed but gate nothing.
-- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which gives R/4 of a finger's poly where a finger fed from both ends holds R/12. The gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm as extracted, and no distributed count was made for this layout. On an earlier layout that excess (23.4, 1.7 and 2.5 ohm) lowered S21 by 0.07 to 0.08 dB and raised NF by 0.14 dB at 3.432 GHz at tt and ss_hot. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
+- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which gives R/4 of a finger's poly where a finger fed from both ends holds R/12. The gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm as extracted (python/net_resistance.py on the tt sparam netlist of run C of the README), and no distributed count was made for this layout. On the fourth release's layout that excess (23.4, 1.7 and 2.5 ohm, design notes, Gate resistance as Magic extracts it) lowered S21 by 0.07 to 0.08 dB and raised NF by 0.14 dB at 3.432 GHz at tt and ss_hot. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
 
 | Row | Parameter | Typical (tt) | Worst | Limit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|

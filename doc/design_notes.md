@@ -554,7 +554,7 @@ The figures here are from `signoff sim signoff/reuband.toml BENCH --corner ... -
 
 ## Band code 0 across its band
 
-The figures here are from the sparam bench on the core extracted with resistance and capacitance: `signoff sim signoff/reuband.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for the locked corners, and `signoff sim crossings/reuband_crossings.toml sparam --samples 0` at the supply and temperature crossings of that file (each process with its passives as in the locked corners, at 1.62 and 1.98 V and at -20 and 85 C). The attempts ran on copies of those runs' netlists with signoff's start-up file, and their grounded K on copies with the core's vss and mid pieces at 1 milliohm, as the grounded bench sets them.
+The figures here are from the sparam bench on the core extracted with resistance and capacitance, with the bias, detector and inductors from their schematics, on the design of commit 68ab361, which this change leaves as it is: `signoff sim signoff/reuband.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` for the locked corners, and `signoff sim crossings/reuband_crossings.toml sparam --samples 0` at the supply and temperature crossings of that file (each process with its passives as in the locked corners, at 1.62 and 1.98 V and at -20 and 85 C). The attempts ran on copies of those runs' netlists with signoff's start-up file, and their grounded K on copies with the core's vss and mid pieces at 1 milliohm, as the grounded bench sets them.
 
 ### Least gain across band code 0
 - Seen: the bench printed S21 at the band centres only. Read across each band, band code 0 stays below 10 dB over its lower part at every corner: 7.95 dB at tt and 7.22 dB at worst (ff_hot), both at 3.168 GHz, and at ss_hot below 10 dB at both band edges (7.40 and 9.67 dB). At the crossings it falls to 6.23 dB (ff, 85 C, 1.62 V, low passives) and 6.87 dB (tt, 85 C, 1.62 V). Bands 1 and 2 hold, with 10.55 and 12.37 dB at worst (ss_hot), and 10.25 and 12.43 dB at the crossings.
@@ -576,5 +576,5 @@ The figures here are from the sparam bench on the core extracted with resistance
 - Open: the row s21_band0 stands in signoff/pending with the figure of the drawn core. The cascoded buffer of attempt 3 is the one change that reached 10 dB at the locked corners, and needs the cascode drawn in the core, the model's M5 stage swept through it, and more gain at 85 C and 1.62 V.
 
 ### Datasheet stopped at a project row
-- Seen: `make datasheet` on a sign-off run stopped at k_grounded, because python/datasheet.py read its rows from signoff/reuband.limits.toml alone, and the run's values hold the project's own rows of signoff/reuband.toml as well. doc/datasheet.md had stayed at an earlier release, with an L3 of 2.39 nH, a core of 37,448 um2 and test rises about twice this core's.
+- Seen: `make datasheet` on a sign-off run stopped at k_grounded, because python/datasheet.py read its rows from signoff/reuband.limits.toml alone, and the run's values hold the project's own rows of signoff/reuband.toml as well. doc/datasheet.md had stayed at the run of commit a9b378f, with an L3 of 2.39 nH, a core of 37,448 um2 and test rises about twice this core's.
 - Fix: the script reads the configuration and the files that it includes, the locked rows first. The datasheet is generated from run C of the README, and the template's hand-written parts give L3 as the top level's 1.94 nH and this layout's gate networks.
