@@ -63,10 +63,11 @@ wrdata headroom_op.txt vdsat_feed i_l1 i_l2 i_l3 i_l4
 tran 2p 20n 16n 2p
 let vds_m1 = v(xdut.tank) - v(rfin)
 let vds_m2 = v(xdut.l2) - v(xdut.mid)
-let vds_m5 = v(xdut.l4)
+let vds_m5 = v(xdut.xcore.c5)
+let vds_m7 = v(xdut.l4) - v(xdut.xcore.c5)
 let vds_m6 = v(xdut.mid)
 let vds_feed = v(vdd) - v(xdut.vb2)
-wrdata headroom_band0.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
+wrdata headroom_band0.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_m7 vds_feed
 
 * BAND 1
 alter @vlo[dc] = 0
@@ -74,10 +75,11 @@ alter @vsig[sin] = [ 0 35.6m 3.96e9 0 ]
 tran 2p 20n 16n 2p
 let vds_m1 = v(xdut.tank) - v(rfin)
 let vds_m2 = v(xdut.l2) - v(xdut.mid)
-let vds_m5 = v(xdut.l4)
+let vds_m5 = v(xdut.xcore.c5)
+let vds_m7 = v(xdut.l4) - v(xdut.xcore.c5)
 let vds_m6 = v(xdut.mid)
 let vds_feed = v(vdd) - v(xdut.vb2)
-wrdata headroom_band1.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
+wrdata headroom_band1.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_m7 vds_feed
 
 * BAND 2
 alter @vmid[dc] = 0
@@ -85,9 +87,10 @@ alter @vsig[sin] = [ 0 35.6m 4.488e9 0 ]
 tran 2p 20n 16n 2p
 let vds_m1 = v(xdut.tank) - v(rfin)
 let vds_m2 = v(xdut.l2) - v(xdut.mid)
-let vds_m5 = v(xdut.l4)
+let vds_m5 = v(xdut.xcore.c5)
+let vds_m7 = v(xdut.l4) - v(xdut.xcore.c5)
 let vds_m6 = v(xdut.mid)
 let vds_feed = v(vdd) - v(xdut.vb2)
-wrdata headroom_band2.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed
+wrdata headroom_band2.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_m7 vds_feed
 .endc
 .end

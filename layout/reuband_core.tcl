@@ -7,6 +7,7 @@ set sizes {
     M3   nfet_01v8         {w 120 l 0.15 nf 12}
     M4   nfet_01v8         {w 120 l 0.15 nf 12}
     M5   nfet_01v8         {w 79.2 l 0.2 nf 36}
+    M7   nfet_01v8         {w 79.2 l 0.15 nf 36}
     I3N  nfet_01v8         {w 1 l 0.15 nf 1}
     I3P  pfet_01v8         {w 2 l 0.15 nf 1}
     J3N  nfet_01v8         {w 1 l 0.15 nf 1}
@@ -19,19 +20,18 @@ set sizes {
     C2   cap_mim_m3_1      {w 22 l 22}
     CR2  cap_mim_m3_1      {w 39 l 39}
     C3   cap_mim_m3_1      {w 10.95 l 10.95}
-    C4   cap_mim_m3_1      {w 11.6 l 11.6}
+    C4   cap_mim_m3_1      {w 12 l 12}
     C5   cap_mim_m3_1      {w 141 l 141}
-    C6   cap_mim_m3_1      {w 22 l 22}
+    C6   cap_mim_m3_1      {w 34 l 34}
     C7   cap_mim_m3_1      {w 22 l 22}
-    C8   cap_mim_m3_1      {w 32 l 32}
-    R1   res_generic_po    {w 1 l 74}
+    C8   cap_mim_m3_1      {w 16 l 16}
+    R1   res_generic_po    {w 1 l 100}
     R2   res_high_po_5p73  {l 3.8 nx 2}
     RB1  res_high_po_0p35  {l 4}
     RB2  res_high_po_0p69  {l 3.5}
     RB5  res_high_po_0p35  {l 2}
     RP3  res_high_po_0p35  {l 40}
     RP4  res_high_po_0p35  {l 40}
-    RD   res_high_po_1p41  {l 1.1}
 }
 
 # GUARD RINGS, TIES AND GATE CONTACTS
@@ -357,7 +357,7 @@ proc ym {name {term bounds}} { expr {([y0 $name $term] + [y1 $name $term]) / 2.0
 
 # BUILD THE DEVICE CELLS
 # gate side of each amplifier transistor; the drivers have theirs on the west
-array set gate {M1 e M2 w M6 e M3 w M4 w M5 w}
+array set gate {M1 e M2 w M6 e M3 w M4 w M5 w M7 e}
 foreach {name kind params} $sizes {
     switch -glob $kind {
         *fet* {
@@ -367,7 +367,7 @@ foreach {name kind params} $sizes {
             if {[string match {[IJ]*} $name]} {
                 mos $name $kind $w $l $nf w 0.6 1
             } else {
-                mos $name $kind $w $l $nf $gate($name) 1.2 [expr {$name ni {M1 M2}}] [expr {$name in {M1 M2 M5}}]
+                mos $name $kind $w $l $nf $gate($name) 1.2 [expr {$name ni {M1 M2 M7}}] [expr {$name in {M1 M2 M5}}]
             }
         }
         res* { res $name $kind $params }
@@ -413,13 +413,18 @@ foreach k {3 4} {
 # buffer
 place C6 [expr {$ux(4) + $unit + 1.0}] $yc
 place M5 [expr {[x1 C6] + 2.0}] $yn
+# the cascode stands on M5, its source bar over M5's drain bar
+lassign $T(M7,S) sx0 sy0
+place M7 [expr {[x0 M5 D] - ($sx0 - [lindex $T(M7,bounds) 0])}] [expr {[y1 M5] + 1.0}]
+set xeast [expr {max([x1 M5], [x1 M7])}]
 
 # output column
 set xe [expr {[x1 C5] + 2.5}]
 place CR2 $xe [expr {$bus0 - 1.4 - [ch CR2]}] h
 place C7 $xe [expr {[y0 CR2] - 1.5 - [ch C7]}] h
 place C8 $xe [expr {[y0 C7] - 1.5 - [ch C8]}] h
-set width [expr {max([x1 M5], [x1 CR2]) + 4.5}]
+# room east of the row for the cascode gate line
+set width [expr {max($xeast + 9.6, [x1 CR2] + 4.5)}]
 # the tank line runs along the north edge, clear of R2's pads
 set tankw 6.0
 set height [expr {max([y1 C1], [y1 R2] + $tankw + 0.6)}]
@@ -472,9 +477,10 @@ foreach name {M6 M3 M4 M5} {
     via via2 $sx0 $sy0 $sx1 $sy1
     rect m3 [x0 $name S] [expr {$bus1 - 0.5}] [x1 $name S] [y1 $name S]
 }
-# M1's guard ring reaches vss through M2's, which is joined to M6's
+# M1's guard ring reaches vss through M2's, which is joined to M6's, and M7's through M5's
 rect m1 [x0 M2 bulk] [y0 M2 bulk] [x1 M6 bulk] [y1 M6 bulk]
 rect li [x0 M1 ring] [expr {[y1 M2 ring] - 0.17}] [expr {[x0 M1 ring] + 0.6}] [expr {[y0 M1 ring] + 0.17}]
+rect li [x0 M7 ring] [expr {[y1 M5 ring] - 0.17}] [expr {[x0 M7 ring] + 0.6}] [expr {[y0 M7 ring] + 0.17}]
 
 # midpoint: M2 source and M6 drain on metal 4, down onto C5's top plate,
 # and a metal 5 strap north to the pin
@@ -601,12 +607,12 @@ rect m2 [x0 M5 G] [expr {$yg5 - 0.2}] [x1 M5 G] [expr {[y0 M5 G] + 0.3}]
 rect m2 [expr {[xm R1 A] - 0.2}] [y0 R1 A] [expr {[xm R1 A] + 0.2}] $yg5
 rect m2 [expr {$xg5 - 0.2}] [y0 RB5 A] [expr {$xg5 + 0.2}] $yg5
 rect m2 [expr {$xg5 - 0.2}] 0 [expr {$xg5 + 0.2}] [y1 RB5 B]
-stack m2 m4 {*}[shrink [at M5 D] 0.1]
-rect m4 [x0 M5 D] [y0 M5 D] [x1 M5 D] $height
-set yl4 [expr {[y0 M5 D] + 1.6}]
-via via4 [expr {[x0 M5 D] + 0.1}] [expr {$yl4 - 1.6}] [expr {[x1 M5 D] - 0.1}] [expr {$yl4 + 1.6}]
+stack m2 m4 {*}[shrink [at M7 D] 0.1]
+rect m4 [x0 M7 D] [y0 M7 D] [x1 M7 D] $height
+set yl4 [expr {[y0 M7 D] + 1.6}]
+via via4 [expr {[x0 M7 D] + 0.1}] [expr {$yl4 - 1.6}] [expr {[x1 M7 D] - 0.1}] [expr {$yl4 + 1.6}]
 set xl4 [expr {$width - 4.0}]
-rect m5 [expr {[x0 M5 D] - 0.1}] [expr {$yl4 - 1.75}] [expr {$xl4 + 3.4}] [expr {$yl4 + 1.75}]
+rect m5 [expr {[x0 M7 D] - 0.1}] [expr {$yl4 - 1.75}] [expr {$xl4 + 3.4}] [expr {$yl4 + 1.75}]
 rect m5 $xl4 [expr {[ym C8 top] - 1.75}] [expr {$xl4 + 3.4}] [expr {$yl4 + 1.75}]
 foreach name {C7 C8} {
     rect m4 [expr {[x1 $name top] - 0.5}] [expr {[ym $name top] - 1.7}] [expr {$xl4 + 3.4}] [expr {[ym $name top] + 1.7}]
@@ -618,20 +624,25 @@ via via2 [x0 R1 B] [expr {[ym R1 B] - 0.4}] [x1 R1 B] [expr {[ym R1 B] + 0.4}]
 set yout [expr {[ym C8 plate] - 4.0}]
 rect m3 [expr {[x1 C8 plate] - 0.5}] [expr {$yout - 1.0}] $width [expr {$yout + 1.0}]
 
-# damping resistor across L4, east of CR2: l4 from the east edge line. Its
-# vdd end has a metal 5 line of its own from the vdd pin, because the output's
-# current through RD must not share the vdd route of CR2, which would feed it
-# back into L2 and the boost stage.
-place RD [expr {$xl4 - 8.0}] [expr {[y0 CR2] + 6.0}]
-set ya [ym RD A]
-rect m2 [x0 RD A] [expr {$ya - 0.4}] [expr {$xl4 + 2.4}] [expr {$ya + 0.4}]
-stack m2 m5 [expr {$xl4 + 0.2}] [expr {$ya - 1.2}] [expr {$xl4 + 2.4}] [expr {$ya + 1.2}]
-set xd [xm RD B]
-set yv [expr {[y0 RD B] - 2.0}]
-rect m2 [x0 RD B] $yv [x1 RD B] [y1 RD B]
-stack m2 m5 [expr {$xd - 0.8}] [expr {$yv - 0.2}] [expr {$xd + 0.8}] [expr {$yv + 1.4}]
-rect m5 [expr {$xd - 0.8}] 1.5 [expr {$xd + 0.8}] [expr {$yv + 1.4}]
-rect m5 [expr {$xv - 0.5}] 1.5 [expr {$xd + 0.8}] 3.1
+# c5: M5's drain bar and M7's source bar joined on metal 3. A metal 2 sheet
+# across the gap would be wide metal, whose spacing rule the finger ends miss.
+set cx0 [expr {max([x0 M5 D], [x0 M7 S])}]
+set cx1 [expr {min([x1 M5 D], [x1 M7 S])}]
+foreach bar {{M5 D} {M7 S}} {
+    lassign [shrink [at {*}$bar] 0.1] bx0 by0 bx1 by1
+    via via2 [expr {max($bx0, $cx0 + 0.1)}] $by0 [expr {min($bx1, $cx1 - 0.1)}] $by1
+}
+rect m3 $cx0 [expr {[y0 M5 D] + 0.05}] $cx1 [expr {[y1 M7 S] - 0.05}]
+
+# cascode gate: a metal 5 line of its own from the vdd pin, up the gap east of
+# M5 to a stack below M7's gate, so that no supply current flows in it
+set xk [expr {$xeast + 2.0}]
+set yk [expr {[ym M7 G] - 3.2}]
+rect m2 [x0 M7 G] [expr {[ym M7 G] - 0.3}] [expr {$xk + 1.6}] [expr {[ym M7 G] + 0.3}]
+rect m2 $xk [expr {$yk - 0.8}] [expr {$xk + 1.6}] [expr {[ym M7 G] + 0.3}]
+stack m2 m5 $xk [expr {$yk - 0.8}] [expr {$xk + 1.6}] [expr {$yk + 0.8}]
+rect m5 $xk 1.5 [expr {$xk + 1.6}] [expr {$yk + 0.8}]
+rect m5 [expr {$xv - 0.5}] 1.5 [expr {$xk + 1.6}] 3.1
 stack m2 m3 [expr {$xv + 0.05}] 1.6 [expr {$xv + 0.55}] 3.0
 via via3 [expr {$xv + 0.05}] 1.6 [expr {$xv + 0.55}] 3.0
 rect m4 [expr {$xv - 0.5}] 1.5 [expr {$xv + 1.1}] 3.1
@@ -654,7 +665,7 @@ pin rfout m3 [expr {$width - 0.5}] [expr {$yout - 0.5}] $width [expr {$yout + 0.
 pin l2 m5 [x0 R2 B] [expr {$height - 0.5}] [x1 R2 B] $height
 pin tank m4 [expr {$ux(4) - 1.0}] [expr {$height - 0.5}] [expr {$ux(4) + 1.0}] $height
 pin mid m5 [expr {$xmid - 1.0}] [expr {$height - 0.5}] [expr {$xmid + 1.0}] $height
-pin l4 m4 [x0 M5 D] [expr {$height - 0.5}] [x1 M5 D] $height
+pin l4 m4 [x0 M7 D] [expr {$height - 0.5}] [x1 M7 D] $height
 pin vb1 m2 [expr {[xm RB1] - 0.2}] 0 [expr {[xm RB1] + 0.2}] 0.5
 pin vb2 m2 [expr {[xm RB2] - 0.2}] 0 [expr {[xm RB2] + 0.2}] 0.5
 pin vb5 m2 [expr {$xg5 - 0.2}] 0 [expr {$xg5 + 0.2}] 0.5

@@ -17,8 +17,8 @@ BANDS = [  # file stem, tone frequency (Hz)
 ]
 OPERATING_POINT = "headroom_op"
 SATURATION = "headroom_vdsat.txt"  # ngspice's show table of every MOSFET's vdsat
-DEVICES = {"m1": "m1", "m2": "m2", "m5": "m5", "m6": "m6", "feed": "vb2_feed"}  # column suffix, figure name
-NFETS = ("m1", "m2", "m5", "m6")
+DEVICES = {"m1": "m1", "m2": "m2", "m5": "m5", "m6": "m6", "m7": "m7", "feed": "vb2_feed"}  # column suffix, figure name
+NFETS = ("m1", "m2", "m5", "m6", "m7")
 INDUCTORS = ("i_l1", "i_l2", "i_l3", "i_l4")
 OP_COLUMNS = {"vdsat_feed": wrdata.REAL, **{name: wrdata.REAL for name in INDUCTORS}}
 # m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8, which show cuts to m.xdut.xcore.x12.msk

@@ -43,7 +43,7 @@ XN6 vb6 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VB5: M5 REPLICA, 180 uA AT TT
 * Fed from the constant-gm line like M1 and M6, so M5's gm falls less at ss_hot.
-XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=4.64 ps=15.54
+XP5 vb5 nb vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=0.5 nf=16 ad=11.02 as=12.4 pd=5.51 ps=18.44   $ wider than XP6, because M5's drain sits below its replica's behind the cascode
 XD5 vb5 vb5 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 ad=0.64 as=0.64 pd=4.98 ps=4.98     $ M5 over 36, one of its fingers
 XN5 vb5 pd_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

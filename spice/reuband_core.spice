@@ -24,7 +24,7 @@ XC5 mid vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141           $ 40 pF, holds the 
 XC3 tank s3 sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95          $ 246 fF in the kit's model
 XM3 s3 g3 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54   $ 6.3 ohm on at tt, 8.9 ohm at ss_hot and 1.62 V
 XRP3 s3 g3b vss sky130_fd_pr__res_high_po_0p35 l=40          $ 41 kohm to the complement, off junction reverse-biased
-XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6          $ 276 fF, with C3 sets band code 0, whose S21 peaks at 3.62 GHz at tt and 3.50 GHz with high capacitance
+XC4 tank s4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12          $ 296 fF, with C3 sets band code 0, whose S21 peaks at 3.53 GHz at tt and 3.41 GHz with high capacitance
 XM4 s4 g4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=123.96 ps=144.54
 XRP4 s4 g4b vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -39,17 +39,17 @@ XJ4N g4 g4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XJ4P g4 g4b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BUFFER
-* 6.5 mA at tt from the constant-gm line; L = 0.2 um keeps DIBL down
-XM5 l4 g5 vss vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.2 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ thirty-six fingers of its replica
-XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=22 l=22             $ 0.97 pF, several times the buffer input
+* 5.7 mA at tt from the constant-gm line; L = 0.2 um keeps DIBL down
+XM5 c5 g5 vss vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.2 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ thirty-six fingers of its replica
+XC6 tank g5 sky130_fd_pr__cap_mim_m3_1 w=34 l=34             $ 2.3 pF, ten times the buffer input, so the divider costs 0.8 dB
 XRB5 vb5 g5 vss sky130_fd_pr__res_high_po_0p35 l=2           $ 3 kohm, the slowest gate line sets the wake-up
 XC7 l4 f7 sky130_fd_pr__cap_mim_m3_1 w=22 l=22               $ feedback DC block
-XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=74              $ 3.6 kohm, raises the buffer's input resistance across the tank
-XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=32 l=32            $ 2 pF output coupling
+XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=100             $ 4.9 kohm, raises the buffer's input resistance across the tank
+XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=16 l=16            $ 0.52 pF, with L4 steps the 50 ohm load up towards band code 0
 
-* OUTPUT DAMPING
-* Lowers the Q of L4 with the output capacitance, which with the tank at the buffer input
-* would oscillate near 4.3 GHz once the ground's route resistance is gone.
-XRD l4 vdd vss sky130_fd_pr__res_high_po_1p41 l=1.1           $ 530 ohm at tt, 600 ohm at the high-resistance corners
+* BUFFER CASCODE
+* Without it the tank, M5's gate-drain capacitance and L4 close a loop that oscillates
+* near 4.3 GHz in band code 2 once the ground's route resistance is gone.
+XM7 l4 vdd c5 vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.15 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ M5's width, gate on vdd
 
 .ends reuband_core

@@ -21,14 +21,15 @@ FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 # Saturation voltages and inductor currents at the operating point. The pfet's is negative, as BSIM gives it.
 POINT = {"vdsat_feed": -0.180, "i_l1": 1.0e-3, "i_l2": 4.5e-3, "i_l3": -1.0e-3, "i_l4": 4.7e-3}
 # The stack nfets' largest vdsat over their pieces, and the pieces of the extracted case
-SATURATION = {"m1": 0.125, "m2": 0.100, "m5": 0.135, "m6": 0.140}
+SATURATION = {"m1": 0.125, "m2": 0.100, "m5": 0.135, "m6": 0.140, "m7": 0.120}
 GATE_NODES = [("g1", "g1__a_300_400t0"), ("g1", "g1__a_300_400t1"), ("g2", "g2__a_100_200t0"),
               ("g2", "g2__a_100_200t1"), ("g2", "g2__a_100_200t2"), ("g5", "g5__a_500_600t0"),
-              ("g5", "g5__a_500_600t1")]
-PIECES = {"m1": ["x3", "x4"], "m2": ["x0", "x1", "x2"], "m5": ["x5", "x6"], "m6": ["x7", "x8"]}
+              ("g5", "g5__a_500_600t1"), ("vdd", "vdd__label13xt1")]
+PIECES = {"m1": ["x3", "x4"], "m2": ["x0", "x1", "x2"], "m5": ["x5", "x6"], "m6": ["x7", "x8"], "m7": ["x9", "x10"]}
 # DC level and tone amplitude of each drain-source voltage, in V, the same in every band unless changed
-SWING = {"m1": (0.40, 0.15), "m2": (1.30, 0.01), "m5": (1.80, 0.25), "m6": (0.42, 0.005), "feed": (0.52, 0.004)}
-HEADROOM = {"m1": 125.0, "m2": 1190.0, "m5": 1415.0, "m6": 275.0, "vb2_feed": 336.0}
+SWING = {"m1": (0.40, 0.15), "m2": (1.30, 0.01), "m5": (0.70, 0.03), "m6": (0.42, 0.005), "m7": (1.10, 0.25),
+         "feed": (0.52, 0.004)}
+HEADROOM = {"m1": 125.0, "m2": 1190.0, "m5": 535.0, "m6": 275.0, "m7": 730.0, "vb2_feed": 336.0}
 
 
 def tone(level, amplitude, frequency, start=16e-9):
@@ -114,7 +115,7 @@ def test_known_swings_from_command_line(tmp_path):
     code, figures, _, stderr = finish(launch(write_run(tmp_path)))
     assert code == 0, stderr
     assert list(figures) == ["headroom_m1_mv", "headroom_m2_mv", "headroom_m5_mv", "headroom_m6_mv",
-                             "headroom_vb2_feed_mv", "headroom_min_mv",
+                             "headroom_m7_mv", "headroom_vb2_feed_mv", "headroom_min_mv",
                              "current_m1_ma", "current_m2_ma", "current_m6_ma", "current_m5_ma"]
     for name, value in HEADROOM.items():
         assert figures[f"headroom_{name}_mv"] == pytest.approx(value, abs=0.1), name
@@ -217,8 +218,8 @@ def test_operating_point_and_swing_from_ngspice(tmp_path):
         lines += [f"alter @vd[sin] = [ 0.4 0.15 {centre:g} 0 ]",
                   "tran 2p 20n 16n 2p",
                   "let vds_m1 = v(d) - v(s)"]
-        lines += [f"let vds_{device} = v(s) + {SWING[device][0]}" for device in ("m2", "m5", "m6", "feed")]
-        lines += [f"wrdata headroom_band{band}.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_feed"]
+        lines += [f"let vds_{device} = v(s) + {SWING[device][0]}" for device in ("m2", "m5", "m6", "m7", "feed")]
+        lines += [f"wrdata headroom_band{band}.txt vds_m1 vds_m2 vds_m5 vds_m6 vds_m7 vds_feed"]
     lines += [".endc", ".end", ""]
     deck.write_text("\n".join(lines))
     subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, timeout=120, check=True)
@@ -234,6 +235,7 @@ def test_operating_point_and_swing_from_ngspice(tmp_path):
     assert figures["headroom_m6_mv"] == pytest.approx((SWING["m6"][0] - largest["m6"]) * 1e3, abs=1e-3)
     assert figures["headroom_m2_mv"] == pytest.approx((SWING["m2"][0] - largest["m2"]) * 1e3, abs=1e-3)
     assert figures["headroom_m5_mv"] == pytest.approx((SWING["m5"][0] - largest["m5"]) * 1e3, abs=1e-3)
+    assert figures["headroom_m7_mv"] == pytest.approx((SWING["m7"][0] - largest["m7"]) * 1e3, abs=1e-3)
     assert figures["current_m6_ma"] == pytest.approx(3.5, abs=1e-9)
 
 
