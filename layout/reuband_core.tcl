@@ -43,8 +43,10 @@ set sizes {
 # Every guard ring contact, tie cut and gate contact is a node of the extracted
 # resistor network. The rings of M1 and M6, whose bulk resistance moves no
 # figure, keep one contact on each side, which the kit's 15 um latch-up rule
-# still allows. The other rings drop their top row, which carries little of the
-# bulk current to the metal 1 strip along the bottom.
+# still allows, and so does the ring of the cascode M7, whose gate is fed at the
+# generator's alternate finger ends because it carries no signal. The other rings
+# drop their top row, which carries little of the bulk current to the metal 1
+# strip along the bottom.
 array set style {
     M1  {ring {tbcov 1 rlcov 1} gap 1}
     M2  {ring {gtc 0} gate pads gap 1}
@@ -52,6 +54,7 @@ array set style {
     M3  {ring {gtc 0} tie ends gate ends}
     M4  {ring {gtc 0} tie ends gate ends}
     M5  {ring {gtc 0} gap 1}
+    M7  {ring {tbcov 1 rlcov 1} gate ends}
 }
 
 # GEOMETRY
