@@ -1,6 +1,6 @@
 # reuband
 
-reuband is a band-switched 3 to 5 GHz low-noise amplifier macro in SKY130 for the ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, from a 1.62 to 1.98 V supply between -20 and 85 C. The input is a current-reuse gm-boosted common gate: a common-source boost stage is stacked on the common-gate device and shares its bias current, and MOS-switched cap_mim_m3_1 capacitors retune the common-gate tank for each band. An RC-feedback common-source buffer drives 50 ohm. A mirror bias with power-down, a squaring detector with an analog test mux and a SystemVerilog test sequencer complete the macro, so that a tester can apply a CW tone and read only DC voltages.
+reuband is a band-switched 3 to 5 GHz low-noise amplifier macro in SKY130 for the ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, from a 1.62 to 1.98 V supply between -20 and 85 C. The input is a current-reuse gm-boosted common gate: a common-source boost stage is stacked on the common-gate device and shares its bias current, and MOS-switched cap_mim_m3_1 capacitors retune the common-gate tank for each band. An RC-feedback common-source buffer with a cascode drives 50 ohm. A mirror bias with power-down, a squaring detector with an analog test mux and a SystemVerilog test sequencer complete the macro, so that a tester can apply a CW tone and read only DC voltages.
 
 The core is drawn in Magic, signed off on its own (signoff/reuband_core.toml) and extracted, and every row of signoff/reuband.toml runs with the extracted core at every corner. A Verilog-A model (model/reuband.va) is fitted to the extracted core at each corner and compiled by OpenVAF. The sequencer has its own Icarus testbench and reset test, and goes through the stock OpenROAD flow on sky130hd. The datasheet is doc/datasheet.md.
 
@@ -11,10 +11,10 @@ The core is drawn in Magic, signed off on its own (signoff/reuband_core.toml) an
             |         |                 |   |               |
  rfin --+---+--C1--[M2 CS boost]--C2--> gate M1             |
         |            stacked on M1, sink M6 at midpoint     |
-        +--------[M1 CG]--drain--C6--[M5 CS buffer, R1-C7 shunt]--C8--+-- rfout (50 ohm)
-                         |                                            |
-               [C3/M3, C4/M4 band caps]                [squaring detector, RC] --+
-                                                                                 |
+        +--------[M1 CG]--drain--C6--[M5 CS, M7 cascode, R1-C7 shunt]--C8--+-- rfout (50 ohm)
+                         |                                                  |
+               [C3/M3, C4/M4 band caps]                      [squaring detector, RC] --+
+                                                                                       |
  iref --[mirror bias, pd switches, branch monitor]--> vb1 vb2 vb5 vb6 vbd --> [test mux] --> atest
  band, pd, test_en, clk, rst_n --[reuband_seq]--> pd_int sw_mid sw_lo det_en tsel
 ```
@@ -23,7 +23,7 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 | Block | File | Contents |
 |---|---|---|
-| reuband_core | spice/reuband_core.spice | M1 to M6, C1 to C8, R1, R2, band switches and their drivers |
+| reuband_core | spice/reuband_core.spice | M1 to M7, C1 to C8, R1, R2, band switches and their drivers |
 | reuband_bias | spice/reuband_bias.spice | constant-gm reference with its start-up for vb1, vb6 and half of vb2, iref mirrors for vb5, vbd and the other half of vb2, power-down pull-downs, branch monitor |
 | reuband_det | spice/reuband_det.spice | squaring nfet detector, RC filter, transmission-gate test mux |
 | reuband_ind | spice/reuband_ind.spice | lumped inductor with its series loss |
@@ -90,7 +90,7 @@ The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 pytho
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run C, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.91 at ss_cold to 22.78 at ff_hot and 19.63 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run C, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.91 at ss_cold to 22.78 at ff_hot and 19.63 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5 with its cascode M7 above it) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
@@ -100,7 +100,7 @@ $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 
 The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, 4,688 resistors in all (10,649 before the guard rings and gate contacts were thinned, doc/design_notes.md, Fewer extracted resistors in the core).
 
-Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. RD (530 ohm, res_high_po_1p41) sits across L4 between l4 and its own metal 5 vdd line from the vdd pin, and damps the buffer's output. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.47 and 0.78 ohm (on the cells.spice of the sparam run at tt in run C, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
+Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. M7's source bar lies over M5's drain bar, joined to it on metal 3, and its gate takes a metal 5 line of its own from the vdd pin, which carries no supply current. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.21 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.46 and 0.85 ohm (on the cells.spice of the sparam run at tt in run D, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
 
 - Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Before M2's gate went onto pads its gate networks were 5.9, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (10.8, 2.27 and 3.69 ohm), and the estimates were not made again for this layout. On the fourth release's layout, whose excess was 23.4, 1.7 and 2.5 ohm, that excess cost 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz at tt and ss_hot. It was not measured again on this layout (tool item in signoff/pending).
 - Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model (tool item in signoff/pending).
@@ -158,7 +158,7 @@ One bench at one corner runs with `signoff sim signoff/reuband.toml BENCH --corn
 | testmode | transient per band from the band step's operating point, no tone then a -30 dBm tone from 6 ns, read 90 to 110 ns after it, meter on atest, then the monitor through a band step and the PD step; python/testmode.py averages v(atest) over windows | rise per band, rise_min_mv, monitor in a band step and in PD |
 | whole | transient of the macro with the sequencer in Icarus at 50 MHz, each control pin driven by a sky130_fd_sc_hd__buf_2 at transistor level, and a -30 dBm CW generator that moves to each band step's centre at the step's start; python/tone.py reads each step from 70 to 90 ns after its start | gain per band step from its own tone, gain_min_db |
 | noise_share | .noise summary at 3.432 GHz with a noiseless source, whose 290 K noise python/noise_share.py adds | each device's and the source's share of the output noise and each device's term of F - 1, with an extracted device's fingers and each net's wire pieces grouped under one name |
-| headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
+| headroom | operating point, with ngspice's table of every MOSFET's Vdsat, then a transient with a -25 dBm tone at each centre | VDS - Vdsat of M1, M2, M5, M6, M7 (the largest Vdsat of each device's extracted fingers) and the vb2 feed, least over the bands, and each stage's DC current |
 | startup | transient from a 2 us supply ramp with power-down low | settle_ns of every stage after the ramp, which fails if the constant-gm reference does not start |
 | grounded | command: python/grounded_k.py copies the run's netlist with every resistor between two pieces of the core's vss net, or two of its mid net, at 1 milliohm, then runs the sparam deck's .sp on the copy | k_min_grounded and delta_max_grounded over every band code and power-down, the frequency of the least K and S22 there, each state's least K, and the number of resistors set on each net |
 | model | command: operating point, .sp and node AC of the macro per band code, DC sweeps of M1, M2 and M5 in the core, the fit, OpenVAF, then the model's .sp, one tone at -55 and -25 dBm and two tones at -35 dBm; at tt also the -25 dBm tone through the extracted macro | gain_error_db, gain_deviation_db, iip3_dbm, transistor_gain_deviation_db, each band's model S21, each stage's bias and the fit error |
@@ -177,10 +177,9 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
-- s21_band0, the least S21 across band code 0, which misses at every corner and crossing, with the three recorded attempts in doc/design_notes.md;
 - the three NF rows on the core extracted with resistance, which the lock carries as out of reach, with their figures, the analysis and the attempts in doc/design_notes.md (NF at tt is not under 5.0 dB either, three attempts recorded);
 - large_signal_gain, whose model tone diverges at ss_cold and ss_hot, and the stretch row iip3, missed there for the same cause (under a project key, since a stretch row gates nothing);
-- the misses at the crossing corners (doc/crossings.md): band code 0 of this release's core at ss, 85 C, 1.62 V with low passives (S21 at 3.432 GHz and the test-mode rise), and the fourth release's NF, headroom and test-mode figures, not run again on this release's core;
+- the misses at the crossing corners (doc/crossings.md): band code 0 of this release's core across its band at ss, 85 C, 1.62 V with low passives, and the fourth release's NF, headroom and test-mode figures, not run again on this release's core;
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);
 - two tool items: Magic's gate resistance with each finger lumped at its middle, and Magic's MIM capacitance counted twice.

@@ -1,6 +1,6 @@
 # Crossing runs
 
-The locked corners of the specification pair each process with one supply, one temperature and one passives corner. Slow transistors always meet high passives at 1.62 V, and fast transistors meet 1.98 V. The specification's ranges allow other crossings, such as slow transistors with low passives or fast transistors at the lowest supply, and each block's shortest bench must be run once at them before the corners count as closed. These benches were run at the seven corners below on the fourth release's core, extracted from its layout with resistance and capacitance, with the bias, detector and inductors from their schematics. The sparam bench was run again on this release's core at the supply and temperature crossings (Band gain at the supply and temperature crossings).
+The locked corners of the specification pair each process with one supply, one temperature and one passives corner. Slow transistors always meet high passives at 1.62 V, and fast transistors meet 1.98 V. The specification's ranges allow other crossings, such as slow transistors with low passives or fast transistors at the lowest supply, and each block's shortest bench must be run once at them before the corners count as closed. These benches were run at the seven corners below on the fourth release's core, extracted from its layout with resistance and capacitance, with the bias, detector and inductors from their schematics. The sparam bench was run again on this release's core at those seven and at the supply and temperature crossings (S-parameters on this release's core).
 
 | Corner | Process | Temperature | Supply | Passives (res and cap) |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ S-parameters from the sparam bench, in dB. S11 is the worst across each 528 MHz 
 | tt_rchigh | 11.47 | 14.72 | 16.59 | -9.08 | -9.54 | -10.73 | 10.6 | 0.865 |
 | tt_rclow | 13.85 | 16.30 | 17.47 | -7.86 | -8.49 | -9.20 | 13.5 | 0.862 |
 
-On the fourth release's core every S-parameter row was met at these seven crossings. This release's core misses S21 at 3.432 GHz at ss_hot_rclow (Misses).
+On the fourth release's core every S-parameter row was met at these seven crossings.
 
 Noise figure from the noise bench at each corner's own supply, in dB.
 
@@ -63,33 +63,37 @@ Noise figure from the noise bench at each corner's own supply, in dB.
 | tt_rchigh | 1.8 V | **5.56 MISS** | **5.38 MISS** | **5.70 MISS** |
 | tt_rclow | 1.8 V | **5.09 MISS** | 4.96 | **5.18 MISS** |
 
-## Band gain at the supply and temperature crossings
+## S-parameters on this release's core
 
-This run is on this release's core, extracted with resistance and capacitance, with the bias, detector and inductors from their schematics. Each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) and runs at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out, and ff_hot_1v62_rclow is the one of the seven above that belongs to this set. S21 is the least across each 528 MHz band, and S11 the worst over the three bands, in dB.
+This run is on this release's core, with the cascoded buffer, extracted with resistance and capacitance, with the bias, detector and inductors from their schematics. It covers the seven corners above and the supply and temperature crossings, where each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out. S21 is the least across each 528 MHz band, S11 the worst over the three bands, in dB, and K the least from 0.1 to 10 GHz over every band code and power-down.
 
 ```
-signoff sim crossings/reuband_crossings.toml sparam \
-  --corner tt_cold_1v62,tt_hot_1v62,tt_cold_1v98,tt_hot_1v98,ss_cold_1v98,ss_hot_1v98,ff_cold_1v62,ff_hot_1v62_rchigh,ff_hot_1v98_rchigh,ff_cold_1v62_rclow,ff_cold_rclow,ff_hot_1v62_rclow \
-  --samples 0 -j 8 --out build/crossings_band
+signoff sim crossings/reuband_crossings.toml sparam --samples 0 -j 6 --out build/crossings_band
 ```
 
-| Corner | Process | Temperature | Supply | Passives | S21 band 0 | S21 band 1 | S21 band 2 | S21 3.432 GHz | S11 worst |
-|---|---|---|---|---|---|---|---|---|---|
-| Limit | | | | | at least 10 | at least 10 | at least 10 | at least 10 | at most -7 |
-| tt_cold_1v62 | tt | -20 C | 1.62 V | nominal | **7.53 MISS** | 11.34 | 13.04 | 11.56 | -10.03 |
-| tt_hot_1v62 | tt | 85 C | 1.62 V | nominal | **6.87 MISS** | 10.69 | 12.54 | 10.80 | -9.69 |
-| tt_cold_1v98 | tt | -20 C | 1.98 V | nominal | **8.94 MISS** | 12.79 | 14.54 | 13.07 | -7.73 |
-| tt_hot_1v98 | tt | 85 C | 1.98 V | nominal | **7.92 MISS** | 11.77 | 13.61 | 11.97 | -7.97 |
-| ss_cold_1v98 | ss | -20 C | 1.98 V | high | **9.52 MISS** | 12.61 | 14.30 | 12.95 | -8.39 |
-| ss_hot_1v98 | ss | 85 C | 1.98 V | high | **8.54 MISS** | 11.85 | 13.47 | 11.88 | -8.47 |
-| ff_cold_1v62 | ff | -20 C | 1.62 V | high | **8.51 MISS** | 11.58 | 12.77 | 12.01 | -10.81 |
-| ff_hot_1v62_rchigh | ff | 85 C | 1.62 V | high | **7.78 MISS** | 11.16 | 12.43 | 11.07 | -10.39 |
-| ff_hot_1v98_rchigh | ff | 85 C | 1.98 V | high | **9.02 MISS** | 12.51 | 13.68 | 12.41 | -8.41 |
-| ff_cold_1v62_rclow | ff | -20 C | 1.62 V | low | **7.10 MISS** | 11.12 | 13.32 | 11.22 | -9.21 |
-| ff_cold_rclow | ff | -20 C | 1.98 V | low | **8.44 MISS** | 12.49 | 14.76 | 12.61 | -7.03 |
-| ff_hot_1v62_rclow | ff | 85 C | 1.62 V | low | **6.23 MISS** | 10.25 | 12.59 | 10.21 | -9.23 |
+| Corner | Process | Temperature | Supply | Passives | S21 band 0 | S21 band 1 | S21 band 2 | S21 3.432 GHz | S11 worst | K least |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | | | | at least 10 | at least 10 | at least 10 | at least 10 | at most -7 | above 1 |
+| ss_cold_rclow | ss | -20 C | 1.62 V | low | 11.81 | 14.51 | 14.44 | 15.32 | -9.22 | 15.3 |
+| ss_hot_rclow | ss | 85 C | 1.62 V | low | **8.77 MISS** | 11.60 | 11.44 | 12.30 | -9.44 | 18.5 |
+| ff_hot_1v62_rclow | ff | 85 C | 1.62 V | low | 11.08 | 13.78 | 14.13 | 14.61 | -9.24 | 14.8 |
+| ff_hot_1v62 | ff | 85 C | 1.62 V | nominal | 11.89 | 13.78 | 13.69 | 14.87 | -9.82 | 15.8 |
+| ff_cold_rcnom | ff | -20 C | 1.98 V | nominal | 14.57 | 16.60 | 16.36 | 17.68 | -7.61 | 14.0 |
+| tt_rchigh | tt | 27 C | 1.8 V | high | 13.13 | 12.95 | 13.72 | 15.46 | -9.32 | 16.6 |
+| tt_rclow | tt | 27 C | 1.8 V | low | 12.46 | 15.13 | 15.50 | 15.99 | -8.15 | 14.7 |
+| tt_cold_1v62 | tt | -20 C | 1.62 V | nominal | 12.59 | 14.27 | 13.84 | 15.61 | -10.08 | 16.0 |
+| tt_hot_1v62 | tt | 85 C | 1.62 V | nominal | 11.50 | 13.20 | 13.00 | 14.46 | -9.75 | 16.8 |
+| tt_cold_1v98 | tt | -20 C | 1.98 V | nominal | 14.28 | 16.23 | 15.93 | 17.34 | -7.76 | 14.9 |
+| tt_hot_1v98 | tt | 85 C | 1.98 V | nominal | 13.09 | 15.00 | 14.87 | 16.12 | -8.00 | 15.7 |
+| ss_cold_1v98 | ss | -20 C | 1.98 V | high | 14.06 | 13.84 | 14.51 | 16.43 | -8.43 | 16.4 |
+| ss_hot_1v98 | ss | 85 C | 1.98 V | high | 12.85 | 12.68 | 13.51 | 15.18 | -8.52 | 17.6 |
+| ff_cold_1v62 | ff | -20 C | 1.62 V | high | 12.75 | 12.47 | 13.07 | 15.18 | -10.90 | 16.3 |
+| ff_hot_1v62_rchigh | ff | 85 C | 1.62 V | high | 12.00 | 11.92 | 12.87 | 14.25 | -10.47 | 16.5 |
+| ff_hot_1v98_rchigh | ff | 85 C | 1.98 V | high | 13.56 | 13.59 | 14.64 | 15.82 | -8.46 | 15.2 |
+| ff_cold_1v62_rclow | ff | -20 C | 1.62 V | low | 12.39 | 14.99 | 15.19 | 15.97 | -9.22 | 14.5 |
+| ff_cold_rclow | ff | -20 C | 1.98 V | low | 13.99 | 16.56 | 16.81 | 17.56 | -7.05 | 13.2 |
 
-Band code 0 misses across its band at every crossing, as it does at every locked corner (Design notes, Band code 0 across its band). Bands 1 and 2, S21 at 3.432 GHz and S11 are met at all of them.
+Band code 0 misses across its band at ss_hot_rclow alone, at 3.168 GHz, where the low MIM capacitance puts its peak at 3.64 GHz on the slow devices' least gain (Design notes, Band code 0 across its band). Every other S-parameter row is met at every corner of the file.
 
 ## Bias
 
@@ -125,6 +129,8 @@ Rise of the test output with a -30 dBm tone at the selected band centre over no 
 
 Every rise that finished is met; band code 0 gives the least rise at every locked corner.
 
+On this release's core the testmode bench at ss_hot_rclow (`signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow --samples 0`) gives rises of 15.90, 20.40 and 18.94 mV at 3.432, 3.960 and 4.488 GHz. The crossing configuration still held the read windows of the longer deck, so its post script stopped on the shortened record; the windows were set to those of signoff/reuband.toml, and python/testmode.py was run again on that run's records with them.
+
 ## Stack headroom
 
 VDS - Vdsat from the headroom bench on the extracted core, least over the last cycles of a -25 dBm tone at each band centre and over the three bands, in mV, with each stage's DC current in mA. For M1, M2, M5 and M6 the Vdsat is the largest over the device's extracted fingers. The budget is 100 mV on every device. It is not a row of the specification table.
@@ -144,7 +150,7 @@ VDS - Vdsat from the headroom bench on the extracted core, least over the last c
 
 - NF at 1.62 V and 85 C: 6.05, 5.87 and 6.10 dB at ss_hot_rclow, 5.94 to 6.04 dB at ff_hot_1v62_rclow and 6.01 to 6.33 dB at ff_hot_1v62. At tt and 1.8 V it misses with high passives (5.38 to 5.70 dB) and at 3.432 and 4.488 GHz with low passives (5.09 and 5.18 dB). These are the same cause as the locked NF rows that stand in signoff/pending (Design notes, Noise figure with resistance extracted).
 - Headroom with low passives: the constant-gm reference raises the stack currents (M1 1.32 mA and M2 7.26 mA at ss_hot_rclow, against 0.88 and 4.88 mA at tt), so M1 keeps 62 to 96 mV at four crossings and the vb2 feed 18 mV at ss_hot_rclow.
-- Band code 0 on this release's core misses two rows at ss_hot_rclow: S21 at 3.432 GHz is below 10 dB, and the test-mode rise of a -30 dBm tone at 3.432 GHz is below 10 mV. This project has not run either bench at that corner on this core, so no figure is given. Across its band, band code 0 gives less than 10 dB at every supply and temperature crossing (6.23 dB at worst, ff_hot_1v62_rclow).
+- Band code 0 on this release's core gives 8.77 dB at 3.168 GHz at ss_hot_rclow, below the 10 dB that the row s21_band0 holds at the locked corners. S21 at 3.432 GHz is 12.30 dB there.
 - S11, which missed at ff_cold_rcnom in the previous release, is met at every crossing with the final design and the core extracted with resistance (-7.64 dB at worst, ff_cold_rcnom, band 0).
 
 These cases stand in signoff/pending under the crossings item with their figures. Which of them should become rows is for the steering side to decide.

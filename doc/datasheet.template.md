@@ -1,6 +1,6 @@
 # reuband datasheet
 
-reuband is a band-switched low-noise amplifier macro in SKY130 for the 3 to 5 GHz ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, and drives a 50 ohm load. The input is a current-reuse gm-boosted common gate, in which a common-source boost stage is stacked on the common-gate device and shares its bias current. MOS-switched MIM capacitors retune the common-gate tank for each band, and an RC-feedback common-source buffer drives the output. A mirror bias with power-down, a squaring detector with an analog test mux and a test sequencer let a tester check every band with a CW tone and a DC meter.
+reuband is a band-switched low-noise amplifier macro in SKY130 for the 3 to 5 GHz ultra-wideband receiver of a body-worn sensor patch. It amplifies one of three 528 MHz bands, centred at 3.432, 3.960 and 4.488 GHz, and drives a 50 ohm load. The input is a current-reuse gm-boosted common gate, in which a common-source boost stage is stacked on the common-gate device and shares its bias current. MOS-switched MIM capacitors retune the common-gate tank for each band, and a cascoded RC-feedback common-source buffer drives the output. A mirror bias with power-down, a squaring detector with an analog test mux and a test sequencer let a tester check every band with a CW tone and a DC meter.
 
 ## Block diagram
 
@@ -9,10 +9,10 @@ reuband is a band-switched low-noise amplifier macro in SKY130 for the 3 to 5 GH
             |         |                 |   |               |
  rfin --+---+--C1--[M2 CS boost]--C2--> gate M1             |
         |            stacked on M1, sink M6 at midpoint     |
-        +--------[M1 CG]--drain--C6--[M5 CS buffer, R1-C7 shunt]--C8--+-- rfout (50 ohm)
-                         |                                            |
-               [C3/M3, C4/M4 band caps]                [squaring detector, RC] --+
-                                                                                 |
+        +--------[M1 CG]--drain--C6--[M5 CS, M7 cascode, R1-C7 shunt]--C8--+-- rfout (50 ohm)
+                         |                                                  |
+               [C3/M3, C4/M4 band caps]                      [squaring detector, RC] --+
+                                                                                       |
  iref --[mirror bias, pd switches, branch monitor]--> vb1 vb2 vb5 vb6 vbd --> [test mux] --> atest
  band, pd, test_en, clk, rst_n --[reuband_seq]--> pd_int sw_mid sw_lo det_en tsel
 ```
@@ -50,11 +50,11 @@ Every figure in this section comes from one run, run {{run}} ({{run.kind}}), whi
 - The mismatch rows are run at tt with fixed seeds. Their typical figure is the mean of the samples and their worst is the worst sample.
 - Source names the netlist: the extracted layout of a block, the schematic, or the Verilog-A model fitted to the extracted core. Blocks that are not named were simulated from their schematics.
 - Stretch rows are printed but gate nothing.
-- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which gives R/4 of a finger's poly where a finger fed from both ends holds R/12. The gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.22 ohm as extracted (python/net_resistance.py on the tt sparam netlist of run C of the README), and no distributed count was made for this layout. On the fourth release's layout that excess (23.4, 1.7 and 2.5 ohm, design notes, Gate resistance as Magic extracts it) lowered S21 by 0.07 to 0.08 dB and raised NF by 0.14 dB at 3.432 GHz at tt and ss_hot. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
+- The core is extracted by Magic with resistance and capacitance, so the figures count its routes, gate networks and contacts as drawn. Magic joins each gate finger at its middle, which gives R/4 of a finger's poly where a finger fed from both ends holds R/12. The gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.21 ohm as extracted (python/net_resistance.py on the tt sparam netlist of run {{run}}), and no distributed count was made for this layout. On the fourth release's layout that excess (23.4, 1.7 and 2.5 ohm, design notes, Gate resistance as Magic extracts it) lowered S21 by 0.07 to 0.08 dB and raised NF by 0.14 dB at 3.432 GHz at tt and ss_hot. Magic also adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model. The bias, detector and test mux are simulated from their schematics with no wiring, and the inductors are lumped models.
 
 {{table}}
 
-Band code 0 gives less than 10 dB over the lower part of its band. Its least S21 from 3.168 to 3.696 GHz is {{value:s21_band0:tt}} at tt, and the worst over the corners is {{quote:s21_band0}}. At 85 C and 1.62 V with fast transistors and low passives it falls to 6.23 dB (extracted core, the supply and temperature crossing run of doc/crossings.md). Bands 1 and 2 hold 10 dB across their bands. S21 at the band centres meets its rows at every corner.
+Band code 0 holds 10 dB across its band. Its least S21 from 3.168 to 3.696 GHz is {{value:s21_band0:tt}} at tt, and the worst over the corners is {{quote:s21_band0}}. At ss, 85 C and 1.62 V with low passives, a crossing outside the corners above, it gives 8.77 dB at 3.168 GHz (extracted core, the crossing run of doc/crossings.md). Bands 1 and 2 hold 10 dB across their bands, and S21 at the band centres meets its rows at every corner.
 
 ## Layout and macro outline
 
@@ -63,9 +63,9 @@ Band code 0 gives less than 10 dB over the lower part of its band. Its least S21
 | Inductor | Value | Connects | Role |
 |---|---|---|---|
 | L1 | 3 nH | rfin to vss | input resonance with the common-gate input |
-| L2 | 4 nH | vdd to l2 | boost load, damped by R2 |
+| L2 | 4.4 nH | vdd to l2 | boost load, damped by R2 |
 | L3 | 1.94 nH | tank to mid | common-gate tank, at 4.488 GHz with both band switches off |
-| L4 | 2.2 nH | vdd to l4 | buffer load |
+| L4 | 3.3 nH | vdd to l4 | buffer load, with C8 the output match |
 
 Every core pin that reaches an inductor (l2, tank, mid and l4) carries a 200 fF pad load, and so do rfin and rfout. The inductor values were tuned with these loads and the core's extracted capacitance, so a change of pad or package must be simulated again.
 
