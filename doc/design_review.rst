@@ -175,17 +175,17 @@ The results in this table are from ``bash .ci/run`` on a clean clone of commit 5
      - NF at tt and 1.8 V was 5.26, 5.16 and 5.45 dB, and 4.17 to 4.35 dB with every extracted wire shorted. More than half of M2's 7.87 ohm gate network was its one-sided feed, and M5's 9.18 ohm the same.
      - serious
      - Metal 3 straps over both gate rails of M1, M2 and M5 with a via stack between every pair of crossing fingers, joined at both ends of the row. M1 in 16 fingers and M6 in 30, with their replicas following their fingers. The tank retuned on the final layout.
-     - python/net_resistance.py on the extracted netlist: M1 16.9, M2 4.54 and M5 6.22 ohm (16.7, 4.01 and 6.14 ohm before the guard rings and gate contacts were thinned, against 10.8, 2.27 and 3.69 ohm distributed). Noise bench at tt and 1.8 V: 5.32, 5.22 and 5.53 dB, so the aim of 5.0 dB is not met. The feeds halved the g2 wire term but the redrawn rows detuned the tank, and three attempts at tt are recorded (design notes, Noise figure at tt). Sparam bench: S21 at ss_hot 10.59 dB in band code 0.
+     - python/net_resistance.py on the extracted netlist: M1 16.9, M2 4.54 and M5 6.21 ohm in README run E (16.7, 4.01 and 6.14 ohm before the guard rings and gate contacts were thinned, against 10.8, 2.27 and 3.69 ohm distributed). Noise bench at tt and 1.8 V: 5.30, 5.30 and 5.62 dB in run E, so the aim of 5.0 dB is not met. The feeds halved the g2 wire term but the redrawn rows detuned the tank, and three attempts at tt are recorded (design notes, Noise figure at tt). Sparam bench in run E: S21 at ss_hot 13.37 dB at 3.432 GHz.
    * - R25
      - With the core's vss and mid pieces at 1 milliohm, K fell to 0.44 at ff_cold (-0.22 once the gates were fed in metal), with |S22| near 1 at 4.3 GHz.
      - serious
-     - RD, 530 ohm of res_high_po_1p41 across L4 inside the core, with a vdd line of its own from the pin. Sharing CR2's vdd route left grounded K at 0.68.
-     - The grounded bench at every corner and its row k_grounded in signoff/reuband.toml (at least 1): K 1.58 at ff_cold and 3.08 to 3.59 at the other corners. K as extracted (k_min) is 15.74 at least (ss_cold).
+     - M7 cascodes M5 with its gate on a vdd line of its own, so the tank and L4 no longer meet through M5's gate-drain capacitance. It replaced RD, 530 ohm across L4, which held K at 1.58 and cost band code 0 its gain.
+     - The grounded bench at every corner and its row k_grounded in signoff/reuband.toml (at least 1): K 8.10 at ff_cold and 8.81 to 11.08 at the other corners in README run E. K as extracted (k_min) is 13.95 at least (ff_hot).
    * - R26
      - NF at ss_hot and 1.62 V cannot reach 5.0 dB with Q = 10 inductors, 200 fF pads and 22 mW.
      - serious
      - None. The three NF rows carry the three records as out_of_reach in the lock and stay printed as unmet.
-     - Noise bench at every corner and supply: 6.44, 6.44 and 6.81 dB at ss_hot and 1.62 V. Before the guard rings and gate contacts were thinned, M1 took 0.72, M2 0.71, L3 0.56 and M5 0.50 of F - 1 (noise_share, review run on commit b48d5cd). Listed in signoff/pending.
+     - Noise bench at every corner and supply: 6.56, 6.61 and 6.96 dB at ss_hot and 1.62 V (README run E). Before the guard rings and gate contacts were thinned, M1 took 0.72, M2 0.71, L3 0.56 and M5 0.50 of F - 1 (noise_share, review run on commit b48d5cd). Listed in signoff/pending.
    * - R27
      - The whole bench's three equally spaced tones put third-order products on each other, and read 9.86 dB at ss_hot where S21 was 10.07 dB.
      - moderate
@@ -194,18 +194,18 @@ The results in this table are from ``bash .ci/run`` on a clean clone of commit 5
    * - R28
      - The model's stage polynomial runs away at the slow corners, so its -25 dBm tone diverges.
      - serious
-     - Not built in this release.
-     - Open: large_signal_gain is listed in signoff/pending (model bench: 13.1 dB at ss_hot and 9.15 dB at ss_cold).
+     - No change to the model. With the buffer cascoded the fitted polynomials no longer run away at these corners, though nothing in the model stops them.
+     - Model bench at every corner in README run E: large_signal_gain 0.13 to 0.20 dB, IIP3 -9.10 dBm at worst (ss_cold).
    * - R29
      - CI took 87.6 minutes on 8 cores, mostly in the test-mode and whole-macro transients of the core extracted with resistance.
      - serious
      - No simulated time that no figure reads in the transient benches, one tone per band step in the whole bench, M6 and its replica in 30 wider fingers, and ``make sim`` reduced to the S-parameters and NF at one corner. Then the core's guard rings and gate contacts thinned where their resistance does not matter (4,688 resistors in the core against 10,649, half the cost of a time step), the detector's output at 1 kohm so that it settles in 12 ns instead of 29 ns, the test-mode and whole-bench windows moved to their settled reads, the S-parameter sweep at 20 MHz, and the two configurations and pytest run at once.
      - Each shortened bench checked once against the one it replaces (design notes, Bench run time and CI time on the fifth release's core). ``bash .ci/run`` on a clean clone of commit 58ed038 with an empty HOME took 16.5 minutes (990 s) on 8 cores.
    * - S2
-     - S21 read at the band centres hid band code 0 falling below 10 dB over its lower part.
+     - S21 read at the band centres hid band code 0 below 10 dB over its lower part.
      - serious
-     - None yet. Three attempts recorded (design notes).
-     - Rows s21_band0 to s21_band2, README run C: 7.22 dB at worst (ff_hot), pending.
+     - M7 cascodes M5. C6, R1, L4, L2 retuned.
+     - s21_band0 to s21_band2, README run E: 11.05 dB worst. ss_hot_rclow 8.78 dB, pending.
 
 Cases from a second review
 --------------------------

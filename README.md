@@ -51,46 +51,46 @@ The inductors are lumped models with a Q of 10 at 4 GHz and sit outside the core
 
 ## Results
 
-Every figure below is from run C, `bash .ci/run` on a clean clone of commit d890842 with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. signoff's report and spec/values.csv mark every row of signoff/reuband.toml "schematic", because that configuration simulates these blocks from their schematics, while each run's cells.spice holds the core as Magic extracted it. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. Every figure that run B of the previous landing (commit 58ed038, the same circuits and layout) also gave came out the same to the printed digits. The figures of earlier releases are in doc/design_notes.md.
+Every figure below is from run E, `bash .ci/run` on a clean clone of commit c708e4c with an empty HOME, which ran `signoff run` on signoff/reuband.toml (SIGNOFF OPEN, every miss on the pending list) and on signoff/reuband_core.toml (SIGNOFF PASS). The core is extracted with resistance and capacitance, and the bias, detector and inductors are simulated from their schematics. signoff's report and spec/values.csv mark every row of signoff/reuband.toml "schematic", because that configuration simulates these blocks from their schematics, while each run's cells.spice holds the core as Magic extracted it. The model rows come from the Verilog-A model, which is fitted to the extracted core at each corner. NF figures at tt are at 1.8 V, and the worst is over 1.62, 1.8 and 1.98 V. Mismatch rows use fixed seeds at tt. The figures of earlier releases are in doc/design_notes.md.
 
 | Figure | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 11.99 / 14.65 / 15.79 dB | 10.59 dB (ss_hot, 3.432 GHz) | extracted |
-| S21 peak, band codes 0 / 1 / 2 | | 3.617 / 4.030 / 4.542 GHz | | extracted |
-| S21, least across each band, band codes 0 / 1 / 2 | at least 10 dB | 7.95 / 11.78 / 13.57 dB | 7.22 dB (ff_hot, band code 0), missed; 10.55 and 12.37 dB in bands 1 and 2 (ss_hot) | extracted |
-| S21, least of the centres, 20 mismatch samples | at least 10 dB | | 10.84 dB least | extracted |
-| S11 across each band | at most -7 dB | -8.68 dB | -7.54 dB (ff_hot, band 0) | extracted |
-| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.32 / 5.22 / 5.53 dB, missed | 6.81 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
-| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 19.47 | 15.74 (ss_cold) | extracted |
-| K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 3.08 | 1.58 (ff_cold, 4.38 GHz) | extracted |
-| Determinant magnitude, same span | below 1 | 0.834 | 0.840 (ff_cold) | extracted |
-| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.57 mW (test mode; normal 21.06 mW) | | extracted core, schematic bias and detector |
-| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.29 uA (ff_hot) | extracted core, schematic bias and detector |
-| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 103.0 ns | 135.9 ns (ss_cold) | extracted core, schematic bias and detector |
-| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 25.24 / 45.69 / 58.50 mV | 15.31 mV (ss_hot, band 0) | extracted core, schematic bias and detector |
-| Test output rise, 8 mismatch samples | at least 10 mV | | 21.60 mV least | extracted core, schematic bias and detector |
-| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 12.13 / 14.69 / 15.80 dB | 10.63 dB (ss_hot, B0) | extracted core, schematic bias and detector |
-| Model gain against the extracted core at the centres | at most 1 dB | 0.038 dB | 0.081 dB (ff_cold) | model |
-| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.194 / 0.167 dB | 13.1 dB (ss_hot, model), missed | model |
-| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -9.01 dBm | -29.3 dBm (ss_cold), missed | model |
+| S21 at 3.432 / 3.960 / 4.488 GHz | at least 10 dB | 16.16 / 16.82 / 16.51 dB | 13.37 dB (ss_hot, 3.432 GHz) | extracted |
+| S21 peak, band codes 0 / 1 / 2 | | 3.529 / 3.967 / 4.481 GHz | | extracted |
+| S21, least across each band, band codes 0 / 1 / 2 | at least 10 dB | 13.13 / 14.95 / 14.68 dB | 11.05 / 10.78 / 11.52 dB (ss_hot) | extracted |
+| S21, least of the centres, 20 mismatch samples | at least 10 dB | | 15.00 dB least | extracted |
+| S11 across each band | at most -7 dB | -8.72 dB | -7.55 dB (ff_hot, band 0) | extracted |
+| Noise figure at 3.432 / 3.960 / 4.488 GHz | at most 5.0 dB | 5.30 / 5.30 / 5.62 dB, missed | 6.96 dB (ss_hot, 1.62 V, 4.488 GHz), missed | extracted |
+| Rollett K, 0.1 to 10 GHz, every band code and power-down | above 1 | 16.22 | 13.95 (ff_hot) | extracted |
+| K as above with the core's vss and mid route resistance at 1 milliohm (project row) | above 1 | 9.17 | 8.10 (ff_cold, 4.44 GHz) | extracted |
+| Determinant magnitude, same span | below 1 | 0.877 | 0.879 (ff_hot) | extracted |
+| Supply power at 1.8 V, normal and test mode | at most 22 mW | 21.34 mW (test mode; normal 20.83 mW) | | extracted core, schematic bias and detector |
+| Power-down current at 1.98 V, ff, 85 C (stretch) | at most 2 uA | | 0.30 uA (ff_hot) | extracted core, schematic bias and detector |
+| Wake-up to 2% of every stage's current, later of two wakes | at most 200 ns | 128.5 ns | 168.3 ns (ss_cold) | extracted core, schematic bias and detector |
+| Test output rise, -30 dBm tone, bands 0 / 1 / 2 | at least 10 mV | 64.84 / 73.02 / 66.55 mV | 28.59 mV (ss_hot, band 0) | extracted core, schematic bias and detector |
+| Test output rise, 8 mismatch samples | at least 10 mV | | 50.02 mV least | extracted core, schematic bias and detector |
+| Whole macro with its sequencer, gain in B0 / B1 / B2 | at least 10 dB | 16.21 / 16.76 / 16.40 dB | 13.30 dB (ss_hot, B0) | extracted core, schematic bias and detector |
+| Model gain against the extracted core at the centres | at most 1 dB | 0.061 dB | 0.065 dB (ff_hot) | model |
+| Gain deviation at a -25 dBm tone, 3.960 GHz, model / transistors | at most 1 dB | 0.186 / 0.181 dB | 0.202 dB (ss_cold, model) | model |
+| IIP3, two tones 10 MHz apart at 3.960 GHz (stretch) | at least -12 dBm | -8.73 dBm | -9.10 dBm (ss_cold) | model |
 | Sequencer logic bench / reset test | 0 failed / 0 unknown | 0 / 0 | | RTL |
 | Sequencer after the OpenROAD flow, violations / setup / hold slack | 0 / at least 0 / at least 0 | 0 / 9.75 ns / 0.15 ns | | routed netlist |
 
-NF misses its rows at every corner at 1.62 V, at ss_hot and ff_hot at every supply, at tt everywhere but band code 1 at 1.98 V (4.998 dB), and in band code 2 everywhere but ff_cold at 1.98 V. It is under 5.0 dB in band codes 0 and 1 at ss_cold and ff_cold at 1.8 and 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The model's -25 dBm tone diverges at ss_cold and ss_hot, so large_signal_gain misses there and stands in signoff/pending. The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
+NF misses its rows at every corner at 1.62 V, at ss_hot, ff_hot and tt at every supply, and in band code 2 everywhere. It is under 5.0 dB only at ff_cold at 1.8 and 1.98 V in band codes 0 and 1, and at ss_cold in band code 0 at 1.8 and 1.98 V and band code 1 at 1.98 V. The lock carries the three NF rows as out of reach, and they stand in signoff/pending with their figures (doc/design_notes.md, Noise figure with resistance extracted and Noise figure at tt). signoff reads each out_of_reach entry of the lock as the path of a record file, and reports an error on each NF row because the entries are text. Those rows are on the pending list, so the run still ends SIGNOFF OPEN. The cascoded buffer and its retuned networks left NF at tt within 0.1 dB of the previous release and raised it by 0.07 to 0.16 dB at ss_hot and in band codes 1 and 2 (doc/design_notes.md, Band code 0 across its band). The test-mode rise is not settled in the time step (at 5 ps it reads up to 11% higher in band code 0), and the 10 ps figure is the lower one (doc/design_notes.md, Largest step of the test-mode band runs).
 
-Band code 0 gives less than 10 dB over the lower part of its band: 7.95 dB at 3.168 GHz at tt, 7.22 dB at worst over the corners (ff_hot), and 6.23 dB at ff, 85 C, 1.62 V with low passives (extracted core, the supply and temperature crossing run in doc/crossings.md). Its tank's loss is set by L3, and the MIM corners move its peak from 3.50 GHz (ss_hot) to 3.74 GHz (ff_hot) in run C, so one band edge lies far down the tank's skirt at every corner. The row s21_band0 stands in signoff/pending with three recorded attempts (doc/design_notes.md, Band code 0 across its band). Bands 1 and 2 hold 10 dB across their bands at every corner and crossing.
+Band code 0 holds 10 dB across its band at every corner, 11.05 dB at worst (ss_hot, at 3.168 GHz). The buffer is cascoded by M7, so its input no longer loads the tank through M5's gate-drain capacitance and the output network can be tuned towards band code 0 without the loop that RD used to damp. At the crossing of slow transistors, 85 C and 1.62 V with low passives (ss_hot_rclow), which no locked corner covers, band code 0 gives 8.78 dB at 3.168 GHz, and that case is listed in signoff/pending under crossings (doc/crossings.md, extracted core). Every supply and temperature crossing of the crossing file holds it, 11.10 dB at worst.
 
-S22 is not a row. At tt it is -7.54 dB at 3.432 GHz and -2.57 dB at 4.488 GHz.
+S22 is not a row. At tt it is -8.93 dB at 3.432 GHz and -1.90 dB at 4.488 GHz.
 
-Every planted fault was caught in run C. C6 sized in femtofarads (c6_unit) takes S21 at 3.960 GHz to -11.4 to -16.6 dB over the corners, the starved buffer (buffer_bias) takes S21 at 3.432 GHz to 0.25 to 5.08 dB, the skipped B1 step (logic_skip) fails 206 checks of the logic bench, and the missing switch wire (layout_switch) fails LVS in the core's run. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
+Every planted fault was caught in run E. C6 sized in femtofarads (c6_unit) takes S21 at 3.960 GHz to -13.0 to -8.67 dB over the corners, the starved buffer (buffer_bias) takes S21 at 3.432 GHz to 1.57 to 10.13 dB, below 10 dB at four of the five corners, the skipped B1 step (logic_skip) fails 206 checks of the logic bench, and the missing switch wire (layout_switch) fails LVS in the core's run. The starved buffer does not move the model's large-signal deviation past 1 dB, which doc/design_review.rst explains.
 
-doc/datasheet.md, its plots and its saved values (doc/datasheet_values.csv, doc/datasheet_figures.csv) are generated by `make datasheet` from the records of run C. python/datasheet.py reads the rows of signoff/reuband.toml and of the limits file that it includes, so the project's own rows are in its table.
+doc/datasheet.md, its plots and its saved values (doc/datasheet_values.csv, doc/datasheet_figures.csv) are generated by `make datasheet` from the records of run E. python/datasheet.py reads the rows of signoff/reuband.toml and of the limits file that it includes, so the project's own rows are in its table.
 
-The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run C.
+The S-parameters at tt are plotted in doc/sparam_tt.png, drawn by `python3 python/sparam.py RUN/spec/sparam/tt --plot doc/sparam_tt.png` from run E.
 
 ## Layout
 
-The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 238.0 by 192.2 um, an area of 45,746 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run C, which ends SIGNOFF PASS in about 2 minutes: DRC, LVS, extraction with resistance, core_k_min from 15.91 at ss_cold to 22.78 at ff_hot and 19.63 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5 with its cascode M7 above it) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
+The core is drawn by layout/reuband_core.tcl from the kit's device generators, with every device size in one table at the top of the script, in step with spice/reuband_core.spice. It measures 255.9 by 192.2 um, an area of 49,186 square microns (reuband_core.area_um2 of `signoff run signoff/reuband_core.toml` in run E, which ends SIGNOFF PASS in about 3 minutes: DRC, LVS, extraction with resistance, core_k_min from 14.00 at ff_hot to 19.22 at ss_hot and 16.33 at tt, and the layout fault caught). C5 (40 pF) fills the south-west of the core, and its bottom plate meets the vss bus along its north edge. The amplifier row (C1, M1, M2, M6, C2, the two band units, C6 and M5 with its cascode M7 above it) runs along the north edge, where the l2, mid, tank and l4 pins face the inductors. rfin enters on the west edge and rfout leaves on the east edge. The vss pin is a metal 5 pad over M5's source, and the bias pins are on the south edge. The plot is doc/reuband_core.png.
 
 ```
 make layout
@@ -98,9 +98,9 @@ signoff run signoff/reuband_core.toml
 $PYTHON_EXE layout/plot.py build/layout/reuband_core.gds doc/reuband_core.png
 ```
 
-The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, 4,688 resistors in all (10,649 before the guard rings and gate contacts were thinned, doc/design_notes.md, Fewer extracted resistors in the core).
+The core's sign-off runs DRC in the kit's KLayout deck and Magic's full rules, LVS, and Magic's extraction with resistance and capacitance (`parasitics = "rc"`), and simulates the sparam bench with the extracted core at every corner, where core_k_min is judged. Both configurations extract the core the same way, so every extracted figure counts the routes, the gate networks and the contacts as Magic draws them, 5,307 resistors in all (10,649 before the guard rings and gate contacts were thinned, doc/design_notes.md, Fewer extracted resistors in the core, and 4,689 before the cascode M7 was drawn).
 
-Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. M7's source bar lies over M5's drain bar, joined to it on metal 3, and its gate takes a metal 5 line of its own from the vdd pin, which carries no supply current. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.21 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.46 and 0.85 ohm (on the cells.spice of the sparam run at tt in run D, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
+Every RF gate is contacted at both ends of every finger under a metal 1 rail, M1 and M5 through a poly bar with a row of poly contacts and M2 through a poly pad with one contact on each finger end. On M1, M2 and M5 a metal 3 strap runs over each rail, with a via 1 and via 2 stack down to the rail between every pair of fingers that cross it. The rail is cut between the stacks, and the two straps are joined at both ends of the row. M7's source bar lies over M5's drain bar, joined to it on metal 3, and its gate takes a metal 5 line of its own from the vdd pin, which carries no supply current. python/net_resistance.py reads the extracted netlist and gives each net's resistance from its driving terminal to its devices: the gate networks of M1, M2 and M5 are 16.9, 4.54 and 6.21 ohm, and the rfin, tank, midpoint, l4 and vss routes 4.73, 4.88, 1.03, 2.46 and 0.85 ohm (on the cells.spice of the sparam run at tt in run E, extracted). The diffusion and poly contacts count 185 and 152 ohm each, the kit's own values in its Magic technology file. What the extraction leaves out or overstates:
 
 - Magic joins each gate finger at its middle, so it gives R/4 of a finger's poly where the distributed value is R/12. Before M2's gate went onto pads its gate networks were 5.9, 1.7 and 2.5 ohm above the distributed estimates of M1, M2 and M5 (10.8, 2.27 and 3.69 ohm), and the estimates were not made again for this layout. On the fourth release's layout, whose excess was 23.4, 1.7 and 2.5 ohm, that excess cost 0.07 to 0.08 dB of S21 and 0.14 dB of NF at 3.432 GHz at tt and ss_hot. It was not measured again on this layout (tool item in signoff/pending).
 - Magic adds about 0.09 fF/um2 between the plates of every MIM on top of the kit's model (tool item in signoff/pending).
@@ -129,7 +129,7 @@ The test command is
 make check
 ```
 
-It installs the Python packages and builds the sequencer for d_cosim and the core's layout. It then runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench beside two `signoff run`s at once, one on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and one on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault). It prints the three reports and signoff/pending, and fails unless pytest passes and, for both configurations, signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run C, `bash .ci/run` on a clean clone of commit d890842 with an empty HOME on an otherwise idle machine of 8 cores, took 16.4 minutes (982 s), within the 30 minutes aimed at, with 510 pytest cases passed. The sign-off of signoff/reuband.toml spent 921 s on its rows and 56 s on its faults, with the core's sign-off and pytest beside it. In run B (commit 58ed038, 990 s) each of the 13 test-mode runs took about 3 minutes and each of the five whole-macro runs about 7 minutes, beside the other runs. The previous release took 63.6 minutes. The saving comes from the core's smaller extracted network (4,688 resistors instead of 10,649), a detector output that settles in 12 ns instead of 29 ns, and benches cut to the windows their figures read (doc/design_notes.md, CI time on the fifth release's core).
+It installs the Python packages and builds the sequencer for d_cosim and the core's layout. It then runs the pytest cases of the measurement, fitting and flow-report scripts and of the logic bench beside two `signoff run`s at once, one on signoff/reuband.toml (every bench at every corner and the mismatch runs on the extracted core, the model bench at every corner, the logic bench and the OpenROAD flow once, and the three planted faults of that configuration) and one on signoff/reuband_core.toml (DRC, LVS and extraction of the core, and the layout fault). It prints the three reports and signoff/pending, and fails unless pytest passes and, for both configurations, signoff exits with status 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` calls it, and runs `make sim` beside it in a copy of the checkout, printing its table at the end. Run E, `bash .ci/run` on a clean clone of commit c708e4c with an empty HOME on an otherwise idle machine of 8 cores, took 29.5 minutes (1,768 s), just within the 30 minutes aimed at, with 510 pytest cases passed. The sign-off of signoff/reuband.toml spent 1,670 s on its rows and 92 s on its faults, with the core's sign-off and pytest beside it. Each of the 13 test-mode runs took 229 to 345 s and each of the five whole-macro runs 740 to 860 s, beside the other runs, against about 3 and 7 minutes before the cascode was drawn (run C, commit d890842, 982 s in all). The cascode adds 618 resistors to the core's network (5,307 against 4,689) and the node between M5 and M7 to every time step. The previous release took 63.6 minutes, and the fifth release's saving came from a smaller extracted network (4,688 resistors instead of 10,649), a detector output that settles in 12 ns instead of 29 ns, and benches cut to the windows their figures read (doc/design_notes.md, CI time on the fifth release's core).
 
 Other targets:
 
@@ -178,7 +178,6 @@ The measurement scripts are in python/, with pytest cases in tests/ and their wr
 signoff/pending lists every row not met and every part not built, and CI prints it. It holds:
 
 - the three NF rows on the core extracted with resistance, which the lock carries as out of reach, with their figures, the analysis and the attempts in doc/design_notes.md (NF at tt is not under 5.0 dB either, three attempts recorded);
-- large_signal_gain, whose model tone diverges at ss_cold and ss_hot, and the stretch row iip3, missed there for the same cause (under a project key, since a stretch row gates nothing);
 - the misses at the crossing corners (doc/crossings.md): band code 0 of this release's core across its band at ss, 85 C, 1.62 V with low passives, and the fourth release's NF, headroom and test-mode figures, not run again on this release's core;
 - the starved-buffer fault, which the large-signal row cannot catch and which is entered against S21 (three attempts recorded);
 - two faults of the design review not built yet: the model compared with the transistors at one corner only, with no circuit slip that moves a model figure held by CI (R22), and the model's linear part in fitted sections with no known-answer test of the compiled Verilog-A (R23);

@@ -74,26 +74,26 @@ signoff sim crossings/reuband_crossings.toml sparam --samples 0 -j 6 --out build
 | Corner | Process | Temperature | Supply | Passives | S21 band 0 | S21 band 1 | S21 band 2 | S21 3.432 GHz | S11 worst | K least |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | | | | at least 10 | at least 10 | at least 10 | at least 10 | at most -7 | above 1 |
-| ss_cold_rclow | ss | -20 C | 1.62 V | low | 11.81 | 14.51 | 14.44 | 15.32 | -9.22 | 15.3 |
-| ss_hot_rclow | ss | 85 C | 1.62 V | low | **8.77 MISS** | 11.60 | 11.44 | 12.30 | -9.44 | 18.5 |
-| ff_hot_1v62_rclow | ff | 85 C | 1.62 V | low | 11.08 | 13.78 | 14.13 | 14.61 | -9.24 | 14.8 |
-| ff_hot_1v62 | ff | 85 C | 1.62 V | nominal | 11.89 | 13.78 | 13.69 | 14.87 | -9.82 | 15.8 |
-| ff_cold_rcnom | ff | -20 C | 1.98 V | nominal | 14.57 | 16.60 | 16.36 | 17.68 | -7.61 | 14.0 |
-| tt_rchigh | tt | 27 C | 1.8 V | high | 13.13 | 12.95 | 13.72 | 15.46 | -9.32 | 16.6 |
-| tt_rclow | tt | 27 C | 1.8 V | low | 12.46 | 15.13 | 15.50 | 15.99 | -8.15 | 14.7 |
-| tt_cold_1v62 | tt | -20 C | 1.62 V | nominal | 12.59 | 14.27 | 13.84 | 15.61 | -10.08 | 16.0 |
-| tt_hot_1v62 | tt | 85 C | 1.62 V | nominal | 11.50 | 13.20 | 13.00 | 14.46 | -9.75 | 16.8 |
-| tt_cold_1v98 | tt | -20 C | 1.98 V | nominal | 14.28 | 16.23 | 15.93 | 17.34 | -7.76 | 14.9 |
-| tt_hot_1v98 | tt | 85 C | 1.98 V | nominal | 13.09 | 15.00 | 14.87 | 16.12 | -8.00 | 15.7 |
-| ss_cold_1v98 | ss | -20 C | 1.98 V | high | 14.06 | 13.84 | 14.51 | 16.43 | -8.43 | 16.4 |
-| ss_hot_1v98 | ss | 85 C | 1.98 V | high | 12.85 | 12.68 | 13.51 | 15.18 | -8.52 | 17.6 |
-| ff_cold_1v62 | ff | -20 C | 1.62 V | high | 12.75 | 12.47 | 13.07 | 15.18 | -10.90 | 16.3 |
-| ff_hot_1v62_rchigh | ff | 85 C | 1.62 V | high | 12.00 | 11.92 | 12.87 | 14.25 | -10.47 | 16.5 |
-| ff_hot_1v98_rchigh | ff | 85 C | 1.98 V | high | 13.56 | 13.59 | 14.64 | 15.82 | -8.46 | 15.2 |
-| ff_cold_1v62_rclow | ff | -20 C | 1.62 V | low | 12.39 | 14.99 | 15.19 | 15.97 | -9.22 | 14.5 |
-| ff_cold_rclow | ff | -20 C | 1.98 V | low | 13.99 | 16.56 | 16.81 | 17.56 | -7.05 | 13.2 |
+| ss_cold_rclow | ss | -20 C | 1.62 V | low | 11.83 | 14.54 | 14.46 | 15.35 | -9.23 | 15.6 |
+| ss_hot_rclow | ss | 85 C | 1.62 V | low | **8.78 MISS** | 11.62 | 11.44 | 12.32 | -9.45 | 18.9 |
+| ff_hot_1v62_rclow | ff | 85 C | 1.62 V | low | 11.10 | 13.81 | 14.17 | 14.64 | -9.25 | 15.1 |
+| ff_hot_1v62 | ff | 85 C | 1.62 V | nominal | 11.91 | 13.79 | 13.70 | 14.89 | -9.83 | 16.0 |
+| ff_cold_rcnom | ff | -20 C | 1.98 V | nominal | 14.59 | 16.63 | 16.37 | 17.72 | -7.62 | 14.3 |
+| tt_rchigh | tt | 27 C | 1.8 V | high | 13.15 | 12.96 | 13.73 | 15.49 | -9.32 | 17.0 |
+| tt_rclow | tt | 27 C | 1.8 V | low | 12.48 | 15.16 | 15.52 | 16.02 | -8.16 | 15.1 |
+| tt_cold_1v62 | tt | -20 C | 1.62 V | nominal | 12.61 | 14.29 | 13.86 | 15.64 | -10.09 | 16.3 |
+| tt_hot_1v62 | tt | 85 C | 1.62 V | nominal | 11.52 | 13.22 | 13.01 | 14.49 | -9.75 | 17.2 |
+| tt_cold_1v98 | tt | -20 C | 1.98 V | nominal | 14.30 | 16.25 | 15.95 | 17.37 | -7.77 | 15.3 |
+| tt_hot_1v98 | tt | 85 C | 1.98 V | nominal | 13.11 | 15.02 | 14.88 | 16.15 | -8.01 | 16.0 |
+| ss_cold_1v98 | ss | -20 C | 1.98 V | high | 14.08 | 13.85 | 14.53 | 16.45 | -8.43 | 16.9 |
+| ss_hot_1v98 | ss | 85 C | 1.98 V | high | 12.87 | 12.70 | 13.53 | 15.21 | -8.52 | 18.1 |
+| ff_cold_1v62 | ff | -20 C | 1.62 V | high | 12.76 | 12.49 | 13.09 | 15.21 | -10.91 | 16.6 |
+| ff_hot_1v62_rchigh | ff | 85 C | 1.62 V | high | 12.01 | 11.93 | 12.88 | 14.27 | -10.48 | 16.7 |
+| ff_hot_1v98_rchigh | ff | 85 C | 1.98 V | high | 13.58 | 13.61 | 14.66 | 15.85 | -8.47 | 15.5 |
+| ff_cold_1v62_rclow | ff | -20 C | 1.62 V | low | 12.41 | 15.03 | 15.23 | 16.00 | -9.23 | 14.8 |
+| ff_cold_rclow | ff | -20 C | 1.98 V | low | 14.01 | 16.60 | 16.84 | 17.59 | -7.06 | 13.5 |
 
-Band code 0 misses across its band at ss_hot_rclow alone, at 3.168 GHz, where the low MIM capacitance puts its peak at 3.64 GHz on the slow devices' least gain (Design notes, Band code 0 across its band). Every other S-parameter row is met at every corner of the file.
+Band code 0 misses across its band at ss_hot_rclow alone, at 3.168 GHz, where the low MIM capacitance puts its peak at 3.63 GHz on the slow devices' least gain (Design notes, Band code 0 across its band). Every other S-parameter row is met at every corner of the file.
 
 ## Bias
 
@@ -150,7 +150,7 @@ VDS - Vdsat from the headroom bench on the extracted core, least over the last c
 
 - NF at 1.62 V and 85 C: 6.05, 5.87 and 6.10 dB at ss_hot_rclow, 5.94 to 6.04 dB at ff_hot_1v62_rclow and 6.01 to 6.33 dB at ff_hot_1v62. At tt and 1.8 V it misses with high passives (5.38 to 5.70 dB) and at 3.432 and 4.488 GHz with low passives (5.09 and 5.18 dB). These are the same cause as the locked NF rows that stand in signoff/pending (Design notes, Noise figure with resistance extracted).
 - Headroom with low passives: the constant-gm reference raises the stack currents (M1 1.32 mA and M2 7.26 mA at ss_hot_rclow, against 0.88 and 4.88 mA at tt), so M1 keeps 62 to 96 mV at four crossings and the vb2 feed 18 mV at ss_hot_rclow.
-- Band code 0 on this release's core gives 8.77 dB at 3.168 GHz at ss_hot_rclow, below the 10 dB that the row s21_band0 holds at the locked corners. S21 at 3.432 GHz is 12.30 dB there.
+- Band code 0 on this release's core gives 8.78 dB at 3.168 GHz at ss_hot_rclow, below the 10 dB that the row s21_band0 holds at the locked corners. S21 at 3.432 GHz is 12.32 dB there.
 - S11, which missed at ff_cold_rcnom in the previous release, is met at every crossing with the final design and the core extracted with resistance (-7.64 dB at worst, ff_cold_rcnom, band 0).
 
 These cases stand in signoff/pending under the crossings item with their figures. Which of them should become rows is for the steering side to decide.

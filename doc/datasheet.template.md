@@ -54,7 +54,7 @@ Every figure in this section comes from one run, run {{run}} ({{run.kind}}), whi
 
 {{table}}
 
-Band code 0 holds 10 dB across its band. Its least S21 from 3.168 to 3.696 GHz is {{value:s21_band0:tt}} at tt, and the worst over the corners is {{quote:s21_band0}}. At ss, 85 C and 1.62 V with low passives, a crossing outside the corners above, it gives 8.77 dB at 3.168 GHz (extracted core, the crossing run of doc/crossings.md). Bands 1 and 2 hold 10 dB across their bands, and S21 at the band centres meets its rows at every corner.
+Band code 0 holds 10 dB across its band. Its least S21 from 3.168 to 3.696 GHz is {{value:s21_band0:tt}} at tt, and the worst over the corners is {{quote:s21_band0}}. At ss, 85 C and 1.62 V with low passives, a crossing outside the corners above, it gives 8.78 dB at 3.168 GHz (extracted core, the crossing run of doc/crossings.md). Bands 1 and 2 hold 10 dB across their bands, and S21 at the band centres meets its rows at every corner.
 
 ## Layout and macro outline
 
@@ -96,7 +96,7 @@ The same monitor reads {{bench:testmode.monitor_band_mv}} with the bias on, so a
 
 ## Behavioural model
 
-model/reuband.va is a Verilog-A model of the macro for one band code, compiled by OpenVAF. Its linear part is a two-port of admittances (Y11, Y21 and Y22, four second-order sections each) fitted to the S-parameters of the extracted core from 1.5 to 8 GHz. Its nonlinear part is the drain current of M2, M1 and M5 as a cubic polynomial in the gate and drain voltages about the bias point, fitted to DC sweeps of each device in the extracted core. The model bench fits it afresh at every corner, compiles it and runs it in ngspice.
+model/reuband.va is a Verilog-A model of the macro for one band code, compiled by OpenVAF. Its linear part is a two-port of admittances (Y11, Y21 and Y22, four second-order sections each) fitted to the S-parameters of the extracted core from 1.5 to 8 GHz. Its nonlinear part is the drain current of M2, M1 and M5 as a cubic polynomial in the gate and drain voltages about the bias point, fitted to DC sweeps of each device in the extracted core. M5's drain voltage is taken at l4, so its sweep includes the cascode M7. The model bench fits it afresh at every corner, compiles it and runs it in ngspice.
 
 | Figure | Result | Limit |
 |---|---|---|

@@ -573,21 +573,23 @@ The figures here are from the sparam bench on the core extracted with resistance
   1. Band code 0 centred lower and the output network tilted towards it, RD kept. Re-centring alone trades the upper edge at the high-capacitance corners against the lower edge at the low ones and gains 0.5 dB. L4 raised and C8 cut move the output resonance from near 4.3 GHz down towards band code 0 and raise the load that M5 sees there, for about 1.5 dB more. The band stays 0.9 dB short at ss_hot and ff_hot, and grounded K falls to 1.06 at ff_cold, where the least K sits near 4.3 GHz in band code 2 with |S22| near 1. A 2.6 nH L4 keeps grounded K at 1.21 for 0.25 dB less gain.
   2. RD taken out, with band code 2 damped instead by RP3 cut from 41 to 2 kohm, so that C3's off branch is lossy, and L4 3.0 nH with C8 20 um. It read 10.10 dB at ss_hot, 9.18 dB at the worst crossing and grounded K 1.66, but the operating point shows why: RP3 loads the small inverter I3 through M3, which is still on, so in band code 2 g3b rose only to 0.94 V at ff_cold and M3 stayed half on with s3 at 0.17 V. The figures were those of a wrong band state with a static current. With RP3 at 3.3 kohm the state is right and grounded K is -1.33 at ff_cold. Rejected.
   3. The buffer cascoded: a 0.15 um finger of M5's width stacked on each of M5's fingers with its gate at vdd, so that the tank and L4 no longer close a loop through M5's gate-drain capacitance. RD comes out, XP5 rises from 64 to 72 um to bring M5 back to about 6.5 mA (the lower drain voltage took 0.8 mA through DIBL), and the output network and C4 are retuned. This meets the row at the five corners by 0.16 dB (ss_hot) with grounded K 1.89, but the cascode is not drawn, so its own wiring and junctions are not counted, and band code 0 still misses at the crossings at 85 C and 1.62 V (9.27 dB at ff with low passives, 9.88 dB at tt).
-- Attempts 4 to 7 start from attempt 3 and were run on sixteen supply and temperature crossings as well (ss with high passives, ff with high and with low passives and tt with nominal ones, each at 1.62 and 1.98 V and at -20 and 85 C; "worst crossing" below is the least over them). Attempt 3 falls to 9.40 dB at ff, 85 C, 1.62 V with low passives, where the bias currents are about 17% below those at 1.98 V and the low MIM capacitance puts the tank's peak at 3.67 GHz. The stage gains at ss_hot and 3.168 GHz were 13.0 dB from rfin to the tank, -1.6 dB from the tank to M5's gate through C6, 7.6 dB from the gate to l4 and -6.2 dB from l4 to rfout, so the divider at C6 was the cheapest place to gain.
+- Attempts 4 to 8 start from attempt 3 and were run on sixteen supply and temperature crossings as well (ss with high passives, ff with high and with low passives and tt with nominal ones, each at 1.62 and 1.98 V and at -20 and 85 C; "worst crossing" below is the least over them). Attempt 3 falls to 9.40 dB at ff, 85 C, 1.62 V with low passives, where the bias currents are about 17% below those at 1.98 V and the low MIM capacitance puts the tank's peak at 3.67 GHz. The stage gains at ss_hot and 3.168 GHz were 13.0 dB from rfin to the tank, -1.6 dB from the tank to M5's gate through C6, 7.6 dB from the gate to l4 and -6.2 dB from l4 to rfout, so the divider at C6 was the cheapest place to gain.
 
   | | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst crossing | band 1 / 2 | S11, worst crossing | grounded K |
   |---|---|---|---|---|---|---|---|---|---|
   | 4. attempt 3 with C6 30 um and XP5 76 um, on copies | 12.50 | 11.82 | 10.91 | 14.18 | 11.99 | 10.54 | 10.86 / 11.68 | -7.09 | 1.27 |
   | 5. attempt 4 drawn: M7 laid over M5, C6 30 um, R1 3.6 kohm, L4 3.0 nH | 12.00 | 11.82 | 10.73 | 14.13 | 11.21 | 9.70 | 11.52 / 12.33 | -6.99 | 8.21 |
   | 6. attempt 5 with C6 34 um, R1 4.9 kohm, L4 3.3 nH, on copies | 13.07 | 12.20 | 11.30 | 14.96 | 12.54 | 11.04 | 11.10 / 11.91 | -6.91 | 7.77 |
-  | 7. attempt 6 with L2 4.4 nH, drawn (the design now) | 13.11 | 12.16 | 11.04 | 14.70 | 12.59 | 11.08 | 10.76 / 11.50 | -7.05 | 7.86 |
+  | 7. attempt 6 with L2 4.4 nH, drawn | 13.11 | 12.16 | 11.04 | 14.70 | 12.59 | 11.08 | 10.76 / 11.50 | -7.05 | 7.86 |
+  | 8. attempt 7 with M7's ring and gate contacts thinned, drawn (the design now) | 13.13 | 12.18 | 11.05 | 14.72 | 12.61 | 11.05 | 10.78 / 11.52 | -7.06 | 7.89 |
 
   4. C6 from 22 to 30 um (1.8 pF) cuts the divider's loss, for 0.6 to 1.1 dB in band code 0. Without the cascode the same C6 leaves grounded K at 0.95, so the cascode stays.
   5. The cascode drawn as its own device, M7, of M5's width and 0.15 um long, stands on M5 with its source bar over M5's drain bar, joined on metal 3, and its gate on a metal 5 line of its own from the vdd pin. On the drawn core the peak sits 1% higher than on the copies, and the lower edge lost 0.5 dB at tt. Grounded K rose to 8.2 against 1.27 on the copies, where each finger of M5 had a cascode finger of its own. The cause of that difference was not traced. S11 at ff, -20 C, 1.98 V with low passives (-7.03 dB on the drawn core of commit 68ab361) fell to -6.99 dB, at the upper edge of band code 0, where the input resistance is 19 ohm.
   6. R1 from 3.6 to 4.9 kohm loads the tank less, and L4 at 3.3 nH lifts the lower edge. C4 at 12.4 and 12.8 um on copies of attempt 5 only traded the low-passive crossings against the high-passive corners (9.93 and 10.17 dB at worst). S11 at that crossing fell further, to -6.91 dB.
   7. L2 from 4 to 4.4 nH puts the boost load's peak at 3.46 GHz, which lowers the boost above it, at the upper edge of band code 0, where the input conductance is too high. S11 at that crossing is -7.05 dB, and band codes 1 and 2 lose 0.3 to 0.4 dB.
-- Result: band code 0 holds 10 dB across its band at every locked corner and at the sixteen crossings, with grounded K at least 7.86. The core is 49,186 um2, LVS matches and DRC is clean. At tt, supply power is 21.34 mW, wake-up 128.5 ns (168.3 ns at ss_cold, because C6 lengthens M5's gate line), the test-mode rise 64.4 mV at least, NF 5.30, 5.30 and 5.62 dB (was 5.32, 5.22 and 5.53 dB) and the model's gain error 0.064 dB (`signoff sim signoff/reuband.toml BENCH --corner tt` on the drawn core of this change, extracted). `signoff sim crossings/reuband_crossings.toml sparam --samples 0` on the same core holds band code 0 above 11.08 dB at every corner of that file but one: at ss, 85 C, 1.62 V with low passives (ss_hot_rclow), where the low MIM capacitance puts the peak at 3.64 GHz on the slow devices' least gain, it gives 8.77 dB at 3.168 GHz. Re-centring band code 0 lower (C4 up to 13.2 um, L4 up to 3.6 nH, on copies of the drawn netlist) trades that corner against ss_hot, and reached about 9.5 dB at both at best, so that crossing is listed in signoff/pending under crossings.
+  8. The clean-clone CI run of attempt 7 (commit cf8c385) took 2,622 s, with each whole-macro run at 1,000 to 1,083 s against 692 to 727 s before. M7 had been drawn with the generator's full guard ring and gate contact rows, which put 2,128 more resistors on vss and 585 on vdd, 7,582 in the core against 4,689. M7 now keeps one ring contact on each side, as M1 and M6 do, and its gate is contacted at the generator's alternate finger ends, as M6's is. The core holds 5,307 resistors, and the figures moved by 0.02 dB at most.
+- Result, from run E of the README (`bash .ci/run` on a clean clone of commit c708e4c, the core extracted with resistance and capacitance): band code 0 holds 10 dB across its band at every locked corner, 11.05 dB at worst (ss_hot), and bands 1 and 2 10.78 and 11.52 dB. Grounded K is 8.10 at least, S11 -7.55 dB at worst, supply power 21.34 mW at tt and wake-up 168.3 ns at worst (ss_cold, against 135.9 ns before, because C6 lengthens M5's gate line). The test-mode rise is 28.59 mV at least. NF at tt and 1.8 V is 5.30, 5.30 and 5.62 dB against 5.32, 5.22 and 5.53 dB, and at ss_hot and 1.62 V 6.56, 6.61 and 6.96 dB against 6.44, 6.44 and 6.81 dB, so the retune costs 0.07 to 0.16 dB of NF in band codes 1 and 2 and at the slow corners. The model's -25 dBm tone no longer diverges at the slow corners: large_signal_gain is 0.13 to 0.20 dB and IIP3 -9.10 dBm at worst, so both rows are met. The review run of the headroom bench (`signoff sim review/reuband_review.toml headroom --corner ss_hot,tt`, on attempt 7's core) gives M5 169 mV and M7 741 mV above Vdsat at ss_hot, and M1 121 mV there. `signoff sim crossings/reuband_crossings.toml sparam --samples 0` on this core holds band code 0 above 11.10 dB at every corner of that file but one: at ss, 85 C, 1.62 V with low passives (ss_hot_rclow), where the low MIM capacitance puts the peak at 3.63 GHz on the slow devices' least gain, it gives 8.78 dB at 3.168 GHz. Re-centring band code 0 lower (C4 up to 13.2 um, L4 up to 3.6 nH, on copies of attempt 7's netlist) trades that corner against ss_hot, and reached about 9.5 dB at both at best, so that crossing is listed in signoff/pending under crossings.
 
 ### Datasheet stopped at a project row
 - Seen: `make datasheet` on a sign-off run stopped at k_grounded, because python/datasheet.py read its rows from signoff/reuband.limits.toml alone, and the run's values hold the project's own rows of signoff/reuband.toml as well. doc/datasheet.md had stayed at the run of commit a9b378f, with an L3 of 2.39 nH, a core of 37,448 um2 and test rises about twice this core's.
-- Fix: the script reads the configuration and the files that it includes, the locked rows first. The datasheet is generated from run C of the README, and the template's hand-written parts give L3 as the top level's 1.94 nH and this layout's gate networks.
+- Fix: the script reads the configuration and the files that it includes, the locked rows first. The datasheet was then generated from run C (commit d890842), and the template's hand-written parts give L3 as the top level's 1.94 nH and this layout's gate networks.
