@@ -129,7 +129,7 @@ Rise of the test output with a -30 dBm tone at the selected band centre over no 
 
 Every rise that finished is met; band code 0 gives the least rise at every locked corner.
 
-On this release's core the testmode bench at ss_hot_rclow (`signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow --samples 0`) gives rises of 15.90, 20.40 and 18.94 mV at 3.432, 3.960 and 4.488 GHz. The crossing configuration still held the read windows of the longer deck, so its post script stopped on the shortened record; the windows were set to those of signoff/reuband.toml, and python/testmode.py was run again on that run's records with them.
+On this release's core the testmode bench at ss_hot_rclow (`signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow --samples 0`) gives rises of 15.98, 20.49 and 19.01 mV at 3.432, 3.960 and 4.488 GHz, read with the windows of signoff/reuband.toml.
 
 ## Stack headroom
 
