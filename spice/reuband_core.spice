@@ -48,8 +48,8 @@ XR1 f7 g5 sky130_fd_pr__res_generic_po w=1 l=100             $ 4.9 kohm, raises 
 XC8 l4 rfout sky130_fd_pr__cap_mim_m3_1 w=16 l=16            $ 0.52 pF, with L4 steps the 50 ohm load up towards band code 0
 
 * BUFFER CASCODE
-* Without it the tank, M5's gate-drain capacitance and L4 close a loop that oscillates
-* near 4.3 GHz in band code 2 once the ground's route resistance is gone.
+* Without it the tank, M5's gate-drain capacitance and L4 close a loop that takes K below 1
+* near 4.4 GHz in band code 2 once the ground's route resistance is gone.
 XM7 l4 vdd c5 vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.15 nf=36 ad=11.48 as=12.12 pd=89.64 ps=94.62   $ M5's width, gate on vdd
 
 .ends reuband_core

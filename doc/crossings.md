@@ -65,7 +65,7 @@ Noise figure from the noise bench at each corner's own supply, in dB.
 
 ## S-parameters on this release's core
 
-This run is on this release's core, with the cascoded buffer, extracted with resistance and capacitance, with the bias, detector and inductors from their schematics. It covers the seven corners above and the supply and temperature crossings, where each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out. S21 is the least across each 528 MHz band, S11 the worst over the three bands, in dB, and K the least from 0.1 to 10 GHz over every band code and power-down.
+This run is on this release's core as drawn from commit 9dd2ab1 on (the cascoded buffer), extracted with resistance and capacitance, with the bias, detector and inductors from their schematics. It covers the seven corners above and the supply and temperature crossings, where each process keeps its passives as in the locked corners (nominal for tt, high for ss, high and low for ff) at both ends of the supply and temperature ranges. The crossings that equal a locked corner are left out. S21 is the least across each 528 MHz band, S11 the worst over the three bands, in dB, and K the least from 0.1 to 10 GHz over every band code and power-down.
 
 ```
 signoff sim crossings/reuband_crossings.toml sparam --samples 0 -j 6 --out build/crossings_band
@@ -129,7 +129,7 @@ Rise of the test output with a -30 dBm tone at the selected band centre over no 
 
 Every rise that finished is met; band code 0 gives the least rise at every locked corner.
 
-On this release's core the testmode bench at ss_hot_rclow (`signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow --samples 0`) gives rises of 15.98, 20.49 and 19.01 mV at 3.432, 3.960 and 4.488 GHz, read with the windows of signoff/reuband.toml.
+On this release's core (commit 9dd2ab1 on) the testmode bench at ss_hot_rclow (`signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow --samples 0`) gives rises of 15.98, 20.49 and 19.01 mV at 3.432, 3.960 and 4.488 GHz, read with the windows of signoff/reuband.toml.
 
 ## Stack headroom
 

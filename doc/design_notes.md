@@ -590,6 +590,21 @@ The figures here are from the sparam bench on the core extracted with resistance
   8. The clean-clone CI run of attempt 7 (commit cf8c385) took 2,622 s, with each whole-macro run at 1,000 to 1,083 s against 692 to 727 s before. M7 had been drawn with the generator's full guard ring and gate contact rows, which put 2,128 more resistors on vss and 585 on vdd, 7,582 in the core against 4,689. M7 now keeps one ring contact on each side, as M1 and M6 do, and its gate is contacted at the generator's alternate finger ends, as M6's is. The core holds 5,307 resistors, and the figures moved by 0.02 dB at most.
 - Result, from run E of the README (`bash .ci/run` on a clean clone of commit c708e4c, the core extracted with resistance and capacitance): band code 0 holds 10 dB across its band at every locked corner, 11.05 dB at worst (ss_hot), and bands 1 and 2 10.78 and 11.52 dB. Grounded K is 8.10 at least, S11 -7.55 dB at worst, supply power 21.34 mW at tt and wake-up 168.3 ns at worst (ss_cold, against 135.9 ns before, because C6 lengthens M5's gate line). The test-mode rise is 28.59 mV at least. NF at tt and 1.8 V is 5.30, 5.30 and 5.62 dB against 5.32, 5.22 and 5.53 dB, and at ss_hot and 1.62 V 6.56, 6.61 and 6.96 dB against 6.44, 6.44 and 6.81 dB, so the retune costs 0.07 to 0.16 dB of NF in band codes 1 and 2 and at the slow corners. The model's -25 dBm tone no longer diverges at the slow corners: large_signal_gain is 0.13 to 0.20 dB and IIP3 -9.10 dBm at worst, so both rows are met. The review run of the headroom bench (`signoff sim review/reuband_review.toml headroom --corner ss_hot,tt`, on attempt 7's core) gives M5 169 mV and M7 741 mV above Vdsat at ss_hot, and M1 121 mV there. `signoff sim crossings/reuband_crossings.toml sparam --samples 0` on this core holds band code 0 above 11.10 dB at every corner of that file but one: at ss, 85 C, 1.62 V with low passives (ss_hot_rclow), where the low MIM capacitance puts the peak at 3.63 GHz on the slow devices' least gain, it gives 8.78 dB at 3.168 GHz. Re-centring band code 0 lower (C4 up to 13.2 um, L4 up to 3.6 nH, on copies of attempt 7's netlist) trades that corner against ss_hot, and reached about 9.5 dB at both at best, so that crossing is listed in signoff/pending under crossings.
 
+### Metal 2 sheet between M5 and M7
+- Seen: DRC reported two met2.3a errors near M5's east end when M5's drain bar and M7's source bar were first joined by one metal 2 rectangle across the 1 um gap.
+- Cause: the joined bars became wide metal 2, and the drain finger ends of M5 sit closer to it than the 0.28 um that wide metal asks.
+- Fix: the bars are joined on metal 3 only, with a via 2 row on each bar (c5 in layout/reuband_core.tcl). DRC is clean and LVS matches.
+
+### Cases that named M5 on l4
+- Seen: after the cascode went into the schematic, pytest failed in the headroom cases and in one net-resistance case with "matches no device of spice/reuband_core.spice".
+- Cause: the hand-written extracted cases (tests/cases/headroom_split and net_resistance_open) put M5's fingers on l4, which no schematic device matches now that M5 drains into c5.
+- Fix: the cases put M5 on c5 and hold two pieces of M7, the headroom bench and script read M5 and M7 across the cascode, and the known answers gained M7's headroom.
+
+### Test-mode read windows of the crossing configuration
+- Seen: `signoff sim crossings/reuband_crossings.toml testmode --corner ss_hot_rclow` stopped in its post script, whose tone window (200 to 220 ns) lay past the end of the record (116 ns).
+- Cause: crossings/reuband_crossings.toml still held the windows of the deck as it was before its band runs were shortened, and no crossing test-mode run had been made since.
+- Fix: the crossing configuration reads the windows of signoff/reuband.toml. The run at ss_hot_rclow then gave 15.98, 20.49 and 19.01 mV (doc/crossings.md).
+
 ### Datasheet stopped at a project row
 - Seen: `make datasheet` on a sign-off run stopped at k_grounded, because python/datasheet.py read its rows from signoff/reuband.limits.toml alone, and the run's values hold the project's own rows of signoff/reuband.toml as well. doc/datasheet.md had stayed at the run of commit a9b378f, with an L3 of 2.39 nH, a core of 37,448 um2 and test rises about twice this core's.
 - Fix: the script reads the configuration and the files that it includes, the locked rows first. The datasheet was then generated from run C (commit d890842), and the template's hand-written parts give L3 as the top level's 1.94 nH and this layout's gate networks.
